@@ -1,0 +1,59 @@
+sdm_core power-down current, clk running
+.include spice/sdm_core.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param period=244.140625n start=10n
+
+* dvdd up first, then avdd, 1 Ohm each; ramping both together lets the
+* clk shifter fight its power-down default with dvdd near the NMOS threshold
+vavdd avdd_s 0 pwl(0 0 100n 0 600n {vdd})
+ravdd avdd_s avdd 1
+vdvdd dvdd_s 0 pwl(0 0 100n {dvdd})
+rdvdd dvdd_s dvdd 1
+
+* reference, 20 Ohm and 5 nH a pin
+vrefp refp_s 0 pwl(0 0 100n 0 600n 2.0)
+rrefp refp_s refp_l 20
+lrefp refp_l refp 5n
+vrefn refn_s 0 pwl(0 0 100n 0 600n 1.0)
+rrefn refn_s refn_l 20
+lrefn refn_l refn 5n
+
+* input at mid scale through 1 kOhm a side
+vinp inp_s 0 pwl(0 0 100n 0 600n 1.5)
+rinp inp_s inp 1k
+vinn inn_s 0 pwl(0 0 100n 0 600n 1.5)
+rinn inn_s inn 1k
+
+* clock from the end of the supply ramp, pd and rst stay high
+vclk clk_s 0 pulse(0 {dvdd} {start+3*period} 1n 1n {period/2-1n} {period})
+rclk clk_s clk 50
+vpd pd_s 0 pwl(0 0 100n {dvdd})
+rpd pd_s pd 50
+vrst rst_s 0 pwl(0 0 100n {dvdd})
+rrst rst_s rst 50
+
+xdut inp inn refp refn clk pd rst dout avdd 0 dvdd 0 sdm_core
+cdout dout 0 50f
+
+.tran 5n {start+24*period}
+
+.control
+save i(vavdd) i(vdvdd)
+run
+
+* average over the last 16 cycles
+let from = 10n + 8 * 244.140625n
+let to = from + 16 * 244.140625n
+meas tran iavdd avg i(vavdd) from=$&from to=$&to
+meas tran idvdd avg i(vdvdd) from=$&from to=$&to
+let avdd_ua = -iavdd * 1e6
+let dvdd_ua = -idvdd * 1e6
+
+* count each supply by magnitude: at ss_cold and -20 C the reference and
+* input return a fraction of a nanoampere through avdd
+let ipd_ua = abs(avdd_ua) + abs(dvdd_ua)
+print avdd_ua dvdd_ua
+print ipd_ua
+.endc
+.end

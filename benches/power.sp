@@ -1,0 +1,60 @@
+sdm_core active power, 20 running cycles
+.include spice/sdm_core.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param period=244.140625n start=10n
+
+* dvdd up first, then avdd, 1 Ohm each; ramping both together lets the
+* clk shifter fight its power-down default with dvdd near the NMOS threshold
+vavdd avdd_s 0 pwl(0 0 100n 0 600n {vdd})
+ravdd avdd_s avdd 1
+vdvdd dvdd_s 0 pwl(0 0 100n {dvdd})
+rdvdd dvdd_s dvdd 1
+
+* reference, 20 Ohm and 5 nH a pin
+vrefp refp_s 0 pwl(0 0 100n 0 600n 2.0)
+rrefp refp_s refp_l 20
+lrefp refp_l refp 5n
+vrefn refn_s 0 pwl(0 0 100n 0 600n 1.0)
+rrefn refn_s refn_l 20
+lrefn refn_l refn 5n
+
+* input through 1 kOhm a side
+vinp inp_s 0 pwl(0 0 100n 0 600n 1.575)
+rinp inp_s inp 1k
+vinn inn_s 0 pwl(0 0 100n 0 600n 1.425)
+rinn inn_s inn 1k
+
+* clock from the end of the supply ramp, control through 50 Ohm, 1 ns edges
+vclk clk_s 0 pulse(0 {dvdd} {start+3*period} 1n 1n {period/2-1n} {period})
+rclk clk_s clk 50
+vpd pd_s 0 pwl(0 0 100n {dvdd} {start+4*period+2n} {dvdd} {start+4*period+3n} 0)
+rpd pd_s pd 50
+vrst rst_s 0 pwl(0 0 100n {dvdd} {start+14*period+2n} {dvdd} {start+14*period+3n} 0)
+rrst rst_s rst 50
+
+xdut inp inn refp refn clk pd rst dout avdd 0 dvdd 0 sdm_core
+cdout dout 0 50f
+
+.tran 5n {start+35*period}
+
+.control
+save i(vavdd) i(vdvdd) i(vrefp) i(vrefn) avdd_s dvdd_s
+run
+
+* average over 20 cycles after reset
+let from = 10n + 15 * 244.140625n
+let to = from + 20 * 244.140625n
+let pavdd = -v(avdd_s) * i(vavdd)
+let pdvdd = -v(dvdd_s) * i(vdvdd)
+let prefp = -2.0 * i(vrefp)
+let prefn = -1.0 * i(vrefn)
+meas tran avdd_w avg pavdd from=$&from to=$&to
+meas tran dvdd_w avg pdvdd from=$&from to=$&to
+meas tran refp_w avg prefp from=$&from to=$&to
+meas tran refn_w avg prefn from=$&from to=$&to
+let active_mw = (avdd_w + dvdd_w + refp_w + refn_w) * 1e3
+print avdd_w dvdd_w refp_w refn_w
+print active_mw
+.endc
+.end

@@ -1,0 +1,168 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who read only the
+specification and the plan. They worked concrete cases through it and
+reported only faults that they could show. A second reading of the plan
+added three cases (R1 to R3). The table keeps each case, the fix that was
+taken, and the run that covers it. A case whose part is not built yet is
+marked "open" and stands in the pending list of the sign-off.
+
+Ordinary conversion
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - In phase 1 Cs2 is off, so the OTA2 feedback factor rises from 0.63 to
+       0.93 and its load falls to 0.39 pF. An OTA2 with 60 degrees at 15 MHz
+       in phase 2 crosses at 34 MHz in phase 1 with 38 degrees, and v2 still
+       rings when the comparator fires.
+     - misses the OTA2 margin while a phase-2 bench passes
+     - OTA2 sized for phase 1, second pole at least three times that
+       crossover
+     - ota1_loop and ota2_loop run both switch states and print the lower
+       margin, differential and common mode
+   * - O2
+     - With the switches frozen, the CMFB control node and the summing nodes
+       see only capacitors, so the operating point of an AC or noise deck
+       puts the outputs at a rail. Noise referred to refp reads 3.4 times
+       high.
+     - OTA1 margin, both CM margins and OTA1 noise unmeasurable or wrong
+     - 1 GH inductors close both loops at DC in the bench only, and the
+       noise source sits in series with one OTA1 gate
+     - each deck prints no figure unless the output common mode and both
+       summing nodes are within 10 mV of 1.5 V; known answer of 10 kOhm at
+       the gate, 12.9 nV/rtHz
+   * - O3
+     - From ss_cold to ff_hot every overdrive mirrored from the beta
+       multiplier grows 1.7 to 2.2 times, so a 0.5 V low-side stack becomes
+       0.87 to 1.08 V and OTA1 leaves saturation on every -3 dBFS peak.
+     - misses SNDR at ff_hot, risks the DC error there
+     - low side at most 0.6 V at ff_hot, cascode gates from a replica that
+       tracks the saturation voltage
+     - ota1_gain sweeps OTA1 gain against output level at every corner
+       (74.2 dB at 0.8 V per side at ff_hot); open: the SNDR model that it
+       feeds is not built yet
+   * - O4
+     - The settling basis said 20 time constants in 110 ns, where a 25 MHz
+       crossover gives 17.
+     - minor
+     - figure corrected; the budget derives the crossover from the settling
+       allocation
+     - the budget's known-answer tests
+
+Limits and mode changes
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With dvdd at 1.08 V against avdd at 3.6 V and ss MOS, the hv NMOS
+       pull-down of the up-shifter has the least overdrive while the
+       cross-coupled PMOS has the most, so the shifter fails to flip or
+       slows past the non-overlap gap.
+     - breaks the clock path at a legal crossing
+     - pull-downs sized for that crossing with at least twice the PMOS
+       current
+     - the lvlup bench at that crossing, run once outside CI
+   * - L2
+     - The sequencer starts with en high and every flop unknown, so pd, rst
+       and valid stay unknown.
+     - fails the reset test, can flag bad data
+     - rst_n port, asynchronous reset, two-flop synchronizer, unreachable
+       states decode to power-down
+     - open: the sequencer is not built yet
+   * - L3
+     - Each flop that sees clk in power-down costs about 0.1 uA, so ten
+       flops take most of the 2 uA.
+     - misses the power-down current
+     - a clock gate fed by the synchronized en, power-down split between
+       avdd leakage, dvdd switching and margin
+     - the pd bench prints the avdd and dvdd parts; open for the sequencer
+   * - L4
+     - With avdd up and dvdd at 0 V the pd shifter keeps whichever state it
+       powered up in. If that state reads pd = 0, the core draws 0.7 mA.
+     - breaks power-down in a legal supply order
+     - the pd shifter settles to power-down when dvdd is absent
+     - the lvlup bench with dvdd at 0 V
+   * - L5
+     - rst was held 8 cycles (1.95 us) while wake-up may take 2 us.
+     - corrupts the first samples at a corner that meets wake-up
+     - rst held 10 cycles, valid at cycle 12
+     - the dc bench holds rst 10 cycles; open for the sequencer bench
+   * - R2
+     - Wake-up counted from pd leaves out the synchronizer. If en rises just
+       after a clk edge, pd falls almost three cycles (0.73 us) later.
+     - a macro that settles 1.7 us after pd needs 2.4 us from en
+     - wake-up is counted from en, placed just after a clk edge
+     - the wakeup bench adds three cycles to the time from pd until the
+       sequencer drives it
+   * - R3
+     - With dvdd up first, the sequencer can raise valid before avdd is
+       there, so the core leaves reset unbiased and unpreset.
+     - valid high while dout is meaningless
+     - en must stay low until both avdd and dvdd are in range
+     - the port table of the README; open for the datasheet
+
+Budgets
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The 256-bit average moves in steps of 0.39% of FS, and at +0.3 V the
+       ideal loop already errs by 0.16%, so -2.8 mV of offset fails while
+       +10 mV passes.
+     - the DC row says little about the circuit
+     - the bench input moves to +0.15 V, OTA1 offset gets 2.5 mV at 3 sigma
+       and charge injection 1 mV, and the bench prints the sinc2 error
+     - the dc bench prints error_pct_fs, ones and sinc2_error_pct_fs;
+       dc_error_mismatch runs four seeds
+   * - B2
+     - kT/C at 85 C with the capacitor 10% low is 8.6e-11 V^2, not 7.7e-11.
+     - costs margin
+     - budget rebuilt, total 2.8e-10 V^2
+     - the budget's known-answer tests for kT/C and quantization
+   * - B3
+     - The power-down figure needs the flop count.
+     - covered by L3
+     - as L3
+     - as L3
+   * - B4
+     - Three dc corners, four mismatch seeds and the other benches fill the
+       CI time.
+     - CI may pass 30 minutes
+     - the dc run is held to 10 CPU minutes at one corner, faults go on
+       short benches
+     - CI prints its wall time; the dc CPU time is in the design notes
+   * - R1
+     - The high side of the output stack is sized only at 3.6 V. At ff,
+       85 C and 3.0 V, a stack that needs 0.85 to 1.1 V leaves OTA1's
+       linear range above 1.9 to 2.15 V.
+     - a -3 dBFS tone distorts at a legal crossing
+     - high side sized for at most 0.7 V at ff, 85 C and 3.0 V
+     - ota1_gain at ff, 85 C and 3.0 V, run once outside CI, keeps 73.1 dB
+       at 0.8 V per side; open: the SNDR model that it feeds is not built
+       yet
