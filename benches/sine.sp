@@ -36,6 +36,9 @@ rrst rst_s rst 50
 xdut inp inn refp refn clk pd rst dout avdd 0 dvdd 0 sdm_core
 cdout dout 0 50f
 
+* KLU: Sparse 1.3 takes ten times longer to factor at -20 C
+.options klu
+
 .tran 5n {start+1039.5*period}
 
 .control
