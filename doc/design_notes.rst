@@ -104,16 +104,27 @@ Time step collapsing at avdd
    ss_cold and one mismatch seed, wakeup at ff_hot, pd at tt and -20 C) to
    "time step too small" at the avdd node. Two stopped at exactly 26 ns of
    the supply ramp, the others about 10 ns after a rising clk edge, where
-   the comparator regenerates and the sampling switches close. Removing
-   any one of several cells moved the failure away, so no single device is
-   at fault. A 1 fF capacitor from every node (ngspice cshunt) and a slower
-   ramp only moved the failures to other runs. The ramp failures came back
-   at the same instant with reltol = 1e-4: with both supplies rising
-   together, the clk shifter fights its power-down default while dvdd is
-   near the NMOS threshold. The benches now bring dvdd up first, then
-   avdd in 500 ns, and start the clock after the ramp. For the failures
-   near the clock edges the sign-off options went back to reltol = 1e-4,
-   at about twice the CPU time.
+   the comparator regenerates and the sampling switches close. The ramp
+   failures came back at the same instant with reltol = 1e-4: with both
+   supplies rising together, the clk shifter fights its power-down default
+   while dvdd is near the NMOS threshold. The benches now bring dvdd up
+   first, then avdd in 500 ns, and start the clock after the ramp.
+
+   The failures near the clock edges were traced further. With ngspice's
+   debug output on, the failing step reports avdd as NaN, and a trap on
+   invalid floating-point operations stops inside the PSP 103 model on a
+   logarithm of a negative number. Newton takes a wild iterate after a
+   large step through an edge, one device (the OTA2 CMFB source during the
+   supply ramp in one run, the last stage of the clkgen delay line in
+   another) returns NaN, and no shorter step recovers. In runs that pass,
+   the model never takes such a logarithm. With reltol = 1e-3 the 256-cycle
+   DC run failed at one corner or more with every variant tried: trap and
+   gear, itl4 = 100, abstol = 1e-10, gmin, rshunt of 1e9 and 1e12 Ohm,
+   trtol = 1 and 2, xmu of 0.3 and 0.45, a 10 pF or 1 nF bypass at avdd,
+   and 1 mOhm of source resistance. Gear at reltol = 3e-4 and trap at
+   reltol = 1e-3 with trtol = 2 passed 100 cycles at all three corners but
+   save no time over gear at 1e-4, so the sign-off options stay at gear
+   with reltol = 1e-4.
 
 Power-down current below zero
    At ss_cold and -20 C the avdd part of the power-down current read
@@ -123,9 +134,23 @@ Power-down current below zero
    to the figure instead of cancelling leakage.
 
 DC bench CPU time
-   With reltol = 1e-3 the DC bench took 1173 CPU seconds at tt and about
-   46 minutes at ss_cold. With reltol = 1e-4 it takes 43 to 52 minutes at
-   tt, at ff_hot and for each mismatch seed, and longer at ss_cold.
-   Either way it misses the 10-minute allocation of the CPU plan, and with
-   three corners and four mismatch seeds in parallel it sets the CI wall
-   time, far past the 30-minute aim.
+   With reltol = 1e-3 the DC bench took 1173 CPU seconds at tt, but that
+   setting loses runs to the NaN failure above. With gear and
+   reltol = 1e-4 it took 43 to 52 CPU minutes at tt, at ff_hot and for
+   each mismatch seed, and over 98 minutes at ss_cold. About four fifths of
+   the time is device evaluation. A cycle takes 280 time points at
+   reltol = 1e-3 and 1100 at 1e-4, most of them in the first 6 ns after
+   each clock edge.
+
+   Three attempts were made on the CPU time. Reltol = 1e-3 with the
+   variants listed above is fast but not reliable. Gear at reltol = 3e-4,
+   and trap at reltol = 1e-3 with trtol = 2, are reliable over 100 cycles
+   but take as many Newton iterations as gear at 1e-4. The slow ss_cold
+   runs were traced to the linear solver: with the same iteration count,
+   Sparse 1.3 took 77 s to factor the matrix of an 8-cycle run at -20 C
+   against 7 s at 27 C, while KLU took 3.4 s at both. The whole-modulator
+   decks now select KLU (the .noise decks keep Sparse, because KLU breaks
+   .noise). In the clean-clone CI run with KLU, every DC run, ss_cold
+   included, took about 44 CPU minutes with seven running at once, and the
+   sign-off step took 44 minutes. This still misses the 10-minute
+   allocation and the 30-minute aim of CI, and stands in the pending list.

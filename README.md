@@ -43,8 +43,8 @@ built yet. The runs are named below the table.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| DC error, +0.15 V, 256 cycles | at most 0.5 %FS | -0.078 %FS (147 ones, sinc2 +0.007 %FS) | tt, ff_hot | A |
-| DC error with mismatch, four seeds | at most 0.5 %FS | -0.078 %FS each (sinc2 +0.050, +0.007, +0.099, +0.020 %FS) | tt | A |
+| DC error, +0.15 V, 256 cycles | at most 0.5 %FS | -0.078 %FS (147 ones) | tt, ss_cold, ff_hot | A |
+| DC error with mismatch, four seeds | at most 0.5 %FS | -0.078 %FS each | tt | A |
 | Wake-up from en (pd plus three cycles) | at most 2 us | 1.95 us (worst), 1.70 us at tt | ss_cold | A |
 | Power-down current | at most 2 uA | 0.049 uA (worst) | ff_hot, 85 C | A |
 | Active power | at most 3.3 mW | 1.66 mW | tt | A |
@@ -59,20 +59,22 @@ built yet. The runs are named below the table.
 | One period of 4 kHz at -3 dBFS | recorded | 512 ones as the ideal loop; sinc2 output within 0.14 %FS rms, 0.39 %FS peak; v1 from 0.71 to 2.27 V per side | tt | D |
 | Peak SNDR, model agreement, sequencer rows | | not built | | |
 
-- A: `.ci/run` on a clean clone of commit 20bd36b, which runs
-  `signoff run signoff/sdm.toml` at reltol = 1e-4. Its DC run at ss_cold
-  had not finished after 60 CPU minutes when this table was written, so
-  no ss_cold DC figure is given here.
+- A: `.ci/run` on a clean clone of commit 7fdcfe6, which runs `signoff run signoff/sdm.toml` with gear integration at
+  reltol = 1e-4 and the whole-modulator decks on KLU. The sign-off step
+  took 44 minutes, set by the seven DC runs of about 44 CPU minutes each.
+  Its verdict was FAIL only for a stale pending row of the SNDR stretch
+  row, since removed. The ss_cold DC figure is the first from any run.
 - C: `ota1_gain` through `signoff sim --corner ff_hot`, once as is and once
   with `--at vdd=3.0`, at reltol = 1e-4.
 - D: `make sine` on an earlier state of the benches, at reltol = 1e-3 with
   both supplies ramped together, 4500 CPU seconds.
 
-The configuration runs at reltol = 1e-4, because at 1e-3 about one run
-in five stopped with a collapsed time step. The design notes give the
-whole story. At 1e-4 the DC bench takes 43 to 52 minutes at tt and
-ff_hot, so a whole sign-off run takes well over the 30 minutes that CI
-aims at.
+The configuration runs at reltol = 1e-4, because at 1e-3 runs stop with
+a collapsed time step when the MOS model returns NaN after a wild Newton
+iterate. At 1e-4 the DC bench takes about 44 CPU minutes a run, against
+the 10-minute allocation of the CPU plan, so CI takes well over the
+30 minutes that it aims at. The design notes give the whole story, and the
+pending list keeps the item open.
 
 ## Ports
 
