@@ -145,12 +145,15 @@ DC bench CPU time
    Three attempts were made on the CPU time. Reltol = 1e-3 with the
    variants listed above is fast but not reliable. Gear at reltol = 3e-4,
    and trap at reltol = 1e-3 with trtol = 2, are reliable over 100 cycles
-   but take as many Newton iterations as gear at 1e-4. The slow ss_cold
+   but take as many Newton iterations as gear at 1e-4. Gear at
+   reltol = 1e-4 with trtol = 20 and chgtol = 1e-13, which cut the time
+   points of a 12-cycle run by a third, lost the DC run at tt to the same
+   NaN failure 2.2 us into the run. The slow ss_cold
    runs were traced to the linear solver: with the same iteration count,
    Sparse 1.3 took 77 s to factor the matrix of an 8-cycle run at -20 C
    against 7 s at 27 C, while KLU took 3.4 s at both. The whole-modulator
    decks now select KLU (the .noise decks keep Sparse, because KLU breaks
    .noise). In the clean-clone CI run with KLU, every DC run, ss_cold
-   included, took about 44 CPU minutes with seven running at once, and the
-   sign-off step took 44 minutes. This still misses the 10-minute
+   included, took about 45 CPU minutes with seven running at once, and the
+   whole CI run took 2727 s. This still misses the 10-minute
    allocation and the 30-minute aim of CI, and stands in the pending list.

@@ -156,7 +156,9 @@ Budgets
      - CI may pass 30 minutes
      - the dc run is held to 10 CPU minutes at one corner, faults go on
        short benches
-     - CI prints its wall time; the dc CPU time is in the design notes
+     - CI prints its wall time; the dc CPU time is in the design notes.
+       Open: the dc run takes about 44 CPU minutes, so CI takes about
+       46 minutes
    * - R1
      - The high side of the output stack is sized only at 3.6 V. At ff,
        85 C and 3.0 V, a stack that needs 0.85 to 1.1 V leaves OTA1's

@@ -59,11 +59,12 @@ built yet. The runs are named below the table.
 | One period of 4 kHz at -3 dBFS | recorded | 512 ones as the ideal loop; sinc2 output within 0.14 %FS rms, 0.39 %FS peak; v1 from 0.71 to 2.27 V per side | tt | D |
 | Peak SNDR, model agreement, sequencer rows | | not built | | |
 
-- A: `.ci/run` on a clean clone of commit 7fdcfe6, which runs `signoff run signoff/sdm.toml` with gear integration at
-  reltol = 1e-4 and the whole-modulator decks on KLU. The sign-off step
-  took 44 minutes, set by the seven DC runs of about 44 CPU minutes each.
-  Its verdict was FAIL only for a stale pending row of the SNDR stretch
-  row, since removed. The ss_cold DC figure is the first from any run.
+- A: `.ci/run` on a clean clone of commit 3206af9 with an empty HOME,
+  which runs `signoff run signoff/sdm.toml` with gear integration at
+  reltol = 1e-4 and the whole-modulator decks on KLU. It ended
+  `SIGNOFF OPEN` in 2727 s of wall time on 8 cores, set by the seven DC
+  runs of about 45 CPU minutes each. The ss_cold DC figure is the first
+  from any run.
 - C: `ota1_gain` through `signoff sim --corner ff_hot`, once as is and once
   with `--at vdd=3.0`, at reltol = 1e-4.
 - D: `make sine` on an earlier state of the benches, at reltol = 1e-3 with
@@ -71,7 +72,7 @@ built yet. The runs are named below the table.
 
 The configuration runs at reltol = 1e-4, because at 1e-3 runs stop with
 a collapsed time step when the MOS model returns NaN after a wild Newton
-iterate. At 1e-4 the DC bench takes about 44 CPU minutes a run, against
+iterate. At 1e-4 the DC bench takes about 45 CPU minutes a run, against
 the 10-minute allocation of the CPU plan, so CI takes well over the
 30 minutes that it aims at. The design notes give the whole story, and the
 pending list keeps the item open.
