@@ -8,6 +8,7 @@ CELLS := bias vcmgen int1_core int2_core int_sw comparator clkgen lvlup lvldn
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+SHELL := /bin/bash
 
 .PHONY: all netlist budget unit test signoff dc sine clean
 
@@ -36,6 +37,8 @@ signoff: netlist
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; \
+	echo "sign-off CPU time, user and system of the runs above:"; \
+	times | tail -n 1; \
 	echo "open items (signoff/pending):"; \
 	cat signoff/pending; \
 	exit $$status

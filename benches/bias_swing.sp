@@ -26,7 +26,7 @@ meas tran i_high find i(Vforce) at=3.5u
 meas tran vdiode find v(ib1) at=3.5u
 let ib2_low_ua = i_low*1e6
 let ib2_high_ua = i_high*1e6
-let iout_shift_pct = 100*(i_high/i_low - 1)
+let iout_shift_pct = abs(100*(i_high/i_low - 1))
 let diode_v = vdiode
 print ib2_low_ua ib2_high_ua iout_shift_pct diode_v
 .endc

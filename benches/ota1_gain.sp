@@ -53,6 +53,10 @@ if good lt 1
   quit
 end
 
+* input offset, gates on the summing nodes in unity feedback
+let ota1_offset_mv = (v(gatep) - v(gaten)) * 1e3
+print ota1_offset_mv
+
 * sweep the output from -0.9 to +0.9 V per side
 dc vdrive -0.9 0.9 5m
 let out = v(outp) - v(outn)

@@ -37,7 +37,7 @@ meas tran vcm_rest find v(vcm) at=1.99u
 meas tran vcm_sample find v(vcm) at=11.883u
 meas tran vcm_low min v(vcm) from=11.72u to=11.96u
 meas tran vcm_high max v(vcm) from=11.72u to=11.96u
-let vcm_sample_shift_mv = (vcm_sample - vcm_rest)*1e3
+let vcm_sample_shift_mv = abs(vcm_sample - vcm_rest)*1e3
 let vcm_ripple_mv = (vcm_high - vcm_low)*1e3
 print vcm_sample_shift_mv vcm_ripple_mv
 .endc
