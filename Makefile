@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlist budget unit test signoff dc sine clean
+.PHONY: all netlist layout layout_png budget unit test signoff dc sine clean
 
 all: netlist
 
@@ -21,6 +21,23 @@ build/xschem/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# int1_core drawn by its own script with the kit's device generators
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/int1_core.mag
+
+build/layout/int1_core.mag: layout/int1_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/int1_core.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@grep "^int1_core:" build/layout/magic.log
+	@test -s $@ || { echo "magic wrote no layout"; exit 1; }
+
+# picture of the layout for the documents
+layout_png: build/layout/int1_core.mag
+	$(PYTHON_EXE) layout/render.py build/layout/int1_core.gds doc/int1_core_layout.png 1000
 
 # noise budget
 budget:

@@ -315,48 +315,80 @@ C {lab_pin.sym} 2020 1830 0 0 {name=l_SRCp_D lab=cmc}
 C {lab_pin.sym} 1980 1800 0 1 {name=l_SRCp_G lab=rstb}
 C {lab_pin.sym} 2020 1770 0 0 {name=l_SRCp_S lab=cmref}
 C {lab_pin.sym} 2020 1800 0 0 {name=l_SRCp_B lab=avdd}
-C {sg13g2_pr/cap_cmim.sym} 2400 1800 0 0 {name=CSp model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 1770 0 0 {name=l_CSp_c0 lab=tpp}
-C {lab_pin.sym} 2400 1830 0 0 {name=l_CSp_c1 lab=bpp}
-T {Cs 1 pF at 1.5 fF/um2, bottom plate (c1) on the input side} 2440 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 1800 0 0 {name=CIp model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 2800 1770 0 0 {name=l_CIp_c0 lab=sump}
-C {lab_pin.sym} 2800 1830 0 0 {name=l_CIp_c1 lab=outp}
-T {Ci 2 pF, bottom plate on the output} 2840 1840 0 0 0.2 0.2 {}
-C {capa.sym} 0 2100 0 0 {name=CPSp m=1 value=20f}
-C {lab_pin.sym} 0 2070 0 0 {name=l_CPSp_p lab=bpp}
-C {lab_pin.sym} 0 2130 0 0 {name=l_CPSp_m lab=avss}
-T {Cs bottom plate to substrate, 2% estimate} 40 2140 0 0 0.2 0.2 {}
-C {capa.sym} 400 2100 0 0 {name=CPIp m=1 value=40f}
-C {lab_pin.sym} 400 2070 0 0 {name=l_CPIp_p lab=outp}
-C {lab_pin.sym} 400 2130 0 0 {name=l_CPIp_m lab=avss}
-T {Ci bottom plate to substrate, 2% estimate} 440 2140 0 0 0.2 0.2 {}
-C {capa.sym} 800 2100 0 0 {name=CWSp m=1 value=10f}
-C {lab_pin.sym} 800 2070 0 0 {name=l_CWSp_p lab=sump}
-C {lab_pin.sym} 800 2130 0 0 {name=l_CWSp_m lab=avss}
-T {summing node wire, 100 um estimate} 840 2140 0 0 0.2 0.2 {}
-C {capa.sym} 1200 2100 0 0 {name=CWOp m=1 value=20f}
-C {lab_pin.sym} 1200 2070 0 0 {name=l_CWOp_p lab=outp}
-C {lab_pin.sym} 1200 2130 0 0 {name=l_CWOp_m lab=avss}
-T {output wire, 200 um estimate} 1240 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 2100 0 0 {name=CSn model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 2070 0 0 {name=l_CSn_c0 lab=tpn}
-C {lab_pin.sym} 1600 2130 0 0 {name=l_CSn_c1 lab=bpn}
-C {sg13g2_pr/cap_cmim.sym} 2000 2100 0 0 {name=CIn model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 2070 0 0 {name=l_CIn_c0 lab=sumn}
-C {lab_pin.sym} 2000 2130 0 0 {name=l_CIn_c1 lab=outn}
-C {capa.sym} 2400 2100 0 0 {name=CPSn m=1 value=20f}
-C {lab_pin.sym} 2400 2070 0 0 {name=l_CPSn_p lab=bpn}
-C {lab_pin.sym} 2400 2130 0 0 {name=l_CPSn_m lab=avss}
-C {capa.sym} 2800 2100 0 0 {name=CPIn m=1 value=40f}
-C {lab_pin.sym} 2800 2070 0 0 {name=l_CPIn_p lab=outn}
-C {lab_pin.sym} 2800 2130 0 0 {name=l_CPIn_m lab=avss}
-C {capa.sym} 0 2400 0 0 {name=CWSn m=1 value=10f}
-C {lab_pin.sym} 0 2370 0 0 {name=l_CWSn_p lab=sumn}
-C {lab_pin.sym} 0 2430 0 0 {name=l_CWSn_m lab=avss}
-C {capa.sym} 400 2400 0 0 {name=CWOn m=1 value=20f}
-C {lab_pin.sym} 400 2370 0 0 {name=l_CWOn_p lab=outn}
-C {lab_pin.sym} 400 2430 0 0 {name=l_CWOn_m lab=avss}
+C {sg13g2_pr/cap_cmim.sym} 2250 4400 0 0 {name=CSp1 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 2250 4370 0 0 {name=l_CSp1_c0 lab=tpp}
+C {lab_pin.sym} 2250 4430 0 0 {name=l_CSp1_c1 lab=bpp}
+C {sg13g2_pr/cap_cmim.sym} 2350 4400 0 0 {name=CSp2 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 2350 4370 0 0 {name=l_CSp2_c0 lab=tpp}
+C {lab_pin.sym} 2350 4430 0 0 {name=l_CSp2_c1 lab=bpp}
+C {sg13g2_pr/cap_cmim.sym} 2450 4400 0 0 {name=CSp3 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 2450 4370 0 0 {name=l_CSp3_c0 lab=tpp}
+C {lab_pin.sym} 2450 4430 0 0 {name=l_CSp3_c1 lab=bpp}
+C {sg13g2_pr/cap_cmim.sym} 2550 4400 0 0 {name=CSp4 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 2550 4370 0 0 {name=l_CSp4_c0 lab=tpp}
+C {lab_pin.sym} 2550 4430 0 0 {name=l_CSp4_c1 lab=bpp}
+T {Cs 1 pF as four 12.9 um units at 1.5 fF/um2, bottom plate (c1) on the input side} 2250 4300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2650 4400 0 0 {name=CIp1 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 2650 4370 0 0 {name=l_CIp1_c0 lab=sump}
+C {lab_pin.sym} 2650 4430 0 0 {name=l_CIp1_c1 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 2750 4400 0 0 {name=CIp2 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 2750 4370 0 0 {name=l_CIp2_c0 lab=sump}
+C {lab_pin.sym} 2750 4430 0 0 {name=l_CIp2_c1 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 2850 4400 0 0 {name=CIp3 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 2850 4370 0 0 {name=l_CIp3_c0 lab=sump}
+C {lab_pin.sym} 2850 4430 0 0 {name=l_CIp3_c1 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 2950 4400 0 0 {name=CIp4 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 2950 4370 0 0 {name=l_CIp4_c0 lab=sump}
+C {lab_pin.sym} 2950 4430 0 0 {name=l_CIp4_c1 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 2650 4500 0 0 {name=CIp5 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 2650 4470 0 0 {name=l_CIp5_c0 lab=sump}
+C {lab_pin.sym} 2650 4530 0 0 {name=l_CIp5_c1 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 2750 4500 0 0 {name=CIp6 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 2750 4470 0 0 {name=l_CIp6_c0 lab=sump}
+C {lab_pin.sym} 2750 4530 0 0 {name=l_CIp6_c1 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 2850 4500 0 0 {name=CIp7 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 2850 4470 0 0 {name=l_CIp7_c0 lab=sump}
+C {lab_pin.sym} 2850 4530 0 0 {name=l_CIp7_c1 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 2950 4500 0 0 {name=CIp8 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 2950 4470 0 0 {name=l_CIp8_c0 lab=sump}
+C {lab_pin.sym} 2950 4530 0 0 {name=l_CIp8_c1 lab=outp}
+T {Ci 2 pF as eight units, bottom plate on the output} 2650 4250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1450 4700 0 0 {name=CSn1 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 1450 4670 0 0 {name=l_CSn1_c0 lab=tpn}
+C {lab_pin.sym} 1450 4730 0 0 {name=l_CSn1_c1 lab=bpn}
+C {sg13g2_pr/cap_cmim.sym} 1550 4700 0 0 {name=CSn2 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 1550 4670 0 0 {name=l_CSn2_c0 lab=tpn}
+C {lab_pin.sym} 1550 4730 0 0 {name=l_CSn2_c1 lab=bpn}
+C {sg13g2_pr/cap_cmim.sym} 1650 4700 0 0 {name=CSn3 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 1650 4670 0 0 {name=l_CSn3_c0 lab=tpn}
+C {lab_pin.sym} 1650 4730 0 0 {name=l_CSn3_c1 lab=bpn}
+C {sg13g2_pr/cap_cmim.sym} 1750 4700 0 0 {name=CSn4 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 1750 4670 0 0 {name=l_CSn4_c0 lab=tpn}
+C {lab_pin.sym} 1750 4730 0 0 {name=l_CSn4_c1 lab=bpn}
+C {sg13g2_pr/cap_cmim.sym} 1850 4700 0 0 {name=CIn1 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 1850 4670 0 0 {name=l_CIn1_c0 lab=sumn}
+C {lab_pin.sym} 1850 4730 0 0 {name=l_CIn1_c1 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 1950 4700 0 0 {name=CIn2 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 1950 4670 0 0 {name=l_CIn2_c0 lab=sumn}
+C {lab_pin.sym} 1950 4730 0 0 {name=l_CIn2_c1 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 2050 4700 0 0 {name=CIn3 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 2050 4670 0 0 {name=l_CIn3_c0 lab=sumn}
+C {lab_pin.sym} 2050 4730 0 0 {name=l_CIn3_c1 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 2150 4700 0 0 {name=CIn4 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 2150 4670 0 0 {name=l_CIn4_c0 lab=sumn}
+C {lab_pin.sym} 2150 4730 0 0 {name=l_CIn4_c1 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 1850 4800 0 0 {name=CIn5 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 1850 4770 0 0 {name=l_CIn5_c0 lab=sumn}
+C {lab_pin.sym} 1850 4830 0 0 {name=l_CIn5_c1 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 1950 4800 0 0 {name=CIn6 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 1950 4770 0 0 {name=l_CIn6_c0 lab=sumn}
+C {lab_pin.sym} 1950 4830 0 0 {name=l_CIn6_c1 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 2050 4800 0 0 {name=CIn7 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 2050 4770 0 0 {name=l_CIn7_c0 lab=sumn}
+C {lab_pin.sym} 2050 4830 0 0 {name=l_CIn7_c1 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 2150 4800 0 0 {name=CIn8 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 2150 4770 0 0 {name=l_CIn8_c0 lab=sumn}
+C {lab_pin.sym} 2150 4830 0 0 {name=l_CIn8_c1 lab=outn}
 T {Ib 10 uA in, 0.80 < 0.88 < 0.95 V at ib} -600 400 0 0 0.25 0.25 {}
 T {Bias nodes over corners, lowest < tt < highest, 10 uA into ib} -600 460 0 0 0.25 0.25 {}
 T {vbp: 2.00 < 2.39 < 2.79 V} -600 500 0 0 0.2 0.2 {}
