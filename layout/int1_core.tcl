@@ -60,8 +60,11 @@ set n sg13_hv_nmos
 set p sg13_hv_pmos
 
 # NMOS rows
-set sinks [weave ABBAABBAABBA [unit $n 9.92 4 2 avss foldp ib] [unit $n 9.92 4 2 avss foldn ib]]
-set row_sinks [concat [dummy $n 9.92 4 avss] $sinks [dummy $n 9.92 4 avss]]
+set msp [unit $n 9.92 4 2 avss foldp ib]
+set msn [unit $n 9.92 4 2 avss foldn ib]
+set nd [dummy $n 9.92 4 avss]
+set row_sinks1 [concat $nd [weave ABBAAB $msp $msn] $nd]
+set row_sinks2 [concat $nd [weave BAABBA $msp $msn] $nd]
 set row_nbias [concat \
     [unit $n 10 4 1 ib avss ib] [unit $n 10 4 1 vbp avss ib] [unit $n 10 4 1 vcasp avss ib] \
     [unit $n 10 4 1 cmref avss ib] [unit $n 3 4 1 rn avss vcasn] [unit $n 4 1 1 vcasn rn vcasn] \
@@ -92,9 +95,9 @@ set row_pair2 [concat $pd [weave BABABABABA $m1 $m2] $pd]
 
 # Regions from the bottom: ring tap, ring net, rows
 set regions [list \
-    [list hvpsd hvpsc avss [list $row_nswitch $row_nbias $row_sinks]] \
-    [list hvnsd hvnsc avdd [list $row_top $row_casc $row_pbias $row_pswitch]] \
-    [list hvnsd hvnsc tail [list $row_pair1 $row_pair2]]]
+    [list hvpsd hvpsc avss [list $row_nswitch $row_nbias $row_sinks1 $row_sinks2]] \
+    [list hvnsd hvnsc tail [list $row_pair1 $row_pair2]] \
+    [list hvnsd hvnsc avdd [list $row_casc $row_top $row_pbias $row_pswitch]]]
 
 # Capacitor columns: unit size, units, top net, bottom net
 set columns {}
