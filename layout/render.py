@@ -22,7 +22,7 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 index = view.load_layout(gds, True)
 view.max_hier()
-layout = view.cellview(index).layout()
+view.clear_layers()
 for (layer, datatype), colour, pattern in layers:
     props = lay.LayerPropertiesNode()
     props.source = f"{layer}/{datatype}@1"
