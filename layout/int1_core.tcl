@@ -145,6 +145,15 @@ proc gate_nets {row} {
 proc strip_nets {row} {
     set nets {}
     foreach it $row {foreach k {4 5} {if {[lindex $it $k] ni $nets} {lappend nets [lindex $it $k]}}}
+    return [shield $nets]
+}
+
+# Keep avss between the two fold nodes, whose coupling slows settling
+proc shield {nets} {
+    if {"foldp" in $nets && "foldn" in $nets && "avss" in $nets} {
+        set nets [lsearch -all -inline -not -exact $nets avss]
+        set nets [linsert $nets [expr {[lsearch $nets foldp] + 1}] avss]
+    }
     return $nets
 }
 
@@ -209,15 +218,17 @@ foreach col $columns {
 set capchannel $nchannel
 set ycap [expr {[channel $y {} $capnets] + 4.0}]
 
-# Spines on Metal4, one column per net, left of the regions
+# Spines on Metal4, one column per net, left of the regions, fold nodes nearest
 set nets {}
 dict for {key ty} $tracks {
     set net [lindex $key 1]
     if {$net ni $nets} {lappend nets $net}
 }
+set nets [concat [lsearch -all -inline -not -regexp $nets {^(foldp|foldn|avss)$}] {foldp avss foldn}]
 set spinex {}
-foreach net $nets {dict set spinex $net [expr {1.0 + 1.2 * [llength [dict keys $spinex]]}]}
-set ringx [expr {2.0 + 1.2 * [llength $nets]}]
+set spine 2.0
+foreach net $nets {dict set spinex $net [expr {1.0 + $spine * [llength [dict keys $spinex]]}]}
+set ringx [expr {2.0 + $spine * [llength $nets]}]
 set x0 [expr {$ringx + 4.5}]
 
 # Leads from strips and gates down or up to their tracks
