@@ -127,7 +127,7 @@ proc device {m w l nf} {
     global cells
     set key "$m $w $l $nf"
     if {![dict exists $cells $key]} {
-        set name [magic::gencell_makecell sg13g2::$m w $w l $l nf $nf guard 0 topc 1 botc 0]
+        set name [magic::gencell_makecell sg13g2::$m w $w l $l nf $nf guard 0 topc 1 botc 0 viasrc 0 viadrn 0]
         load int1_core
         getcell $name child 0 0 parent 0 0
         set bb [box values]
@@ -232,6 +232,7 @@ set ringx [expr {2.0 + $spine * [llength $nets]}]
 set x0 [expr {$ringx + 4.5}]
 
 # Leads from strips and gates down or up to their tracks
+# Strips carry Metal1 only and take their Via1 at the lower end, to keep the fold nodes light
 set reach {}
 proc lead {net c group x yend} {
     global tracks reach
@@ -255,7 +256,9 @@ foreach pl $placed {
     set fp [expr {$l + 0.38}]
     for {set k 0} {$k <= $nf} {incr k} {
         set net [expr {$k % 2 ? $odd : $even}]
-        lead $net $below high [expr {$ox + ($k - $nf/2.0) * $fp}] [expr {$oy - $w/2.0 + 0.035}]
+        set x [expr {$ox + ($k - $nf/2.0) * $fp}]
+        via via1 $x [expr {$oy - $w/2.0 + 0.125}]
+        lead $net $below high $x [expr {$oy - $w/2.0 + 0.275}]
     }
     for {set k 0} {$k < $nf} {incr k} {
         lead $gate $above low [expr {$ox + ($k + 0.5 - $nf/2.0) * $fp}] [expr {$oy + $w/2.0 + 0.125}]
