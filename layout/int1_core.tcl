@@ -226,9 +226,13 @@ dict for {key ty} $tracks {
 }
 set nets [concat [lsearch -all -inline -not -regexp $nets {^(foldp|foldn|avss)$}] {foldp avss foldn}]
 set spinex {}
-set spine 2.0
-foreach net $nets {dict set spinex $net [expr {1.0 + $spine * [llength [dict keys $spinex]]}]}
-set ringx [expr {2.0 + $spine * [llength $nets]}]
+set sx 1.0
+foreach net $nets {
+    set step [expr {$net in {foldp avss foldn} ? 2.0 : 1.2}]
+    dict set spinex $net [expr {$sx + $step - 1.2}]
+    set sx [expr {$sx + $step}]
+}
+set ringx [expr {$sx + 1.0}]
 set x0 [expr {$ringx + 4.5}]
 
 # Leads from strips and gates down or up to their tracks
