@@ -26,7 +26,7 @@ set cmfb_switches {
     SRCp p 2 0.45 cmc rstb cmref
 }
 
-# CMFB capacitors: name, side, top plate, bottom plate
+# CMFB capacitors: name, size in um, top plate, bottom plate
 set cmfb_caps {
     CCp 11.5 cmc outp
     CRp 8.2 rap rbp
@@ -34,15 +34,16 @@ set cmfb_caps {
     CCn 11.5 cmc outn
 }
 
+# Ports in the order of the subcircuit
 set ports {bpp bpn tpp tpn sump sumn gatep gaten outp outn vcm ib p1 p1b p2 p2b
     rst rstb pd pdb avdd avss cmc cmref}
 
 # Integrator capacitor unit, 1.5 fF/um2
 set cunit 12.9
 
-# Row items: model, finger w, l, fingers, even strips, odd strips, gate
-proc unit {m w l nf even odd gate {count 1}} {
-    return [lrepeat $count [list $m $w $l $nf $even $odd $gate]]
+# Make row items: model, finger w, l, fingers, even strips, odd strips, gate
+proc unit {m w l nf even odd gate} {
+    return [list [list $m $w $l $nf $even $odd $gate]]
 }
 
 # Interleave two device lists in the given order of A and B
@@ -59,7 +60,7 @@ proc dummy {m w l rail} {unit $m $w $l 1 $rail $rail $rail}
 set n sg13_hv_nmos
 set p sg13_hv_pmos
 
-# NMOS rows
+# Build the NMOS rows
 set msp [unit $n 9.92 4 2 avss foldp ib]
 set msn [unit $n 9.92 4 2 avss foldn ib]
 set nd [dummy $n 9.92 4 avss]
@@ -76,7 +77,7 @@ foreach {name type w l drain gate source} $cmfb_switches {
     lappend row_${type}switch {*}[unit [set $type] $w $l 1 $drain $source $gate]
 }
 
-# PMOS rows on avdd
+# Build the PMOS rows on avdd
 set row_top [concat [unit $p 20 2 15 avdd tail vbp] \
     [weave ABBA [unit $p 20 2 2 avdd topp cmc] [unit $p 20 2 2 avdd topn cmc]]]
 set row_casc [weave ABBAABBA [unit $p 12.5 1 2 topp outp vcasp] [unit $p 12.5 1 2 topn outn vcasp]]
@@ -86,20 +87,20 @@ set row_pbias [concat \
     [unit $p 1 0.45 1 vbp avdd pdb] [unit $p 1 0.45 1 vcasp avdd pdb] \
     [unit $p 1 0.45 1 cmc avdd pdb] [unit $p 1 0.45 1 cmref avdd pdb]]
 
-# Input pair, common centroid over two rows with dummies
+# Interleave the input pair over two rows, common centroid with dummies
 set m1 [unit $p 20 1 1 foldp tail gatep]
 set m2 [unit $p 20 1 1 foldn tail gaten]
 set pd [dummy $p 20 1 tail]
 set row_pair1 [concat $pd [weave ABABABABAB $m1 $m2] $pd]
 set row_pair2 [concat $pd [weave BABABABABA $m1 $m2] $pd]
 
-# Regions from the bottom: ring tap, ring net, rows
+# List the regions from the bottom: tap, tap contact, rail, rows
 set regions [list \
     [list hvpsd hvpsc avss [list $row_nswitch $row_nbias $row_sinks1 $row_sinks2]] \
     [list hvnsd hvnsc tail [list $row_pair1 $row_pair2]] \
     [list hvnsd hvnsc avdd [list $row_casc $row_top $row_pbias $row_pswitch]]]
 
-# Capacitor columns: unit size, units, top net, bottom net
+# List the capacitor columns: unit size, units, top net, bottom net
 set columns {}
 foreach side {p n} {
     set ci [list $cunit 4 sum$side out$side]
@@ -108,7 +109,7 @@ foreach side {p n} {
 }
 foreach {name size top bottom} $cmfb_caps {lappend columns [list $size 1 $top $bottom]}
 
-# Drawing helpers, in microns on the 5 nm grid
+# Draw in microns on the 5 nm grid
 proc r5 {v} {expr {round($v*200.0)/200.0}}
 proc rect {layer x1 y1 x2 y2} {
     box values [r5 $x1]um [r5 $y1]um [r5 $x2]um [r5 $y2]um
@@ -210,7 +211,7 @@ foreach region $regions {
     set y [expr {$y + 4.0}]
 }
 
-# Capacitor channel and array
+# Place the capacitor channel and array
 set capnets {}
 foreach col $columns {
     foreach net [lrange $col 2 3] {if {$net ni $capnets} {lappend capnets $net}}
@@ -218,7 +219,7 @@ foreach col $columns {
 set capchannel $nchannel
 set ycap [expr {[channel $y {} $capnets] + 4.0}]
 
-# Spines on Metal4, one column per net, left of the regions, fold nodes nearest
+# Give each net a Metal4 spine left of the regions, fold nodes nearest
 set nets {}
 dict for {key ty} $tracks {
     set net [lindex $key 1]
@@ -235,7 +236,7 @@ foreach net $nets {
 set ringx [expr {$sx + 1.0}]
 set x0 [expr {$ringx + 4.5}]
 
-# Leads from strips and gates down or up to their tracks
+# Run leads from the strips down and from the gates up to their tracks
 # Strips carry Metal1 only and take their Via1 at the lower end, to keep the fold nodes light
 set reach {}
 proc lead {net c group x yend} {
@@ -269,7 +270,7 @@ foreach pl $placed {
     }
 }
 
-# Capacitor columns: bottom plate down on Metal5, top plate down on TopMetal1
+# Bring each column down, bottom plate on Metal5 and top plate on TopMetal1
 set x $x0
 foreach col $columns {
     lassign $col size count top bottom
@@ -304,7 +305,7 @@ foreach col $columns {
     set x [expr {$cx + $half + 1.4}]
 }
 
-# Tracks on Metal3 and spines on Metal4
+# Draw the Metal3 tracks and the Metal4 spines
 set span {}
 dict for {key ty} $tracks {
     set net [lindex $key 1]
@@ -319,7 +320,7 @@ dict for {net ys} $span {
     foreach ty $ys {via via3 $sx $ty}
 }
 
-# Guard rings, 1 um taps tied to their rail where its tracks cross the left side
+# Draw the guard rings, 1 um taps tied to their rail where its tracks cross the left side
 foreach ring $rings {
     lassign $ring tap tapc rail y1 y2 c0 c1 width
     set x1 $ringx
@@ -348,7 +349,7 @@ foreach ring $rings {
     }
 }
 
-# Port labels on the first track of each port net
+# Label each port on its first track
 set index 0
 foreach net $ports {
     incr index
