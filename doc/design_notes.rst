@@ -157,3 +157,55 @@ DC bench CPU time
    included, took about 45 CPU minutes with seven running at once, and the
    whole CI run took 2727 s. This still misses the 10-minute
    allocation and the 30-minute aim of CI, and stands in the pending list.
+
+OTA1 layout
+-----------
+
+The integrator core is drawn by ``layout/int1_core.tcl`` with the kit's
+Magic device generators, and ``make layout`` writes it to
+``build/layout``. Devices stand in rows inside guard rings (a ptap ring
+on avss around the NMOS, an ntap ring on tail around the input pair and
+one on avdd around the other PMOS). Every source and drain strip runs
+down on Metal2 to a Metal3 track in the channel below its row, every
+gate runs up to a track in the channel above, and the tracks of one net
+meet on a Metal4 spine left of the rings. The input pair is common
+centroid over two rows of single 20 um fingers with a dummy at each
+end, the sinks are common centroid over two rows, and the PMOS loads
+and cascodes are interdigitated. Cs and Ci are 12.9 um cap_cmim units
+(four and eight a side, 1.007 and 2.013 pF) in mirrored columns, and
+the schematic carries the same units so that LVS compares like with
+like. The cell measures 195.2 by 345.4 um (67,471 um2).
+
+Sink fingers off the grid
+   The schematic gives MSp and MSn 119 um in 12 fingers, which is
+   9.9167 um a finger and no multiple of 10 nm. The layout draws
+   9.92 um fingers, 0.03% wide, inside the 1% that LVS allows.
+
+Latch-up tie distance
+   The first floorplan failed LU.a and LU.b (38 places), because devices
+   in the middle of a region lay more than 20 um from the guard ring.
+   A 1 um tap strip now crosses every inner channel and joins the ring,
+   so each device is within one row height of a tie.
+
+Settling slower on the extracted netlist
+   With the extracted int1_core, OTA1 settled in 74.0 ns at ss_cold
+   against 53.7 ns for the same schematic (int1_core.toml, ss_cold,
+   schematic with the capacitor units and no wire estimates). Removing
+   the wiring capacitance of the extracted netlist restored 51.9 ns, and
+   removing only that of foldp and foldn gave 56.4 ns, so the fold nodes
+   (141 fF of wiring each, 35 fF of it between the two) set the loss.
+   Three changes brought foldp to 90 fF: the two fold tracks are kept
+   apart by an avss track, their spines sit nearest the rings at 2 um
+   pitch with avss between them, and the device strips carry Metal1 only
+   and take their Via1 at the lower end instead of a Metal2 strip over
+   the whole finger. The extracted figure is now 71.2 ns at ss_cold,
+   64.3 ns at tt and 59.7 ns at ff_hot (``signoff run
+   signoff/int1_core.toml``), against the 100 ns limit.
+
+Extracted OTA1 in the modulator configuration
+   With int1_core drawn, ``signoff sim signoff/sdm.toml`` gives
+   71.2 ns settling at ss_cold, 84.8 degrees of phase margin (85.2 in
+   common mode) at ff_hot and 35.9 nV/rtHz of input noise at 8 kHz at
+   ff_hot, all on the extracted int1_core with int_sw still from its
+   schematic. The phase margin was 86.2 degrees and the noise
+   36.5 nV/rtHz on the schematic with wire estimates.
