@@ -174,7 +174,8 @@ end, the sinks are common centroid over two rows, and the PMOS loads
 and cascodes are interdigitated. Cs and Ci are 12.9 um cap_cmim units
 (four and eight a side, 1.007 and 2.013 pF) in mirrored columns, and
 the schematic carries the same units so that LVS compares like with
-like. The cell measures 195.2 by 345.4 um (67,471 um2).
+like. The cell measures about 195 by 345 um, 67,471 um2 as signoff
+reports it.
 
 Sink fingers off the grid
    The schematic gives MSp and MSn 119 um in 12 fingers, which is
@@ -185,16 +186,17 @@ Latch-up tie distance
    The first floorplan failed LU.a and LU.b (38 places), because devices
    in the middle of a region lay more than 20 um from the guard ring.
    A 1 um tap strip now crosses every inner channel and joins the ring,
-   so each device is within one row height of a tie.
+   so each device is within about one row height of a tie.
 
 Settling slower on the extracted netlist
    With the extracted int1_core, OTA1 settled in 74.0 ns at ss_cold
    against 53.7 ns for the same schematic (int1_core.toml, ss_cold,
-   schematic with the capacitor units and no wire estimates). Removing
-   the wiring capacitance of the extracted netlist restored 51.9 ns, and
+   schematic with the capacitor units and no wire estimates). Without
+   the wiring capacitance the extracted netlist gave 51.9 ns, and
    removing only that of foldp and foldn gave 56.4 ns, so the fold nodes
-   (141 fF of wiring each, 35 fF of it between the two) set the loss.
-   Three changes brought foldp to 90 fF: the two fold tracks are kept
+   (141 and 131 fF of wiring, 35 fF of it between the two) set the loss.
+   Three changes brought foldp to 89 fF and foldn to 81 fF (14 fF
+   between them): the two fold tracks are kept
    apart by an avss track, their spines sit nearest the rings at 2 um
    pitch with avss between them, and the device strips carry Metal1 only
    and take their Via1 at the lower end instead of a Metal2 strip over
