@@ -1,4 +1,4 @@
-sdm_core wake-up from power-down, rst held high
+sdm_core wake-up from power-down through the release of rst
 .include spice/sdm_core.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -25,12 +25,13 @@ rinp inp_s inp 1k
 vinn inn_s 0 pwl(0 0 100n 0 600n 1.5)
 rinn inn_s inn 1k
 
-* clock from the end of the supply ramp, pd falls after its second edge, rst stays high
+* sequencer timing: pd falls 2 ns after a clk edge (cycle 0), rst
+* follows ten cycles later
 vclk clk_s 0 pulse(0 {dvdd} {start+3*period} 1n 1n {period/2-1n} {period})
 rclk clk_s clk 50
 vpd pd_s 0 pwl(0 0 100n {dvdd} {start+4*period+2n} {dvdd} {start+4*period+3n} 0)
 rpd pd_s pd 50
-vrst rst_s 0 pwl(0 0 100n {dvdd})
+vrst rst_s 0 pwl(0 0 100n {dvdd} {start+14*period+2n} {dvdd} {start+14*period+3n} 0)
 rrst rst_s rst 50
 
 xdut inp inn refp refn clk pd rst dout avdd 0 dvdd 0 sdm_core
@@ -39,65 +40,126 @@ cdout dout 0 50f
 * KLU: Sparse 1.3 takes ten times longer to factor at -20 C
 .options klu
 
-.tran 5n {start+17*period}
+.tran 5n {start+25*period}
 
 .control
-save xdut.ib1 xdut.ib2 xdut.vcm xdut.v1p xdut.v1n xdut.v2p xdut.v2n
+save xdut.ib1 xdut.ib2 xdut.vcm xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.cmc1 xdut.cmc2
 run
+rusage all
 
-* sample each level at the end of phase 2, one sample a cycle, so that
-* the switching ripple of a running clock does not count as unsettled
-let release = 10n + 4 * 244.140625n + 2n
-let cycles = 13
+* sample each node at the end of phase 2, once a cycle, so that the
+* switching ripple of a running clock does not count as unsettled
+let period = 244.140625n
+let release = 10n + 4 * period + 2n
+let rst_fall = 10n + 14 * period + 2n
+let cycles = 20
 let when = vector(cycles)
 let s_ib1 = vector(cycles)
 let s_ib2 = vector(cycles)
+let s_vcm = vector(cycles)
 let s_cm1 = vector(cycles)
 let s_cm2 = vector(cycles)
-let s_vcm = vector(cycles)
+let s_cmc1 = vector(cycles)
+let s_cmc2 = vector(cycles)
 let k = 0
 while k < cycles
-  let ts = 10n + (5 + k) * 244.140625n - 3n
+  let ts = 10n + (5 + k) * period - 3n
   let when[k] = ts
   meas tran a find v(xdut.ib1) at=$&ts
   let s_ib1[k] = a
   meas tran a find v(xdut.ib2) at=$&ts
   let s_ib2[k] = a
+  meas tran a find v(xdut.vcm) at=$&ts
+  let s_vcm[k] = a
   meas tran a find v(xdut.v1p) at=$&ts
   meas tran b find v(xdut.v1n) at=$&ts
   let s_cm1[k] = (a + b) / 2
   meas tran a find v(xdut.v2p) at=$&ts
   meas tran b find v(xdut.v2n) at=$&ts
   let s_cm2[k] = (a + b) / 2
-  meas tran a find v(xdut.vcm) at=$&ts
-  let s_vcm[k] = a
+  meas tran a find v(xdut.cmc1) at=$&ts
+  let s_cmc1[k] = a
+  meas tran a find v(xdut.cmc2) at=$&ts
+  let s_cmc2[k] = a
   let k = k + 1
 end
 
-* bands: 0.33 mV on a bias diode is 1% of its current up to 30 /V of gm/Id,
-* 15 mV on a common mode is 1% of 1.5 V
+* take each running value from the last sample; 0.33 mV on a bias diode
+* is 1% of its current up to 30 /V of gm/Id, 15 mV is 1% of 1.5 V
 let last = cycles - 1
-let bad = 0 * when
-let bad = bad + (abs(s_ib1 - s_ib1[last]) gt 0.33m)
-let bad = bad + (abs(s_ib2 - s_ib2[last]) gt 0.33m)
-let bad = bad + (abs(s_cm1 - s_cm1[last]) gt 15m)
-let bad = bad + (abs(s_cm2 - s_cm2[last]) gt 15m)
-let bad = bad + (abs(s_vcm - s_vcm[last]) gt 15m)
-let settled = when[0]
+let d_ib1 = abs(s_ib1 - s_ib1[last])
+let d_ib2 = abs(s_ib2 - s_ib2[last])
+let d_vcm = abs(s_vcm - s_vcm[last])
+let d_cm1 = abs(s_cm1 - s_cm1[last])
+let d_cm2 = abs(s_cm2 - s_cm2[last])
+let d_cmc1 = abs(s_cmc1 - s_cmc1[last])
+let d_cmc2 = abs(s_cmc2 - s_cmc2[last])
+let bad = (d_ib1 gt 0.33m) + (d_ib2 gt 0.33m) + (d_vcm gt 15m)
+let bad = bad + (d_cm1 gt 15m) + (d_cm2 gt 15m) + (d_cmc1 gt 15m) + (d_cmc2 gt 15m)
+
+* settle before the release, last excursion after it
+let settled_before = when[0]
+let excursion_after = 0
 let k = 0
 while k < last
   if bad[k] gt 0
-    let settled = when[k + 1]
+    if when[k] lt rst_fall
+      let settled_before = when[k + 1]
+    else
+      let excursion_after = when[k + 1]
+    end
   end
   let k = k + 1
 end
-print s_ib1[last] s_ib2[last] s_cm1[last] s_cm2[last] s_vcm[last]
+let settled = settled_before
+if excursion_after gt settled
+  let settled = excursion_after
+end
+
+* worst deviation after the release, mV
+let first_after = 0
+let k = 0
+while k < cycles
+  if when[k] lt rst_fall
+    let first_after = k + 1
+  end
+  let k = k + 1
+end
+let after_vcm_mv = vecmax(d_vcm[first_after,last]) * 1e3
+let after_cm1_mv = vecmax(d_cm1[first_after,last]) * 1e3
+let after_cm2_mv = vecmax(d_cm2[first_after,last]) * 1e3
+let after_cmc1_mv = vecmax(d_cmc1[first_after,last]) * 1e3
+let after_cmc2_mv = vecmax(d_cmc2[first_after,last]) * 1e3
+let cm1_err_mv = (s_cm1[last] - s_vcm[last]) * 1e3
+let cm2_err_mv = (s_cm2[last] - s_vcm[last]) * 1e3
+print s_ib1[last] s_ib2[last] s_vcm[last] s_cm1[last] s_cm2[last] s_cmc1[last] s_cmc2[last]
+let dev_ib1_mv = d_ib1 * 1e3
+let dev_ib2_mv = d_ib2 * 1e3
+let dev_vcm_mv = d_vcm * 1e3
+let dev_cm1_mv = d_cm1 * 1e3
+let dev_cm2_mv = d_cm2 * 1e3
+let dev_cmc1_mv = d_cmc1 * 1e3
+let dev_cmc2_mv = d_cmc2 * 1e3
+print dev_ib1_mv dev_ib2_mv dev_vcm_mv dev_cm1_mv
+print dev_cm2_mv dev_cmc1_mv dev_cmc2_mv
+print after_vcm_mv after_cm1_mv after_cm2_mv after_cmc1_mv after_cmc2_mv
+* common mode against vcm at the end of phase 1 too, where the CMFB samples it
+let ts1 = when[last] - period / 2
+meas tran a find v(xdut.v1p) at=$&ts1
+meas tran b find v(xdut.v1n) at=$&ts1
+let cm1_p1_err_mv = ((a + b) / 2 - s_vcm[last]) * 1e3
+meas tran a find v(xdut.v2p) at=$&ts1
+meas tran b find v(xdut.v2n) at=$&ts1
+let cm2_p1_err_mv = ((a + b) / 2 - s_vcm[last]) * 1e3
+print cm1_err_mv cm2_err_mv cm1_p1_err_mv cm2_p1_err_mv
 
 * add the worst en-to-pd delay of the sequencer: en just after an edge,
 * two synchronizer flops and the first gated edge, three cycles in all
+let settle_before_us = (settled_before - release) * 1e6
 let wake_from_pd_us = (settled - release) * 1e6
-let wake_us = (settled - release + 3 * 244.140625n) * 1e6
-print wake_from_pd_us
-print wake_us
+let wake_us = (settled - release + 3 * period) * 1e6
+let wake_margin_pct = (2 - wake_us) / 2 * 100
+print settle_before_us wake_from_pd_us
+print wake_us wake_margin_pct
 .endc
 .end

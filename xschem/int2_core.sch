@@ -191,10 +191,10 @@ C {sg13g2_pr/cap_cmim.sym} 1600 900 0 0 {name=CCp model=cap_cmim w=8.2u l=8.2u m
 C {lab_pin.sym} 1600 870 0 0 {name=l_CCp_c0 lab=cmc}
 C {lab_pin.sym} 1600 930 0 0 {name=l_CCp_c1 lab=outp}
 T {sense cap 100 fF} 1640 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 900 0 0 {name=CRp model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 900 0 0 {name=CRp model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 870 0 0 {name=l_CRp_c0 lab=rap}
 C {lab_pin.sym} 2000 930 0 0 {name=l_CRp_c1 lab=rbp}
-T {refresh cap 50 fF} 2040 940 0 0 0.2 0.2 {}
+T {refresh cap 100 fF, CR/CC 1, halves the error of the switch charge} 2040 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 900 0 0 {name=SApn l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 870 0 0 {name=l_SApn_D lab=rbp}
 C {lab_pin.sym} 2380 900 0 1 {name=l_SApn_G lab=p1}
@@ -206,12 +206,7 @@ C {lab_pin.sym} 2820 930 0 0 {name=l_SApp_D lab=rbp}
 C {lab_pin.sym} 2780 900 0 1 {name=l_SApp_G lab=p1b}
 C {lab_pin.sym} 2820 870 0 0 {name=l_SApp_S lab=outp}
 C {lab_pin.sym} 2820 900 0 0 {name=l_SApp_B lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=SBpn l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 0 {name=l_SBpn_D lab=rap}
-C {lab_pin.sym} -20 1200 0 1 {name=l_SBpn_G lab=p1}
-C {lab_pin.sym} 20 1230 0 0 {name=l_SBpn_S lab=cmc}
-C {lab_pin.sym} 20 1200 0 0 {name=l_SBpn_B lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=SBpp l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=SBpp l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1230 0 0 {name=l_SBpp_D lab=rap}
 C {lab_pin.sym} 380 1200 0 1 {name=l_SBpp_G lab=p1b}
 C {lab_pin.sym} 420 1170 0 0 {name=l_SBpp_S lab=cmc}
@@ -221,18 +216,13 @@ C {lab_pin.sym} 820 1170 0 0 {name=l_SCpn_D lab=rbp}
 C {lab_pin.sym} 780 1200 0 1 {name=l_SCpn_G lab=p2}
 C {lab_pin.sym} 820 1230 0 0 {name=l_SCpn_S lab=vcm}
 C {lab_pin.sym} 820 1200 0 0 {name=l_SCpn_B lab=avss}
-T {recharged to vcm, cmref in phase 2} 840 1240 0 0 0.2 0.2 {}
+T {recharged to vcm, cmref in phase 2; cmref side PMOS only, see below} 840 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=SCpp l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1230 0 0 {name=l_SCpp_D lab=rbp}
 C {lab_pin.sym} 1180 1200 0 1 {name=l_SCpp_G lab=p2b}
 C {lab_pin.sym} 1220 1170 0 0 {name=l_SCpp_S lab=vcm}
 C {lab_pin.sym} 1220 1200 0 0 {name=l_SCpp_B lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1200 0 0 {name=SDpn l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1170 0 0 {name=l_SDpn_D lab=rap}
-C {lab_pin.sym} 1580 1200 0 1 {name=l_SDpn_G lab=p2}
-C {lab_pin.sym} 1620 1230 0 0 {name=l_SDpn_S lab=cmref}
-C {lab_pin.sym} 1620 1200 0 0 {name=l_SDpn_B lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1200 0 0 {name=SDpp l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1200 0 0 {name=SDpp l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1230 0 0 {name=l_SDpp_D lab=rap}
 C {lab_pin.sym} 1980 1200 0 1 {name=l_SDpp_G lab=p2b}
 C {lab_pin.sym} 2020 1170 0 0 {name=l_SDpp_S lab=cmref}
@@ -251,7 +241,7 @@ C {lab_pin.sym} 2820 1200 0 0 {name=l_SRpp_B lab=avdd}
 C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=CCn model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 0 {name=l_CCn_c0 lab=cmc}
 C {lab_pin.sym} 0 1530 0 0 {name=l_CCn_c1 lab=outn}
-C {sg13g2_pr/cap_cmim.sym} 400 1500 0 0 {name=CRn model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 1500 0 0 {name=CRn model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 1470 0 0 {name=l_CRn_c0 lab=ran}
 C {lab_pin.sym} 400 1530 0 0 {name=l_CRn_c1 lab=rbn}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 1500 0 0 {name=SAnn l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -264,12 +254,7 @@ C {lab_pin.sym} 1220 1530 0 0 {name=l_SAnp_D lab=rbn}
 C {lab_pin.sym} 1180 1500 0 1 {name=l_SAnp_G lab=p1b}
 C {lab_pin.sym} 1220 1470 0 0 {name=l_SAnp_S lab=outn}
 C {lab_pin.sym} 1220 1500 0 0 {name=l_SAnp_B lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1500 0 0 {name=SBnn l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1470 0 0 {name=l_SBnn_D lab=ran}
-C {lab_pin.sym} 1580 1500 0 1 {name=l_SBnn_G lab=p1}
-C {lab_pin.sym} 1620 1530 0 0 {name=l_SBnn_S lab=cmc}
-C {lab_pin.sym} 1620 1500 0 0 {name=l_SBnn_B lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1500 0 0 {name=SBnp l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1500 0 0 {name=SBnp l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1530 0 0 {name=l_SBnp_D lab=ran}
 C {lab_pin.sym} 1980 1500 0 1 {name=l_SBnp_G lab=p1b}
 C {lab_pin.sym} 2020 1470 0 0 {name=l_SBnp_S lab=cmc}
@@ -284,12 +269,7 @@ C {lab_pin.sym} 2820 1530 0 0 {name=l_SCnp_D lab=rbn}
 C {lab_pin.sym} 2780 1500 0 1 {name=l_SCnp_G lab=p2b}
 C {lab_pin.sym} 2820 1470 0 0 {name=l_SCnp_S lab=vcm}
 C {lab_pin.sym} 2820 1500 0 0 {name=l_SCnp_B lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=SDnn l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 0 {name=l_SDnn_D lab=ran}
-C {lab_pin.sym} -20 1800 0 1 {name=l_SDnn_G lab=p2}
-C {lab_pin.sym} 20 1830 0 0 {name=l_SDnn_S lab=cmref}
-C {lab_pin.sym} 20 1800 0 0 {name=l_SDnn_B lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1800 0 0 {name=SDnp l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1800 0 0 {name=SDnp l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1830 0 0 {name=l_SDnp_D lab=ran}
 C {lab_pin.sym} 380 1800 0 1 {name=l_SDnp_G lab=p2b}
 C {lab_pin.sym} 420 1770 0 0 {name=l_SDnp_S lab=cmref}
@@ -304,13 +284,9 @@ C {lab_pin.sym} 1220 1830 0 0 {name=l_SRnp_D lab=outn}
 C {lab_pin.sym} 1180 1800 0 1 {name=l_SRnp_G lab=rstb}
 C {lab_pin.sym} 1220 1770 0 0 {name=l_SRnp_S lab=vcm}
 C {lab_pin.sym} 1220 1800 0 0 {name=l_SRnp_B lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1800 0 0 {name=SRCn l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1770 0 0 {name=l_SRCn_D lab=cmc}
-C {lab_pin.sym} 1580 1800 0 1 {name=l_SRCn_G lab=rst}
-C {lab_pin.sym} 1620 1830 0 0 {name=l_SRCn_S lab=cmref}
-C {lab_pin.sym} 1620 1800 0 0 {name=l_SRCn_B lab=avss}
 T {reset presets the sense caps} 1640 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1800 0 0 {name=SRCp l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cmc and cmref sit at 2.0 to 2.8 V, where an NMOS hardly conducts and its charge never cancels the PMOS charge, so the switches there are single 0.5 um PMOS} 1640 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1800 0 0 {name=SRCp l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1830 0 0 {name=l_SRCp_D lab=cmc}
 C {lab_pin.sym} 1980 1800 0 1 {name=l_SRCp_G lab=rstb}
 C {lab_pin.sym} 2020 1770 0 0 {name=l_SRCp_S lab=cmref}

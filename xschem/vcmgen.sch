@@ -13,29 +13,29 @@ C {ipin.sym} -400 -480 0 0 {name=p4 lab=pd}
 C {ipin.sym} -400 -440 0 0 {name=p5 lab=pdb}
 C {iopin.sym} -400 -400 0 0 {name=p6 lab=avdd}
 C {iopin.sym} -400 -360 0 0 {name=p7 lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=MSW l=0.45u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=MSW l=0.45u w=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 1 {name=l8 sig_type=std_logic lab=refp}
 C {lab_pin.sym} -20 -500 0 0 {name=l9 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 20 -470 0 1 {name=l10 sig_type=std_logic lab=top}
 C {lab_pin.sym} 20 -500 0 1 {name=l11 sig_type=std_logic lab=refp}
-T {opens the divider from refp while pd is high, Ron about 0.2 kOhm} 60 -520 0 0 0.2 0.2 {}
-T {Divider, 4 x 10 kOhm, 25 uA from refp} 300 -640 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 20 -380 0 0 {name=R1 w=1e-6 l=37.5u model=rppd body=avss spiceprefix=X b=0 m=1}
+T {opens the divider from refp while pd is high, Ron about 0.1 kOhm} 60 -520 0 0 0.2 0.2 {}
+T {Divider, 4 x 2.5 kOhm, 100 uA from refp} 300 -640 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 20 -380 0 0 {name=R1 w=2e-6 l=18.4u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -410 0 1 {name=l12 sig_type=std_logic lab=top}
 C {lab_pin.sym} 20 -350 0 1 {name=l13 sig_type=std_logic lab=mid_p}
-T {Thevenin 10 kOhm: 25 uA, tau 0.1 us with 10 pF} 80 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 -280 0 0 {name=R2 w=1e-6 l=38.3u model=rppd body=avss spiceprefix=X b=0 m=1}
+T {Thevenin 2.5 kOhm, so vcm settles from refn in 0.3 us under the integrators' load and the reset current pulls it 5 mV at most} 80 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 -280 0 0 {name=R2 w=2e-6 l=19.2u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -310 0 1 {name=l14 sig_type=std_logic lab=mid_p}
 C {lab_pin.sym} 20 -250 0 1 {name=l15 sig_type=std_logic lab=vcm}
 T {R1 is 0.8 um shorter to absorb the switch} 80 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 -180 0 0 {name=R3 w=1e-6 l=38.3u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 -180 0 0 {name=R3 w=2e-6 l=19.2u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -210 0 1 {name=l16 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 20 -150 0 1 {name=l17 sig_type=std_logic lab=mid_n}
 T {same segments for ratio matching} 80 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 -80 0 0 {name=R4 w=1e-6 l=38.3u model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 -80 0 0 {name=R4 w=2e-6 l=19.2u model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -110 0 1 {name=l18 sig_type=std_logic lab=mid_n}
 C {lab_pin.sym} 20 -50 0 1 {name=l19 sig_type=std_logic lab=refn}
-T {vcm  1.4999 < 1.5000 < 1.5001 V} 300 -260 0 0 0.2 0.2 {}
+T {vcm  1.4997 < 1.5000 < 1.5001 V running in sdm_core} 300 -260 0 0 0.2 0.2 {}
 T {Decoupling, 4 x 2.4 pF} 600 -640 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -500 0 0 {name=C1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -530 0 1 {name=l20 sig_type=std_logic lab=vcm}
