@@ -37,13 +37,21 @@ rrst rst_s rst 50
 xdut inp inn refp refn clk pd rst dout avdd 0 dvdd 0 sdm_core
 cdout dout 0 50f
 
+* replicas of the ib diode at 10 and 10.1 uA, outside the macro, give the
+* voltage band of 1% of the bias current at this corner
+vmeas meas 0 {vdd}
+idio_lo meas dio_lo 10u
+xdio_lo dio_lo dio_lo 0 0 sg13_hv_nmos w=10u l=4u ng=1 m=1
+idio_hi meas dio_hi 10.1u
+xdio_hi dio_hi dio_hi 0 0 sg13_hv_nmos w=10u l=4u ng=1 m=1
+
 * KLU: Sparse 1.3 takes ten times longer to factor at -20 C
 .options klu
 
 .tran 5n {start+25*period}
 
 .control
-save xdut.ib1 xdut.ib2 xdut.vcm xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.cmc1 xdut.cmc2
+save dio_lo dio_hi xdut.ib1 xdut.ib2 xdut.vcm xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.cmc1 xdut.cmc2
 run
 rusage all
 
@@ -84,17 +92,46 @@ while k < cycles
   let k = k + 1
 end
 
-* take each running value from the last sample; 0.33 mV on a bias diode
-* is 1% of its current up to 30 /V of gm/Id, 15 mV is 1% of 1.5 V
+* the mid-scale input gives the loop a two-cycle idle pattern, so each
+* sample is judged against the running sample of the same parity
 let last = cycles - 1
-let d_ib1 = abs(s_ib1 - s_ib1[last])
-let d_ib2 = abs(s_ib2 - s_ib2[last])
-let d_vcm = abs(s_vcm - s_vcm[last])
-let d_cm1 = abs(s_cm1 - s_cm1[last])
-let d_cm2 = abs(s_cm2 - s_cm2[last])
-let d_cmc1 = abs(s_cmc1 - s_cmc1[last])
-let d_cmc2 = abs(s_cmc2 - s_cmc2[last])
-let bad = (d_ib1 gt 0.33m) + (d_ib2 gt 0.33m) + (d_vcm gt 15m)
+let r_ib1 = vector(cycles)
+let r_ib2 = vector(cycles)
+let r_vcm = vector(cycles)
+let r_cm1 = vector(cycles)
+let r_cm2 = vector(cycles)
+let r_cmc1 = vector(cycles)
+let r_cmc2 = vector(cycles)
+let k = 0
+while k < cycles
+  let j = last - 1
+  if (last - k) % 2 eq 0
+    let j = last
+  end
+  let r_ib1[k] = s_ib1[j]
+  let r_ib2[k] = s_ib2[j]
+  let r_vcm[k] = s_vcm[j]
+  let r_cm1[k] = s_cm1[j]
+  let r_cm2[k] = s_cm2[j]
+  let r_cmc1[k] = s_cmc1[j]
+  let r_cmc2[k] = s_cmc2[j]
+  let k = k + 1
+end
+let d_ib1 = abs(s_ib1 - r_ib1)
+let d_ib2 = abs(s_ib2 - r_ib2)
+let d_vcm = abs(s_vcm - r_vcm)
+let d_cm1 = abs(s_cm1 - r_cm1)
+let d_cm2 = abs(s_cm2 - r_cm2)
+let d_cmc1 = abs(s_cmc1 - r_cmc1)
+let d_cmc2 = abs(s_cmc2 - r_cmc2)
+
+* 1% of the bias current on the ib diodes, from the replica pair at this
+* corner; 15 mV (1% of 1.5 V) on every other node
+let band_ib = v(dio_hi) - v(dio_lo)
+let band_ib = band_ib[length(band_ib) - 1]
+let band_ib_mv = band_ib * 1e3
+print band_ib_mv
+let bad = (d_ib1 gt band_ib) + (d_ib2 gt band_ib) + (d_vcm gt 15m)
 let bad = bad + (d_cm1 gt 15m) + (d_cm2 gt 15m) + (d_cmc1 gt 15m) + (d_cmc2 gt 15m)
 
 * settle before the release, last excursion after it
