@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlist budget unit test signoff dc sine clean
+.PHONY: all netlist budget unit test signoff dc sine crossings clean
 
 all: netlist
 
@@ -49,6 +49,10 @@ dc: netlist
 # one period of a 4 kHz sine at -3 dBFS, 1024 cycles
 sine: netlist
 	signoff sim benches/long.toml sine --corner $(or $(CORNER),tt) --samples 0
+
+# shortest bench of each cell at the crossings of the ranges, outside CI
+crossings: netlist
+	$(PYTHON) benches/crossings.py $(CROSSINGS_ARGS)
 
 clean:
 	rm -rf build

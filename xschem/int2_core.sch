@@ -227,13 +227,13 @@ C {lab_pin.sym} 2020 1230 0 0 {name=l_SDpp_D lab=rap}
 C {lab_pin.sym} 1980 1200 0 1 {name=l_SDpp_G lab=p2b}
 C {lab_pin.sym} 2020 1170 0 0 {name=l_SDpp_S lab=cmref}
 C {lab_pin.sym} 2020 1200 0 0 {name=l_SDpp_B lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1200 0 0 {name=SRpn l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1200 0 0 {name=SRpn l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1170 0 0 {name=l_SRpn_D lab=outp}
 C {lab_pin.sym} 2380 1200 0 1 {name=l_SRpn_G lab=rst}
 C {lab_pin.sym} 2420 1230 0 0 {name=l_SRpn_S lab=vcm}
 C {lab_pin.sym} 2420 1200 0 0 {name=l_SRpn_B lab=avss}
-T {reset holds output at vcm} 2440 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1200 0 0 {name=SRpp l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {reset holds output at vcm; 4x wider so the OTA start-up current drops under 2 mV} 2440 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1200 0 0 {name=SRpp l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 1230 0 0 {name=l_SRpp_D lab=outp}
 C {lab_pin.sym} 2780 1200 0 1 {name=l_SRpp_G lab=rstb}
 C {lab_pin.sym} 2820 1170 0 0 {name=l_SRpp_S lab=vcm}
@@ -274,12 +274,12 @@ C {lab_pin.sym} 420 1830 0 0 {name=l_SDnp_D lab=ran}
 C {lab_pin.sym} 380 1800 0 1 {name=l_SDnp_G lab=p2b}
 C {lab_pin.sym} 420 1770 0 0 {name=l_SDnp_S lab=cmref}
 C {lab_pin.sym} 420 1800 0 0 {name=l_SDnp_B lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1800 0 0 {name=SRnn l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1800 0 0 {name=SRnn l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1770 0 0 {name=l_SRnn_D lab=outn}
 C {lab_pin.sym} 780 1800 0 1 {name=l_SRnn_G lab=rst}
 C {lab_pin.sym} 820 1830 0 0 {name=l_SRnn_S lab=vcm}
 C {lab_pin.sym} 820 1800 0 0 {name=l_SRnn_B lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1800 0 0 {name=SRnp l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1800 0 0 {name=SRnp l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1830 0 0 {name=l_SRnp_D lab=outn}
 C {lab_pin.sym} 1180 1800 0 1 {name=l_SRnp_G lab=rstb}
 C {lab_pin.sym} 1220 1770 0 0 {name=l_SRnp_S lab=vcm}

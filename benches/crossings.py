@@ -1,0 +1,105 @@
+"""Crossings of the ranges"""
+import argparse
+import concurrent.futures
+import pathlib
+import re
+import subprocess
+import sys
+
+CONFIG = "benches/crossings.toml"
+OUT = pathlib.Path("build/crossings")
+
+RANGES = ["ss_cold_3v6", "ss_hot_3v6", "ff_cold_3v0", "ff_hot_3v0", "ff_hot_wcs", "ss_cold_bcs"]
+SHORTEST = ["startup", "vcm_kick", "ota1_settle", "ota2_loop", "cmp_delay", "cmp_hyst",
+            "clk_gap", "lvl_up", "lvl_dn", "pd", "wakeup"]
+NO_DVDD = [("pd", "ff_hot_nodvdd"), ("pd", "ss_cold_nodvdd"),
+           ("startup", "ff_hot_nodvdd"), ("startup", "ss_cold_nodvdd")]
+
+ROW = re.compile(r"^(row|goal) (\S+), (.*?): (\S+) (\S*) ?\((.*)\) at (\S+)$")
+
+
+def plan(benches, corners):
+    runs = [(bench, corner) for corner in RANGES for bench in SHORTEST]
+    runs += NO_DVDD
+    return [(b, c) for b, c in runs
+            if (not benches or b in benches) and (not corners or c in corners)]
+
+
+def simulate(bench, corner):
+    folder = OUT / bench / corner
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner,
+               "--samples", "0", "--out", str(folder)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (OUT / bench / f"{corner}.log").write_text(log)
+    return bench, corner, done.returncode, log
+
+
+def judged(log):
+    rows = []
+    for line in log.splitlines():
+        match = ROW.match(line.strip())
+        if match:
+            kind, name, status, value, unit, limit, _ = match.groups()
+            rows.append((name, value, unit, limit, status))
+    return rows
+
+
+def figures(bench, log):
+    for line in log.splitlines():
+        if line.startswith(f"{bench} "):
+            return line.split(":", 1)[1].strip()
+    return ""
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bench", action="append", help="run only this bench (repeatable)")
+    parser.add_argument("--corner", action="append", help="run only this crossing (repeatable)")
+    parser.add_argument("--jobs", type=int, default=2, help="simulations at once, at most 2")
+    args = parser.parse_args()
+
+    runs = plan(args.bench, args.corner)
+    if not runs:
+        sys.exit("crossings: nothing to run")
+    jobs = max(1, min(args.jobs, 2))
+    print(f"crossings: {len(runs)} runs, {jobs} at once, config {CONFIG}", flush=True)
+
+    results = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        pending = [pool.submit(simulate, bench, corner) for bench, corner in runs]
+        for future in concurrent.futures.as_completed(pending):
+            bench, corner, code, log = future.result()
+            rows = judged(log)
+            state = "failed to run" if code and not rows else "done"
+            print(f"  {bench} at {corner}: {state}", flush=True)
+            results.append((bench, corner, code, log, rows))
+
+    # print the table of judged figures, then the unjudged ones
+    order = {run: index for index, run in enumerate(runs)}
+    results.sort(key=lambda item: order[(item[0], item[1])])
+    lines = ["| Bench | Crossing | Row or goal | Figure | Limit | Status |",
+             "|---|---|---|---|---|---|"]
+    failed = 0
+    for bench, corner, code, log, rows in results:
+        if not rows:
+            failed += 1
+            lines.append(f"| {bench} | {corner} | | {figures(bench, log) or 'no figure'} | | did not run (exit {code}) |")
+        for name, value, unit, limit, status in rows:
+            if "missed" in status:
+                failed += 1
+            lines.append(f"| {bench} | {corner} | {name} | {value} {unit} | {limit} | {status} |")
+    table = "\n".join(lines)
+    print(table)
+    (OUT / "table.md").write_text(table + "\n")
+
+    print("figures of each run:")
+    for bench, corner, code, log, rows in results:
+        print(f"  {bench} at {corner}: {figures(bench, log)}")
+    print(f"crossings: {failed} rows missed or runs failed, table in {OUT / 'table.md'}")
+    sys.exit(1 if failed else 0)
+
+
+if __name__ == "__main__":
+    main()
