@@ -157,3 +157,60 @@ DC bench CPU time
    included, took about 45 CPU minutes with seven running at once, and the
    whole CI run took 2727 s. This still misses the 10-minute
    allocation and the 30-minute aim of CI, and stands in the pending list.
+
+Wake-up through the release of rst
+----------------------------------
+
+These figures come from the schematic, through ``signoff sim signoff/sdm.toml
+wakeup --corner CORNER``, with rst released ten cycles after pd. Each node is
+sampled at the end of phase 2, once a cycle.
+
+Output common mode under vcm in conversion
+   Once rst was released, the output common modes of the first cut sat 21.6
+   and 36.6 mV under vcm at ff_hot (9.2 and 14.0 mV at tt), and the release
+   stepped them by up to 34 mV. The frozen-switch loop benches read within
+   3 mV, because they see no switch charge. The CMFB switches on the cmc and
+   cmref side were transmission gates (1 um NMOS, 2 um PMOS). At 2.0 to
+   2.8 V the NMOS hardly conducts, so the PMOS channel charge is never
+   cancelled, and the part of it that stays on the control-node island each
+   cycle, divided by CR, is the error. Those switches (SB, SD and SRC) are
+   now single 0.5 um PMOS, and CR is doubled to 200 fF in int1_core and
+   100 fF in int2_core. At the end of phase 1, where the CMFB samples, the
+   output common modes are now within 2.6 mV of vcm at tt, ss_cold and
+   ff_hot. At the end of phase 2 they sit 3.9 and 3.5 mV under vcm at tt and
+   8.0 and 10.1 mV under at ff_hot. Doubling CR did not move the phase-2
+   figure at ff_hot, and halving SA and SC made it worse (10.9 and 15.5 mV),
+   so that part is not charge over CR. Its cause is still open.
+
+vcm slow and pulled by the reset current
+   The 10 kOhm divider carried the sampling capacitors, the CMFB capacitors
+   and the reset current of both integrators, so vcm settled 1.22 us after
+   pd at ss_cold and sat 19 mV low through reset at ff_hot. The divider is
+   now 4 x 2.5 kOhm (100 uA from refp) with an 80 um switch, and vcm moves
+   by less than 0.02 mV at the release of rst at every corner.
+
+Output reset switches too narrow
+   At ss_cold the OTA start-up current through the 1 um and 2 um reset
+   switches held the output common modes 5 mV beyond vcm 0.73 us after pd,
+   so cm1 missed its band by 0.4 mV for one more cycle and wake_us read
+   1.70 us. The switches are now 4 um and 8 um, which gives 1.46 us.
+
+Idle pattern read as unsettled
+   The mid-scale input gives the loop a two-cycle idle pattern, which moves
+   ib2 by 0.71 mV and the output common mode of OTA2 by 4 to 5 mV between
+   alternate samples at ss_cold. Judged against the last sample alone, every
+   other sample failed the old 0.33 mV bias band. Each sample is now judged
+   against the running sample of the same parity, and the bias band is 1% of
+   the current of a replica of the ib diode at that corner (1.54 mV at tt,
+   1.46 mV at ss_cold, 1.67 mV at ff_hot).
+
+=========  =======  ==================
+Corner     wake_us  Margin against 2 us
+=========  =======  ==================
+tt         1.46 us  27%
+ss_cold    1.46 us  27%
+ff_hot     1.22 us  39%
+=========  =======  ==================
+
+wake_us moves in steps of one cycle (0.244 us), because the nodes are
+sampled once a cycle.
