@@ -204,13 +204,13 @@ Idle pattern read as unsettled
    the current of a replica of the ib diode at that corner (1.54 mV at tt,
    1.46 mV at ss_cold, 1.67 mV at ff_hot).
 
-=========  =======  ==================
+=========  =======  ===================
 Corner     wake_us  Margin against 2 us
-=========  =======  ==================
+=========  =======  ===================
 tt         1.46 us  27%
 ss_cold    1.46 us  27%
 ff_hot     1.22 us  39%
-=========  =======  ==================
+=========  =======  ===================
 
 wake_us moves in steps of one cycle (0.244 us), because the nodes are
 sampled once a cycle.
