@@ -5,6 +5,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import tomllib
 
 CONFIG = "benches/crossings.toml"
 OUT = pathlib.Path("build/crossings")
@@ -15,7 +16,7 @@ SHORTEST = ["startup", "vcm_kick", "ota1_settle", "ota2_loop", "cmp_delay", "cmp
 NO_DVDD = [("pd", "ff_hot_nodvdd"), ("pd", "ss_cold_nodvdd"),
            ("startup", "ff_hot_nodvdd"), ("startup", "ss_cold_nodvdd")]
 
-ROW = re.compile(r"^(row|goal) (\S+), (.*?): (\S+) (\S*) ?\((.*)\) at (\S+)$")
+ROW = re.compile(r"^(row|goal) (\S+), (.*?): (\S+) (\S*) ?\((.*?)\) at ([^;]+)(;.*)?$")
 
 
 def plan(benches, corners):
@@ -41,9 +42,30 @@ def judged(log):
     for line in log.splitlines():
         match = ROW.match(line.strip())
         if match:
-            kind, name, status, value, unit, limit, _ = match.groups()
-            rows.append((name, value, unit, limit, status))
+            kind, name, status, value, unit, limit, where, spread = match.groups()
+            note = f" at {where.split(' ', 1)[1]}" if " " in where else ""
+            rows.append((name, value, unit, limit, status + note))
     return rows
+
+
+def goals():
+    with open(CONFIG, "rb") as handle:
+        config = tomllib.load(handle)
+    targets = {}
+    for goal in config.get("goal", []):
+        bench, name = goal["figure"].split(".", 1)
+        words = []
+        if "min" in goal:
+            words.append(f"at least {goal['min']}")
+        if "max" in goal:
+            words.append(f"at most {goal['max']}")
+        targets.setdefault(bench, []).append((name, " and ".join(words)))
+    return targets
+
+
+def value(name, line):
+    match = re.search(rf"(?:^|, ){re.escape(name)}=([^,]+)", line)
+    return match.group(1) if match else "missing"
 
 
 def figures(bench, log):
@@ -57,6 +79,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bench", action="append", help="run only this bench (repeatable)")
     parser.add_argument("--corner", action="append", help="run only this crossing (repeatable)")
+    parser.add_argument("--from-logs", action="store_true",
+                        help="print the table from the logs of earlier runs, simulating nothing")
     parser.add_argument("--jobs", type=int, default=2, help="simulations at once, at most 2")
     args = parser.parse_args()
 
@@ -64,17 +88,27 @@ def main():
     if not runs:
         sys.exit("crossings: nothing to run")
     jobs = max(1, min(args.jobs, 2))
-    print(f"crossings: {len(runs)} runs, {jobs} at once, config {CONFIG}", flush=True)
+    if not args.from_logs:
+        print(f"crossings: {len(runs)} runs, {jobs} at once, config {CONFIG}", flush=True)
 
     results = []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        pending = [pool.submit(simulate, bench, corner) for bench, corner in runs]
-        for future in concurrent.futures.as_completed(pending):
-            bench, corner, code, log = future.result()
-            rows = judged(log)
-            state = "failed to run" if code and not rows else "done"
-            print(f"  {bench} at {corner}: {state}", flush=True)
-            results.append((bench, corner, code, log, rows))
+    if args.from_logs:
+        for bench, corner in runs:
+            log_file = OUT / bench / f"{corner}.log"
+            if log_file.exists():
+                log = log_file.read_text()
+                results.append((bench, corner, 0, log, judged(log)))
+            else:
+                results.append((bench, corner, "not run", "", []))
+    else:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+            pending = [pool.submit(simulate, bench, corner) for bench, corner in runs]
+            for future in concurrent.futures.as_completed(pending):
+                bench, corner, code, log = future.result()
+                rows = judged(log)
+                state = "failed to run" if code and not rows else "done"
+                print(f"  {bench} at {corner}: {state}", flush=True)
+                results.append((bench, corner, code, log, rows))
 
     # print the table of judged figures, then the unjudged ones
     order = {run: index for index, run in enumerate(runs)}
@@ -82,14 +116,22 @@ def main():
     lines = ["| Bench | Crossing | Row or goal | Figure | Limit | Status |",
              "|---|---|---|---|---|---|"]
     failed = 0
+    targets = goals()
     for bench, corner, code, log, rows in results:
-        if not rows:
+        line = figures(bench, log)
+        if not line or (code and not rows):
             failed += 1
-            lines.append(f"| {bench} | {corner} | | {figures(bench, log) or 'no figure'} | | did not run (exit {code}) |")
-        for name, value, unit, limit, status in rows:
+            reason = "not run" if code == "not run" else f"did not run (exit {code})"
+            lines.append(f"| {bench} | {corner} | | | | {reason} |")
+            continue
+        for name, figure, unit, limit, status in rows:
             if "missed" in status:
                 failed += 1
-            lines.append(f"| {bench} | {corner} | {name} | {value} {unit} | {limit} | {status} |")
+            lines.append(f"| {bench} | {corner} | {name} | {figure} {unit} | {limit} | {status} |")
+        for name, target in targets.get(bench, []):
+            lines.append(f"| {bench} | {corner} | {name} | {value(name, line)} | {target} | budget target, not judged by signoff sim |")
+        if not rows and bench not in targets:
+            lines.append(f"| {bench} | {corner} | | see the figures below | | no row or target |")
     table = "\n".join(lines)
     print(table)
     (OUT / "table.md").write_text(table + "\n")
