@@ -40,6 +40,9 @@ def simulate(bench, corner):
 def judged(log):
     rows = []
     for line in log.splitlines():
+        failed = re.match(r"^row (\S+), not measured: (.*)$", line.strip())
+        if failed:
+            rows.append((failed.group(1), "none", "", "", "missed, not measured: " + failed.group(2)[:80]))
         match = ROW.match(line.strip())
         if match:
             kind, name, status, value, unit, limit, where, spread = match.groups()
