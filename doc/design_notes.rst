@@ -214,3 +214,25 @@ ff_hot     1.22 us  39%
 
 wake_us moves in steps of one cycle (0.244 us), because the nodes are
 sampled once a cycle.
+
+Release step at fast MOS, 85 C and 3.0 V
+   At the ff_hot_3v0 crossing (ff MOS, 85 C, avdd 3.0 V, typical
+   passives) the release of rst steps the output common modes by 21.2 and
+   15.2 mV, so wake_us reads 3.66 us. Through reset, cmc sits at cmref,
+   6.4 mV away from the level that the running CMFB settles to, and the
+   current that this offset pushes through the output reset switches holds
+   vcm 10.5 mV off its running value. At the release the OTA moves its
+   outputs until cmc reaches its running level, and that move is the offset
+   multiplied by the ratio of all the capacitance on cmc to the two sense
+   capacitors. The offset is a mismatch of drain voltage between the cmref
+   diode and the top sources, which grows at the low supply. It is not
+   mended yet. A cmref replica whose drain sits where the top sources' drains
+   sit would remove it.
+
+Power-down with dvdd absent at -20 C
+   With dvdd held at 0 V, the pd bench reads 236 uA from avdd at ff and
+   -20 C, and 119 uA at ss and -20 C, while 85 C reads 0.007 uA (the ss run
+   at 85 C stopped with a time step too small at 243 ns). The pd shifter
+   settles to power-down too slowly at the cold end (lvl_pd_settle_us is
+   10.9 us at ss, -20 C and bcs passives), so the core runs through the
+   whole bench. It is not mended yet.
