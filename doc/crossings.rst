@@ -92,3 +92,50 @@ ss_cold_bcs  1.48 ns      1.29 ns      10.93 us          0.014 mV
 
 The lvlup pd default is the time that the pd shifter takes to settle to
 power-down once dvdd is absent (``lvl_pd_settle_us``).
+
+Whole core:
+
+===============  =======  ========================  ========================
+Crossing         wake_us  Release step, cm1, cm2    Common mode at phase 1
+===============  =======  ========================  ========================
+ss_cold_3v6      1.46 us  7.6, 8.2 mV               +2.1, +3.8 mV
+ss_hot_3v6       1.46 us  14.4, 11.4 mV             -4.3, -2.0 mV
+ff_cold_3v0      1.46 us  0.6, 3.5 mV               +1.4, +1.3 mV
+ff_hot_3v0       3.66 us  21.2, 15.2 mV             -5.2, -5.0 mV
+ff_hot_wcs       1.22 us  0.8, 2.4 mV               +1.6, +2.6 mV
+ss_cold_bcs      1.46 us  13.7, 10.9 mV             -3.3, -1.6 mV
+===============  =======  ========================  ========================
+
+wake_us is against at most 2 us. The release step is the largest
+deviation of each output common mode from its running value after the
+release of rst, against 15 mV. The last column is each output common mode
+against vcm at the end of phase 1, where the CMFB samples it.
+
+The pd row with dvdd at 0 V:
+
+===============  =============  =============
+Crossing         -20 C          85 C
+===============  =============  =============
+ff_hot_nodvdd    236.1 uA       0.0074 uA
+ss_cold_nodvdd   118.7 uA       not measured
+===============  =============  =============
+
+The limit is at most 2 uA. The ss run at 85 C stopped with a time step too
+small at 243 ns, and counts as a miss.
+
+Cases that fail
+---------------
+
+Two cases miss a row of the specification and stay listed until they are
+mended:
+
+- wake_us at ff_hot_3v0 (3.66 us against 2 us). The release of rst steps
+  the output common modes by 21.2 and 15.2 mV, because the cmref diode
+  sits 6.4 mV away from the level that the running CMFB needs at the low
+  supply. The release steps at ss_hot_3v6 (14.4 mV) and ss_cold_bcs
+  (13.7 mV) pass with little margin for the same reason.
+- pd_current_ua with dvdd at 0 V and -20 C (236 uA at ff, 119 uA at ss).
+  The pd shifter settles to power-down too slowly at the cold end, so the
+  core runs through the whole bench.
+
+The design notes give the cause of each.
