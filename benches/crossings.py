@@ -51,6 +51,12 @@ def judged(log):
     return rows
 
 
+def stretch_rows():
+    with open("signoff/sdm.limits.toml", "rb") as handle:
+        limits = tomllib.load(handle)
+    return {row["name"] for row in limits.get("spec", []) if row.get("stretch")}
+
+
 def goals():
     with open(CONFIG, "rb") as handle:
         config = tomllib.load(handle)
@@ -120,6 +126,7 @@ def main():
              "|---|---|---|---|---|---|"]
     failed = 0
     targets = goals()
+    stretch = stretch_rows()
     for bench, corner, code, log, rows in results:
         line = figures(bench, log)
         if not line or (code and not rows):
@@ -128,7 +135,7 @@ def main():
             lines.append(f"| {bench} | {corner} | | | | {reason} |")
             continue
         for name, figure, unit, limit, status in rows:
-            if "missed" in status:
+            if "missed" in status and name not in stretch:
                 failed += 1
             lines.append(f"| {bench} | {corner} | {name} | {figure} {unit} | {limit} | {status} |")
         for name, target in targets.get(bench, []):
