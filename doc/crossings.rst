@@ -111,6 +111,12 @@ deviation of each output common mode from its running value after the
 release of rst, against 15 mV. The last column is each output common mode
 against vcm at the end of phase 1, where the CMFB samples it.
 
+The pd row with dvdd up is met at every crossing. The pd bench sets its own
+temperatures (-20 C and 85 C), so the cold and hot crossings of one supply
+give the same figure. The worst is at 85 C: 0.0041 uA at ss and 3.6 V,
+0.043 uA at ff and 3.0 V, 0.049 uA at ff_hot_wcs and 0.0026 uA at
+ss_cold_bcs, against at most 2 uA.
+
 The pd row with dvdd at 0 V:
 
 ===============  =============  =============
