@@ -194,7 +194,7 @@ T {sense cap 200 fF} 1640 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 900 0 0 {name=CRp model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 870 0 0 {name=l_CRp_c0 lab=rap}
 C {lab_pin.sym} 2000 930 0 0 {name=l_CRp_c1 lab=rbp}
-T {refresh cap 200 fF, CR/CC 1, halves the error of the switch charge} 2040 940 0 0 0.2 0.2 {}
+T {refresh cap 200 fF, CR/CC 1, against switch charge on cmc} 2040 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 900 0 0 {name=SApn l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 870 0 0 {name=l_SApn_D lab=rbp}
 C {lab_pin.sym} 2380 900 0 1 {name=l_SApn_G lab=p1}
@@ -232,7 +232,7 @@ C {lab_pin.sym} 2420 1170 0 0 {name=l_SRpn_D lab=outp}
 C {lab_pin.sym} 2380 1200 0 1 {name=l_SRpn_G lab=rst}
 C {lab_pin.sym} 2420 1230 0 0 {name=l_SRpn_S lab=vcm}
 C {lab_pin.sym} 2420 1200 0 0 {name=l_SRpn_B lab=avss}
-T {reset holds output at vcm; 4x wider so the OTA start-up current drops under 2 mV} 2440 1240 0 0 0.2 0.2 {}
+T {reset holds output at vcm; 4 um and 8 um to cut the drop of the OTA start-up current} 2440 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1200 0 0 {name=SRpp l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 1230 0 0 {name=l_SRpp_D lab=outp}
 C {lab_pin.sym} 2780 1200 0 1 {name=l_SRpp_G lab=rstb}
