@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: all netlist layout layout_png budget unit test signoff dc sine clean
+.PHONY: all netlist layout layout_png budget unit test signoff dc sine crossings clean
 
 all: netlist
 
@@ -69,6 +69,10 @@ dc: netlist
 # one period of a 4 kHz sine at -3 dBFS, 1024 cycles
 sine: netlist
 	signoff sim benches/long.toml sine --corner $(or $(CORNER),tt) --samples 0
+
+# shortest bench of each cell at the crossings of the ranges, outside CI
+crossings: netlist
+	$(PYTHON) benches/crossings.py $(CROSSINGS_ARGS)
 
 clean:
 	rm -rf build
