@@ -4,33 +4,28 @@
 set cmfb_switches {
     SApn n 1 0.45 rbp p1 outp
     SApp p 2 0.45 rbp p1b outp
-    SBpn n 1 0.45 rap p1 cmc
-    SBpp p 2 0.45 rap p1b cmc
+    SBpp p 0.5 0.45 rap p1b cmc
     SCpn n 1 0.45 rbp p2 vcm
     SCpp p 2 0.45 rbp p2b vcm
-    SDpn n 1 0.45 rap p2 cmref
-    SDpp p 2 0.45 rap p2b cmref
-    SRpn n 1 0.45 outp rst vcm
-    SRpp p 2 0.45 outp rstb vcm
+    SDpp p 0.5 0.45 rap p2b cmref
+    SRpn n 4 0.45 outp rst vcm
+    SRpp p 8 0.45 outp rstb vcm
     SAnn n 1 0.45 rbn p1 outn
     SAnp p 2 0.45 rbn p1b outn
-    SBnn n 1 0.45 ran p1 cmc
-    SBnp p 2 0.45 ran p1b cmc
+    SBnp p 0.5 0.45 ran p1b cmc
     SCnn n 1 0.45 rbn p2 vcm
     SCnp p 2 0.45 rbn p2b vcm
-    SDnn n 1 0.45 ran p2 cmref
-    SDnp p 2 0.45 ran p2b cmref
-    SRnn n 1 0.45 outn rst vcm
-    SRnp p 2 0.45 outn rstb vcm
-    SRCn n 1 0.45 cmc rst cmref
-    SRCp p 2 0.45 cmc rstb cmref
+    SDnp p 0.5 0.45 ran p2b cmref
+    SRnn n 4 0.45 outn rst vcm
+    SRnp p 8 0.45 outn rstb vcm
+    SRCp p 0.5 0.45 cmc rstb cmref
 }
 
 # CMFB capacitors: name, size in um, top plate, bottom plate
 set cmfb_caps {
     CCp 11.5 cmc outp
-    CRp 8.2 rap rbp
-    CRn 8.2 ran rbn
+    CRp 11.5 rap rbp
+    CRn 11.5 ran rbn
     CCn 11.5 cmc outn
 }
 
