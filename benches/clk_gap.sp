@@ -15,19 +15,56 @@ ryb ybs yb 50
 
 xdut clk y yb p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb avdd 0 clkgen
 
-* load each line with four int_sw gates (28 fF NMOS or 56 fF PMOS each) and 50 fF of wire, p1 also with the comparator clock
-cp1 p1 0 180f
-cp1b p1b 0 280f
-cp1d p1d 0 160f
-cp1db p1db 0 280f
-cp2 p2 0 160f
-cp2b p2b 0 280f
-cp2d p2d 0 160f
-cp2db p2db 0 280f
-cdp dp 0 160f
-cdpb dpb 0 280f
-cdn dn 0 160f
-cdnb dnb 0 280f
+* switch channels at the levels they pass in sdm_core
+vcm cm_s 0 1.5
+rcm cm_s cm 20
+vrefp rp_s 0 2.0
+rrefp rp_s rp 20
+vrefn rn_s 0 1.0
+rrefn rn_s rn 20
+
+* load each line with the gates that sdm_core hangs on it
+* p1: S2 of both int_sw, the p1 CMFB switches of both cores, the comparator tail and precharge
+xg_p1_s2 cm p1 cm 0 sg13_hv_nmos w=4u l=0.45u m=4
+xg_p1_cm cm p1 cm 0 sg13_hv_nmos w=1u l=0.45u m=8
+xg_p1_tail 0 p1 0 0 sg13_hv_nmos w=4u l=0.45u
+xg_p1_pre avdd p1 avdd avdd sg13_hv_pmos w=1u l=0.45u m=4
+xg_p1b_s2 cm p1b cm avdd sg13_hv_pmos w=8u l=0.45u m=4
+xg_p1b_cm cm p1b cm avdd sg13_hv_pmos w=2u l=0.45u m=8
+
+* p2: S3 of both int_sw and the p2 CMFB switches of both cores
+xg_p2_s3 cm p2 cm 0 sg13_hv_nmos w=4u l=0.45u m=4
+xg_p2_cm cm p2 cm 0 sg13_hv_nmos w=1u l=0.45u m=8
+xg_p2b_s3 cm p2b cm avdd sg13_hv_pmos w=8u l=0.45u m=4
+xg_p2b_cm cm p2b cm avdd sg13_hv_pmos w=2u l=0.45u m=8
+
+* delayed phase 1: S1 of both int_sw, at the input common mode
+xg_p1d cm p1d cm 0 sg13_hv_nmos w=4u l=0.45u m=4
+xg_p1db cm p1db cm avdd sg13_hv_pmos w=8u l=0.45u m=4
+
+* DAC lines: S4 and S5 of both int_sw, half on each reference
+xg_dp_p rp dp rp 0 sg13_hv_nmos w=4u l=0.45u m=2
+xg_dp_n rn dp rn 0 sg13_hv_nmos w=4u l=0.45u m=2
+xg_dpb_p rp dpb rp avdd sg13_hv_pmos w=8u l=0.45u m=2
+xg_dpb_n rn dpb rn avdd sg13_hv_pmos w=8u l=0.45u m=2
+xg_dn_p rp dn rp 0 sg13_hv_nmos w=4u l=0.45u m=2
+xg_dn_n rn dn rn 0 sg13_hv_nmos w=4u l=0.45u m=2
+xg_dnb_p rp dnb rp avdd sg13_hv_pmos w=8u l=0.45u m=2
+xg_dnb_n rn dnb rn avdd sg13_hv_pmos w=8u l=0.45u m=2
+
+* wire estimates, the same as in sdm_core; int_sw has no gate on p2d and p2db
+cw_p1 p1 0 81f
+cw_p1b p1b 0 72f
+cw_p2 p2 0 72f
+cw_p2b p2b 0 72f
+cw_p1d p1d 0 63f
+cw_p1db p1db 0 63f
+cw_dp dp 0 63f
+cw_dpb dpb 0 63f
+cw_dn dn 0 63f
+cw_dnb dnb 0 63f
+cw_p2d p2d 0 5.4f
+cw_p2db p2db 0 5.4f
 
 .tran 0.1n 1020n
 .save v(clk) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(dp) v(dpb) v(dn) v(dnb) v(hv) i(vavdd)

@@ -35,6 +35,29 @@ xint2 bp2p bp2n tp2p tp2n sum2p sum2n sum2p sum2n v2p v2n vcm ib2
 * quantizer, decided in phase 1
 xcmp v2p v2n p1 bit bit_b avdd avss comparator
 
+* clock and DAC wiring, Metal3 at 0.18 fF/um (kit RC table for OpenROAD)
+* early phases reach both int_sw copies and both cores, 400 um
+cw_p1b p1b avss 72f
+cw_p2 p2 avss 72f
+cw_p2b p2b avss 72f
+* p1 goes on to the comparator, 450 um
+cw_p1 p1 avss 81f
+* delayed and DAC lines reach both int_sw copies only, 350 um
+cw_p1d p1d avss 63f
+cw_p1db p1db avss 63f
+cw_dp dp avss 63f
+cw_dpb dpb avss 63f
+cw_dn dn avss 63f
+cw_dnb dnb avss 63f
+* int_sw has no gate on p2d and p2db, so they stop at clkgen, 30 um
+cw_p2d p2d avss 5.4f
+cw_p2db p2db avss 5.4f
+* clk_h from its shifter beside clkgen, 50 um
+cw_clk_h clk_h avss 9f
+* bit and bit_b from the comparator to clkgen and the down-shifter, 150 um
+cw_bit bit avss 27f
+cw_bit_b bit_b avss 27f
+
 * output register, launched on the falling edge of clk
 xdown bit bit_l dvdd dvss lvldn
 xreg dout dout_n clk_gb bit_l pd_n dvdd dvss sg13g2_dfrbp_1

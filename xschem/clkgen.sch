@@ -22,7 +22,7 @@ C {opin.sym} -400 20 0 0 {name=p15 lab=dnb}
 C {iopin.sym} -400 50 0 0 {name=p16 lab=avdd}
 C {iopin.sym} -400 80 0 0 {name=p17 lab=avss}
 T {two-phase non-overlapping clock with delayed phases and DAC select} -400 -620 0 0 0.3 0.3 {}
-T {loads per line: four TGs (28 fF NMOS, 56 fF PMOS gate each) plus 50 fF wire} -400 -580 0 0 0.2 0.2 {}
+T {loads: switch gates of both int_sw copies and both cores, and the wire estimates of sdm_core} -400 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MC1p l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=avdd}
@@ -470,15 +470,15 @@ C {lab_pin.sym} 860 3370 0 0 {name=l341 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 860 3430 0 0 {name=l342 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 820 3400 0 0 {name=l343 sig_type=std_logic lab=dnq}
 C {lab_pin.sym} 860 3400 0 0 {name=l344 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3600 0 0 {name=MT2p l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3600 0 0 {name=MT2pa l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3630 0 0 {name=l345 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 20 3570 0 0 {name=l346 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} -20 3600 0 0 {name=l347 sig_type=std_logic lab=p2db}
 C {lab_pin.sym} 20 3600 0 0 {name=l348 sig_type=std_logic lab=avdd}
-T {senses the last line to turn off} -60 3645 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 280 3600 0 0 {name=MT2n l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {senses the last lines to turn off: p2db and the DAC lines, which carry more load} -60 3645 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 3600 0 0 {name=MT2na l=0.45u w=1.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 3570 0 0 {name=l349 sig_type=std_logic lab=f2}
-C {lab_pin.sym} 300 3630 0 0 {name=l350 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 300 3630 0 0 {name=l350 sig_type=std_logic lab=t2_a}
 C {lab_pin.sym} 260 3600 0 0 {name=l351 sig_type=std_logic lab=p2db}
 C {lab_pin.sym} 300 3600 0 0 {name=l352 sig_type=std_logic lab=avss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 3600 0 0 {name=MG20p l=2u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -542,3 +542,24 @@ C {lab_pin.sym} 1420 3770 0 0 {name=l397 sig_type=std_logic lab=f2d}
 C {lab_pin.sym} 1420 3830 0 0 {name=l398 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1380 3800 0 0 {name=l399 sig_type=std_logic lab=g2_5}
 C {lab_pin.sym} 1420 3800 0 0 {name=l400 sig_type=std_logic lab=avss}
+T {three-input NAND, stack widened threefold} -60 4045 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 4000 0 0 {name=MT2pb l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4030 0 0 {name=l901 sig_type=std_logic lab=f2}
+C {lab_pin.sym} 20 3970 0 0 {name=l902 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} -20 4000 0 0 {name=l903 sig_type=std_logic lab=dpb}
+C {lab_pin.sym} 20 4000 0 0 {name=l904 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 4000 0 0 {name=MT2pc l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 300 4030 0 0 {name=l905 sig_type=std_logic lab=f2}
+C {lab_pin.sym} 300 3970 0 0 {name=l906 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 260 4000 0 0 {name=l907 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 300 4000 0 0 {name=l908 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 4000 0 0 {name=MT2nb l=0.45u w=1.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 3970 0 0 {name=l909 sig_type=std_logic lab=t2_a}
+C {lab_pin.sym} 580 4030 0 0 {name=l910 sig_type=std_logic lab=t2_b}
+C {lab_pin.sym} 540 4000 0 0 {name=l911 sig_type=std_logic lab=dpb}
+C {lab_pin.sym} 580 4000 0 0 {name=l912 sig_type=std_logic lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 4000 0 0 {name=MT2nc l=0.45u w=1.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 3970 0 0 {name=l913 sig_type=std_logic lab=t2_b}
+C {lab_pin.sym} 860 4030 0 0 {name=l914 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 820 4000 0 0 {name=l915 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 860 4000 0 0 {name=l916 sig_type=std_logic lab=avss}
