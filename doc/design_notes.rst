@@ -157,3 +157,106 @@ DC bench CPU time
    included, took about 45 CPU minutes with seven running at once, and the
    whole CI run took 2727 s. This still misses the 10-minute
    allocation and the 30-minute aim of CI, and stands in the pending list.
+
+DC bench run time, second round
+-------------------------------
+
+Every figure below comes from the schematic before the clock-line wire
+loads were added, on a 30-cycle cut of the dc deck (14 cycles of reset,
+16 of conversion, 30.5 cycles simulated) with ``rusage all``, run through
+``signoff sim`` with KLU. Counts are per simulated cycle. A full run takes
+about 8.9 times the CPU time of the cut.
+
+=====================================  ========  ========  =========  =======  ===========
+Setting (gear)                         Accepted  Rejected  Newton     CPU s    Bits
+=====================================  ========  ========  =========  =======  ===========
+reltol 1e-4, tt                        1032      462       158901     298      reference
+reltol 1e-4, ss_cold                   see below
+reltol 3e-4, tt                        656       278       104312     228      same
+reltol 1e-3, tt                        366       146       64706      121      same
+reltol 1e-3, itl4 = 25, tt             366       146       64706      126      same
+reltol 1e-3, ss_cold                   367       146       63516      141      same
+reltol 1e-3, tmax 2 ns, tt             424       145       69420      125      same
+reltol 1e-3, tmax 1 ns, tt             525       144       76050      164      same count
+reltol 1e-3, no 5 nH, tt               302       115       56237      121      same count
+reltol 1e-3, trtol 20, tt              stopped at 1.48 us, time step too small
+reltol 1e-3, trtol 20, tmax 2 ns, tt   stopped at 5.39 us
+reltol 1e-3, trtol 20, tmax 1 ns, tt   stopped at 2.70 us
+reltol 1e-3, trtol 20, no 5 nH, tt     stopped at 5.76 us
+=====================================  ========  ========  =========  =======  ===========
+
+"Same" means the same 16 bits as the reference. "Same count" means the
+same number of ones, with the first four bits after reset in another
+order. Over the cut, v1 peaks within 1.6 mV of the reference in every run
+that finished. Without an upper bound the step is already limited to
+5 ns, the step argument of ``.tran``.
+
+The rejected points are all truncation-error rejections. Raising itl4
+from 10 to 25 changed neither the iteration count nor the rejections, so
+no time point ever reached ten Newton iterations. The rejections follow
+from the step growing by up to two at each accepted point between edges
+that no source schedules.
+
+The NaN failure can be reproduced in seconds with reltol = 1e-3 and
+trtol = 20. Saving every node of the run that stopped at 1.48 us shows
+its cause. The clk edge came 8 ns earlier, and phase 1 waits for the
+phase-2 delay line (``f2d``), whose six L = 2 um stages switch slowly, so
+the step grew to 0.5 ns. The last three accepted steps of 0.5 ns each
+took ``g2_4``, ``g2_5`` and ``f2d`` through their edges, then ``a1`` from
+0 to 2.7 V, ``p1`` from 0 to 2.4 V and the comparator nodes ``xp`` and
+``xm`` from 3.3 to 0.85 V in single steps, and the next step returned NaN.
+The failure is a fast cascade started by a slow internal edge, so a
+bound on the step of 1 or 2 ns does not prevent it. All four runs with
+trtol = 20 stopped about 8 ns after a clk edge (one in phase 2), with
+and without the reference inductors, so the inductors are not the cause.
+
+No option setting reached the 15-minute target. Reltol = 1e-3 is the
+fastest that finishes, at about 18 CPU minutes at tt and 21 at ss_cold
+for the full run, and is the setting that lost runs before. A bound on
+the step costs time and leaves the failure mechanism in place. The
+reference inductors cost about 13% of the Newton iterations but model
+the bond wire of each reference pin, so they stay. The sign-off options
+therefore stay at gear with reltol = 1e-4 and KLU for every bench.
+
+The 256-cycle reference run at tt with these options gives 147 ones,
+-0.078 %FS, a sinc2 error of 0.0073 %FS and a v1 peak of 1.1736 V
+(``signoff sim signoff/sdm.toml dc --corner tt --samples 0``, before the
+clock-line wire loads).
+
+Clock lines
+-----------
+
+Non-overlap gap shorter than the bench showed
+   The clk_gap bench loaded every line with a fixed capacitor (p1 180 fF,
+   p2d 160 fF although int_sw has no gate on p2d), and clkgen ended phase 2
+   on ``p2db``, which drives nothing in sdm_core, while the DAC lines
+   ``dpb`` and ``dnb`` carry eight PMOS gates and switch later. Each line
+   of sdm_core now carries a wire estimate (route length at 0.18 fF/um of
+   Metal3, from the kit's RC table for OpenROAD), and the bench hangs on
+   each line the gates that sdm_core does: the switches of both int_sw
+   copies, the CMFB switches of both cores and the comparator clock, with
+   their channels at the levels they pass. With the old feedback, the
+   gap after phase 2 read 3.64 ns at ff and -20 C. The phase-2 feedback
+   is now a three-input NAND of ``p2db``, ``dpb`` and ``dnb``, which gives
+   3.72 ns there.
+
+   =================  =========  =========
+   Corner             gap12 ns   gap21 ns
+   =================  =========  =========
+   tt                 5.00       5.03
+   ss_cold            5.06       5.09
+   ss at 85 C         7.02       7.07
+   ff_hot             5.18       5.21
+   ff at -20 C        3.70       3.72
+   =================  =========  =========
+
+   The figures come from ``signoff sim signoff/sdm.toml clk_gap`` on the
+   schematic, with ``--at temp=-20,85`` for the crossings. Two rows of
+   the project's own hold both gaps between 3 and 10 ns at every corner.
+
+OTA1 settling tail
+   The settling bench took its final value 1 ns before the end of a 110 ns
+   phase, so a slow tail could not show. Phase 2 now lasts 1 us and the
+   final value is read at its end. The value at 110 ns differs from it by
+   0.05 mV at tt, 0.16 mV at ss_cold and 0.01 mV at ff_hot, and the
+   settling time to 0.1% is 54.1, 55.6 and 53.8 ns.
