@@ -171,7 +171,7 @@ about 8.9 times the CPU time of the cut.
 Setting (gear)                         Accepted  Rejected  Newton     CPU s    Bits
 =====================================  ========  ========  =========  =======  ===========
 reltol 1e-4, tt                        1032      462       158901     298      reference
-reltol 1e-4, ss_cold                   see below
+reltol 1e-4, ss_cold                   1043      466       159987     359      same
 reltol 3e-4, tt                        656       278       104312     228      same
 reltol 1e-3, tt                        366       146       64706      121      same
 reltol 1e-3, itl4 = 25, tt             366       146       64706      126      same
@@ -185,16 +185,17 @@ reltol 1e-3, trtol 20, tmax 1 ns, tt   stopped at 2.70 us
 reltol 1e-3, trtol 20, no 5 nH, tt     stopped at 5.76 us
 =====================================  ========  ========  =========  =======  ===========
 
-"Same" means the same 16 bits as the reference. "Same count" means the
-same number of ones, with the first four bits after reset in another
-order. Over the cut, v1 peaks within 1.6 mV of the reference in every run
-that finished. Without an upper bound the step is already limited to
-5 ns, the step argument of ``.tran``.
+"Same" means the same 16 bits as the reference at tt. "Same count" means
+the same number of ones, with the first four bits after reset in another
+order. Over the cut, v1 peaks within 1.6 mV of the reference at tt, and
+within 1.2 mV of the ss_cold run at reltol = 1e-4, in every run that
+finished. Without an upper bound the step is already limited to 5 ns, the
+step argument of ``.tran``.
 
 The rejected points are all truncation-error rejections. Raising itl4
 from 10 to 25 changed neither the iteration count nor the rejections, so
 no time point ever reached ten Newton iterations. The rejections follow
-from the step growing by up to two at each accepted point between edges
+from the step growing by up to a factor of two at each accepted point between edges
 that no source schedules.
 
 The NaN failure can be reproduced in seconds with reltol = 1e-3 and
@@ -221,7 +222,8 @@ therefore stay at gear with reltol = 1e-4 and KLU for every bench.
 The 256-cycle reference run at tt with these options gives 147 ones,
 -0.078 %FS, a sinc2 error of 0.0073 %FS and a v1 peak of 1.1736 V
 (``signoff sim signoff/sdm.toml dc --corner tt --samples 0``, before the
-clock-line wire loads).
+clock-line wire loads). It took 53 CPU minutes with two other simulations
+on the machine.
 
 Clock lines
 -----------
@@ -230,7 +232,7 @@ Non-overlap gap shorter than the bench showed
    The clk_gap bench loaded every line with a fixed capacitor (p1 180 fF,
    p2d 160 fF although int_sw has no gate on p2d), and clkgen ended phase 2
    on ``p2db``, which drives nothing in sdm_core, while the DAC lines
-   ``dpb`` and ``dnb`` carry eight PMOS gates and switch later. Each line
+   ``dpb`` and ``dnb`` carry four 8 um PMOS gates each and switch later. Each line
    of sdm_core now carries a wire estimate (route length at 0.18 fF/um of
    Metal3, from the kit's RC table for OpenROAD), and the bench hangs on
    each line the gates that sdm_core does: the switches of both int_sw
