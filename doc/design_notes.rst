@@ -164,7 +164,8 @@ DC bench run time, second round
 Every figure below comes from the schematic before the clock-line wire
 loads were added, on a 30-cycle cut of the dc deck (14 cycles of reset,
 16 of conversion, 30.5 cycles simulated) with ``rusage all``, run through
-``signoff sim`` with KLU. Counts are per simulated cycle. A full run takes
+``signoff sim`` with KLU. Accepted and rejected points are counted per
+simulated cycle, Newton iterations over the whole cut. A full run takes
 about 8.9 times the CPU time of the cut.
 
 =====================================  ========  ========  =========  =======  ===========
