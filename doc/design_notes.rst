@@ -220,6 +220,13 @@ reference inductors cost about 13% of the Newton iterations but model
 the bond wire of each reference pin, so they stay. The sign-off options
 therefore stay at gear with reltol = 1e-4 and KLU for every bench.
 
+With the clock-line wire loads and the new phase-2 feedback, the cut at
+tt takes 995 accepted and 436 rejected points a cycle and 151006 Newton
+iterations at reltol = 1e-4 (337 CPU s on a busier machine), and 380,
+150 and 66249 at reltol = 1e-3 (138 CPU s). Both give the reference bits,
+with v1 peaks of 0.9987 and 1.0011 V, so reltol = 1e-3 moves the peak by
+2.4 mV there.
+
 The 256-cycle reference run at tt with these options gives 147 ones,
 -0.078 %FS, a sinc2 error of 0.0073 %FS and a v1 peak of 1.1736 V
 (``signoff sim signoff/sdm.toml dc --corner tt --samples 0``, before the
