@@ -270,3 +270,9 @@ OTA1 settling tail
    final value is read at its end. The value at 110 ns differs from it by
    0.05 mV at tt, 0.16 mV at ss_cold and 0.01 mV at ff_hot, and the
    settling time to 0.1% is 54.1, 55.6 and 53.8 ns.
+
+   The 256-cycle dc run at tt on the loaded clock lines, at reltol = 1e-4,
+   gives the same 147 ones, -0.078 %FS and sinc2 error of 0.0073 %FS as
+   before the change, with a v1 peak of 1.1745 V against 1.1736 V. It
+   took about 54 CPU minutes. Active power at tt is 1.685 mW, and the
+   power-down current is at most 0.049 uA (ff_hot, 85 C).
