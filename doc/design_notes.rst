@@ -271,6 +271,7 @@ OTA1 settling tail
    0.05 mV at tt, 0.16 mV at ss_cold and 0.01 mV at ff_hot, and the
    settling time to 0.1% is 54.1, 55.6 and 53.8 ns.
 
+Whole modulator on the loaded lines
    The 256-cycle dc run at tt on the loaded clock lines, at reltol = 1e-4,
    gives the same 147 ones, -0.078 %FS and sinc2 error of 0.0073 %FS as
    before the change, with a v1 peak of 1.1745 V against 1.1736 V. It
