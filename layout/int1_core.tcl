@@ -75,11 +75,10 @@ foreach {name type w l drain gate source} $cmfb_switches {
 # Build the PMOS rows on avdd
 set row_top [concat [unit $p 20 2 15 avdd tail vbp] \
     [weave ABBA [unit $p 20 2 2 avdd topp cmc] [unit $p 20 2 2 avdd topn cmc]]]
-set row_casc [concat [weave ABBAABBA [unit $p 12.5 1 2 topp outp vcasp] [unit $p 12.5 1 2 topn outn vcasp]] \
-    [unit $p 12.5 1 2 topr cmref vcasp]]
+set row_casc [weave ABBAABBA [unit $p 12.5 1 2 topp outp vcasp] [unit $p 12.5 1 2 topn outn vcasp]]
 set row_pbias [concat \
     [unit $p 20 2 1 vbp avdd vbp] [unit $p 20 2 1 vcasn avdd vbp] [unit $p 20 2 1 rp avdd vcasp] \
-    [unit $p 20 2 1 topr avdd cmref] [unit $p 6 1 1 vcasp rp vcasp] \
+    [unit $p 20 2 1 cmref avdd cmref] [unit $p 6 1 1 vcasp rp vcasp] \
     [unit $p 1 0.45 1 vbp avdd pdb] [unit $p 1 0.45 1 vcasp avdd pdb] \
     [unit $p 1 0.45 1 cmc avdd pdb] [unit $p 1 0.45 1 cmref avdd pdb]]
 

@@ -171,17 +171,11 @@ C {lab_pin.sym} -20 900 0 1 {name=l_MD4_G lab=pdb}
 C {lab_pin.sym} 20 870 0 0 {name=l_MD4_S lab=avdd}
 C {lab_pin.sym} 20 900 0 0 {name=l_MD4_B lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 900 0 0 {name=MR0 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 930 0 0 {name=l_MR0_D lab=topr}
+C {lab_pin.sym} 420 930 0 0 {name=l_MR0_D lab=cmref}
 C {lab_pin.sym} 380 900 0 1 {name=l_MR0_G lab=cmref}
 C {lab_pin.sym} 420 870 0 0 {name=l_MR0_S lab=avdd}
 C {lab_pin.sym} 420 900 0 0 {name=l_MR0_B lab=avdd}
 T {cmref diode, top-source density} 440 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1050 0 0 {name=MRc l=1u w=25u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1080 0 0 {name=l_MRc_D lab=cmref}
-C {lab_pin.sym} 380 1050 0 1 {name=l_MRc_G lab=vcasp}
-C {lab_pin.sym} 420 1020 0 0 {name=l_MRc_S lab=topr}
-C {lab_pin.sym} 420 1050 0 0 {name=l_MRc_B lab=avdd}
-T {replica cascode, cascode density, so topr sits where topp and topn sit} 440 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 900 0 0 {name=MR1 l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 870 0 0 {name=l_MR1_D lab=cmref}
 C {lab_pin.sym} 780 900 0 1 {name=l_MR1_G lab=ib}
