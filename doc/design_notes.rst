@@ -291,7 +291,6 @@ Power-down with dvdd absent at -20 C
    settles to power-down too slowly at the cold end (lvl_pd_settle_us is
    10.9 us at ss, -20 C and bcs passives), so the core runs through the
    whole bench. It is not mended yet.
-=======
 DC bench run time, second round
 -------------------------------
 
@@ -411,3 +410,21 @@ Whole modulator on the loaded lines
    before the change, with a v1 peak of 1.1745 V against 1.1736 V. It
    took about 54 CPU minutes. Active power at tt is 1.685 mW, and the
    power-down current is at most 0.049 uA (ff_hot, 85 C).
+
+Cascoded cmref replica tried and withdrawn
+   A cascode of cascode density (25/1 um, gate on vcasp) under the cmref
+   diode of both integrator cores put the diode's drain where the top
+   sources' drains sit. On the schematic (``signoff sim benches/crossings.toml
+   wakeup``) it cut the release step at ff, 85 C and 3.0 V from 21.2 and
+   15.2 mV to 0.7 and 3.5 mV (wake_us 1.46 us), but raised it to 12.7 and
+   13.6 mV at tt, 23.8 and 23.4 mV at ss, -20 C and 3.6 V, 16.1 and
+   18.0 mV at ff, -20 C and 3.0 V, and 20.1 and 19.8 mV at ff_hot with wcs
+   passives, so wake_us read 3.66 us at three crossings. With the diode
+   widened from 20 to 21 um the step at ff_hot rose to 23.2 mV. The step is
+   about three times the replica error, because the gates of the top
+   sources load cmc about twice as much as the two sense capacitors, so no
+   single replica ratio holds it inside 15 mV over the crossings. The
+   cascode was withdrawn. A preset that needs no replica, for example one
+   that lets the CMFB run through reset with only the integrating
+   capacitors shorted, is the cure, and it changes the reset scheme of the
+   plan.
