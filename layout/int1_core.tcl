@@ -206,11 +206,12 @@ foreach region $regions {
     set y [expr {$y + 4.0}]
 }
 
-# Place the capacitor channel and array
+# Place the capacitor channel and array, with cmc shielded from the output tracks
 set capnets {}
 foreach col $columns {
     foreach net [lrange $col 2 3] {if {$net ni $capnets} {lappend capnets $net}}
 }
+set capnets [concat [lsearch -all -inline -not -regexp $capnets {^(cmc|rap|rbp|ran|rbn)$}] {avss cmc rap ran rbp rbn}]
 set capchannel $nchannel
 set ycap [expr {[channel $y {} $capnets] + 4.0}]
 
@@ -299,6 +300,9 @@ foreach col $columns {
     }
     set x [expr {$cx + $half + 1.4}]
 }
+
+# Run avss beside cmc as far as cmc goes, so that outn couples no more to cmc than outp
+dict set reach "$capchannel avss high" [dict get $reach "$capchannel cmc high"]
 
 # Draw the Metal3 tracks and the Metal4 spines
 set span {}
