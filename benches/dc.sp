@@ -44,7 +44,7 @@ cdout dout 0 50f
 .control
 save dout dvdd xdut.v1p xdut.v1n xdut.v2p xdut.v2n
 run
-rusage cputime
+rusage all
 
 * sample dout at each rising edge after reset
 shell rm -f bits.txt

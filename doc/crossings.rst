@@ -44,6 +44,10 @@ Results
 Every figure below is from the schematic, with the wire-load estimates of
 the cells. The runs were made with ``python3 benches/crossings.py`` on
 parts of the plan, and the tables were printed with ``--from-logs``.
+They were run on the circuit that first met the wake-up row through the
+release of rst, before the clock and DAC lines got their wire loads and
+before OTA1 was drawn, so the whole-core figures wait for a run on the
+current circuit with the extracted OTA1.
 
 Rows of the specification:
 

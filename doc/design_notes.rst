@@ -428,3 +428,19 @@ Cascoded cmref replica tried and withdrawn
    that lets the CMFB run through reset with only the integrating
    capacitors shorted, is the cure, and it changes the reset scheme of the
    plan.
+
+Release step of OTA1 on the extracted layout
+   With the drawn OTA1 in the modulator, the release of rst stepped the
+   OTA1 output common mode by 21.6, 20.5 and 23.8 mV at tt, ss_cold and
+   ff_hot, against 5.2, 2.1 and 12.6 mV on the schematic, so wake_us read
+   5.12 us (``signoff sim signoff/sdm.toml wakeup``). The extraction gave
+   cmc 15.5 fF to outn and 1.8 fF to outp, because the cmc track of the
+   capacitor channel ran beside the outn track over the whole array. The
+   CMFB then read 7% of the differential output as common mode, and the
+   differential step at the release became a common-mode step. An avss
+   track now runs between the outn and cmc tracks as far as cmc goes,
+   which leaves 2.2 and 1.8 fF. The same run then gives steps of 5.5, 4.5
+   and 9.7 mV and wake_us of 1.46, 1.70 and 1.22 us. At ss_cold the OTA2
+   output common mode misses its band by 1.2 mV one cycle longer than on
+   the schematic, which costs the 25% margin there. Output reset switches
+   twice as wide in int2_core did not move it.

@@ -168,3 +168,89 @@ Budgets
      - ota1_gain at ff, 85 C and 3.0 V, run once outside CI, keeps 73.1 dB
        at 0.8 V per side; open: the SNDR model that it feeds is not built
        yet
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a whole by one reviewer who had no part in it:
+every leaf netlist, sdm_core, every bench, the budget and the documents,
+with a wake-up run that released rst, a waveform run of the settling
+bench and a 30-cycle profile of the dc run. The topology was found sound,
+and the faults were in what the benches showed and in the run time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The wakeup bench held rst high, so the CMFB never took control and
+       the control nodes were not saved. Released at cycle 14, the output
+       common modes stepped by -34 and -46 mV at ff_hot and ran 21 and
+       35 mV under vcm, so the row failed at every corner when judged
+       against running values.
+     - the wake-up row failed unseen
+     - the bench releases rst ten cycles after pd and judges bias, vcm, both
+       output common modes and both control nodes against their running
+       values; the CMFB switches on the control-node side are single
+       0.5 um PMOS, CR is doubled, the output reset switches are 4 and
+       8 um, and the cmc track is shielded from the output tracks in the
+       OTA1 layout
+     - wake_us at every corner on the extracted OTA1: 1.46 us at tt,
+       1.70 us at ss_cold, 1.22 us at ff_hot; the 25% margin is missed at
+       ss_cold and stands in the pending list
+   * - W2
+     - vcm carried the sampling and CMFB capacitors and the reset current
+       through a 10 kOhm divider, settled 1.22 us after pd at ss_cold, and
+       the cell benches loaded vcm and the bias lines with a fraction of
+       their real load.
+     - the wake-up row without margin
+     - the divider is 2.5 kOhm (100 uA from refp) with an 80 um switch;
+       the cell-alone vcm and bias wake-up benches are removed, because the
+       wakeup bench loads both cells with their real next stages
+     - wake_us with its margin printed; at least 25% at tt and ff_hot,
+       15% at ss_cold
+   * - W3
+     - The clock lines of sdm_core carried no wire load, and the
+       non-overlap bench loaded them unlike sdm_core and sensed phase 2 on
+       an unloaded line while the DAC lines switched later.
+     - the gap figure was optimistic
+     - every clock and DAC line has a wire estimate from its route length;
+       the bench hangs the real gate list on each line; the phase-2
+       feedback is a NAND of p2db and both DAC lines
+     - clk_gap_12_ns and clk_gap_21_ns at every corner, 3.70 ns worst at
+       ff and -20 C outside CI
+   * - W4
+     - The settling bench read its final value 1 ns before the end of a
+       110 ns phase.
+     - minor
+     - phase 2 lasts 1 us and the final value is read at its end
+     - ota1_settle_ns, on the extracted OTA1 in both configurations
+   * - W5
+     - The dc run took 45 CPU minutes, so CI took 45 minutes and would
+       pass its 120-minute limit on a 2-core machine.
+     - every later run adds to a CI that misses its aim
+     - open: a second round of attempts (reltol, a bound on the step, the
+       reference inductors, Newton limits) found no setting that keeps
+       every run and reaches 15 minutes; the run takes about 53 CPU
+       minutes
+     - the analysis time of each dc run, printed by CI; the design notes
+   * - W6
+     - The recorded one-period sine came from an earlier state of the
+       circuit.
+     - the recorded figure is stale
+     - open: the 4 kHz sine takes about four times the dc run and was not
+       run again on this circuit
+     - none yet
+   * - W7
+     - No cell bench ran in CI.
+     - a cell could drift past its target with CI green
+     - each cell bench has a row at the budget's target: OTA1 gain at rest
+       and at 0.8 V per side, OTA1 and comparator offsets over 16 samples,
+       comparator decision and hysteresis, both shifters, the non-overlap
+       gap, the vcm kick and the bias swing
+     - those rows at every corner in CI
