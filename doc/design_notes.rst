@@ -174,8 +174,9 @@ end, the sinks are common centroid over two rows, and the PMOS loads
 and cascodes are interdigitated. Cs and Ci are 12.9 um cap_cmim units
 (four and eight a side, 1.007 and 2.013 pF) in mirrored columns, and
 the schematic carries the same units so that LVS compares like with
-like. The cell measures about 195 by 345 um, 67,471 um2 as signoff
-reports it.
+like. The cell measures about 202 by 352 um, 71,024 um2 as signoff
+reports it, with the CMFB switches and the cmc shield of the later
+entries below.
 
 Sink fingers off the grid
    The schematic gives MSp and MSn 119 um in 12 fingers, which is

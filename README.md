@@ -9,11 +9,12 @@ and cap_cmim capacitors, and the control logic on dvdd (1.2 V) with
 sg13g2_stdcell cells. It powers down between bursts and wakes in
 microseconds.
 
-This tree holds the first cut: every analog cell as a transistor-level
-xschem schematic, the whole modulator core (`sdm_core`) in SPICE, a bench
-for every transistor row of the specification, and the noise budget that
-sets the cell targets. The wake-up sequencer, the Python model of errors
-and noise with its FFTs, the drawn OTA1 and the datasheet are not built
+This tree holds every analog cell as a transistor-level xschem schematic,
+the whole modulator core (`sdm_core`) in SPICE, OTA1 with its CMFB and
+integrator capacitors (`int1_core`) drawn in Magic, a bench for every
+transistor row of the specification and for every cell target of the
+noise budget, and the budget itself. The wake-up sequencer, the Python
+model of errors and noise with its FFTs and the datasheet are not built
 yet. They stand in `signoff/pending`.
 
 ## Block diagram
@@ -119,19 +120,24 @@ Run the tests (unit tests, `signoff run` on each configuration in
     make test
 
 Other targets: `make budget` prints the noise budget, `make netlist`
-writes the leaf netlists from the schematics into `build/xschem`, and
-`make sine` runs one period of a 4 kHz sine at -3 dBFS (1024 cycles, about
-three hours of CPU at the typical corner; `CORNER=ff_hot make sine` at
-another corner).
+writes the leaf netlists from the schematics into `build/xschem`,
+`make layout` draws int1_core into `build/layout` (Magic, a second),
+`make layout_png` renders `doc/int1_core_layout.png` with KLayout's Python
+module (`PYTHON_EXE`), `make crossings` runs the shortest bench of each
+cell at the crossings of the ranges on the schematics, two simulations at
+a time, and `make sine` runs one period of a 4 kHz sine at -3 dBFS
+(1024 cycles, about four times the CPU of the dc run at the typical
+corner; `CORNER=ff_hot make sine` at another corner).
 
 ## Layout of the tree
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cell schematics |
+| `layout/` | the Magic script that draws int1_core, and its renderer |
 | `spice/sdm_core.spice` | the modulator core, joining the cells |
 | `benches/` | ngspice decks and their post-processing |
 | `model/` | noise budget, loop equations, bitstream figures |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `tests/` | unit tests and planted faults |
-| `doc/` | budget guide, design review, design notes |
+| `doc/` | budget guide, design review, design notes, crossings, layout picture |
