@@ -71,7 +71,7 @@ sine: netlist
 	signoff sim benches/long.toml sine --corner $(or $(CORNER),tt) --samples 0
 
 # shortest bench of each cell at the crossings of the ranges, outside CI
-crossings: netlist
+crossings: netlist layout
 	$(PYTHON) benches/crossings.py $(CROSSINGS_ARGS)
 
 clean:

@@ -97,23 +97,29 @@ ss_cold_bcs  1.48 ns      1.29 ns      10.93 us          0.014 mV
 The lvlup pd default is the time that the pd shifter takes to settle to
 power-down once dvdd is absent (``lvl_pd_settle_us``).
 
-Whole core:
+Whole core, on the current circuit with the extracted OTA1 (``python3
+benches/crossings.py --bench wakeup``, after the clock-line loads and the
+cmc shield of the layout):
 
 ===============  =======  ========================  ========================
 Crossing         wake_us  Release step, cm1, cm2    Common mode at phase 1
 ===============  =======  ========================  ========================
-ss_cold_3v6      1.46 us  7.6, 8.2 mV               +2.1, +3.8 mV
-ss_hot_3v6       1.46 us  14.4, 11.4 mV             -4.3, -2.0 mV
-ff_cold_3v0      1.46 us  0.6, 3.5 mV               +1.4, +1.3 mV
-ff_hot_3v0       3.66 us  21.2, 15.2 mV             -5.2, -5.0 mV
-ff_hot_wcs       1.22 us  0.8, 2.4 mV               +1.6, +2.6 mV
-ss_cold_bcs      1.46 us  13.7, 10.9 mV             -3.3, -1.6 mV
+ss_cold_3v6      1.46 us  9.0, 9.5 mV               +4.4, +2.9 mV
+ss_hot_3v6       1.46 us  12.4, 10.2 mV             -3.1, -2.8 mV
+ff_cold_3v0      1.46 us  5.2, 3.1 mV               -2.1, +2.2 mV
+ff_hot_3v0       3.66 us  21.1, 15.7 mV             -9.4, -4.1 mV
+ff_hot_wcs       1.46 us  4.6, 3.0 mV               +2.6, +2.4 mV
+ss_cold_bcs      1.46 us  13.6, 10.1 mV             -7.3, -2.0 mV
 ===============  =======  ========================  ========================
 
 wake_us is against at most 2 us. The release step is the largest
 deviation of each output common mode from its running value after the
 release of rst, against 15 mV. The last column is each output common mode
-against vcm at the end of phase 1, where the CMFB samples it.
+against vcm at the end of phase 1, where the CMFB samples it. The wake-up
+misses at ff, 85 C and 3.0 V, where the preset of cmc to cmref is furthest
+from the running level (the design notes give the cause), and the case
+stands in the sign-off's pending list. The other rows above were run on
+the earlier circuit described at the start of this section.
 
 The pd row with dvdd up is met at every crossing. The pd bench sets its own
 temperatures (-20 C and 85 C), so the cold and hot crossings of one supply
