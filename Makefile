@@ -54,8 +54,8 @@ signoff: netlist layout
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; \
-	echo "sign-off CPU time, user and system of the runs above:"; \
-	times | tail -n 1; \
+	times > build/signoff_times.txt; \
+	echo "sign-off CPU time, user and system of the runs above: $$(tail -n 1 build/signoff_times.txt)"; \
 	echo "open items (signoff/pending):"; \
 	cat signoff/pending; \
 	exit $$status

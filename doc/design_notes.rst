@@ -445,3 +445,14 @@ Release step of OTA1 on the extracted layout
    output common mode misses its band by 1.2 mV one cycle longer than on
    the schematic, which costs the 25% margin there. Output reset switches
    twice as wide in int2_core did not move it.
+
+OTA1 offset spread on the extracted cell
+   Over 16 samples at tt, the OTA1 offset reads 3.08 mV at 3 sigma
+   (sigma 1.05 mV) on the extracted int1_core against 2.21 mV on the
+   schematic (``signoff sim signoff/sdm.toml ota1_gain --corner tt
+   --samples 16``, with and without ``--schematic``), so the row misses
+   its 2.5 mV allocation on the drawn cell. The layout splits the input
+   pair and the sinks into single-finger devices, each with its own
+   mismatch draw, where the schematic has one multi-finger device a side.
+   The cause of the larger spread is not traced yet, and the row stands in
+   the pending list.

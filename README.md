@@ -38,45 +38,68 @@ rst --> lvlup --> rst_h (integrator and CMFB reset)                             
 
 ## Results
 
-Every figure is from the schematic (transistors with estimated wire
-loads), none from an extracted layout or from the model, which is not
-built yet. The runs are named below the table.
+Source "extracted" means that int1_core (OTA1 with its CMFB and
+integrator capacitors) is simulated from its extracted layout (capacitance
+only) and every other cell from its schematic with estimated wire loads.
+No figure comes from the model, which is not built yet. The runs are named
+below the table.
 
-| Row | Limit | Figure | Corner | Run |
-|---|---|---|---|---|
-| DC error, +0.15 V, 256 cycles | at most 0.5 %FS | -0.078 %FS (147 ones) | tt, ss_cold, ff_hot | A |
-| DC error with mismatch, four seeds | at most 0.5 %FS | -0.078 %FS each | tt | A |
-| Wake-up from en (pd plus three cycles) | at most 2 us | 1.95 us (worst), 1.70 us at tt | ss_cold | A |
-| Power-down current | at most 2 uA | 0.049 uA (worst) | ff_hot, 85 C | A |
-| Active power | at most 3.3 mW | 1.66 mW | tt | A |
-| Bias current after a supply ramp | at least 5 uA | 7.9 uA (worst), 10.0 uA at tt | ss_cold | A |
-| OTA1 settling, 0.1% of 1 V | at most 100 ns | 55.1 ns (worst) | ss_cold | A |
-| OTA1 phase margin, lower phase | at least 55 deg | 86.2 deg (worst) | ff_hot | A |
-| OTA1 CM phase margin | at least 45 deg | 88.5 deg (worst) | ss_cold | A |
-| OTA2 phase margin, lower phase | at least 55 deg | 69.5 deg (worst) | ff_hot | A |
-| OTA2 CM phase margin | at least 45 deg | 76.8 deg (worst) | ss_cold | A |
-| OTA1 input noise at 8 kHz | at most 40 nV/rtHz | 36.5 nV/rtHz (worst), 29.9 at tt | ff_hot | A |
-| OTA1 gain at rest and at 0.8 V per side | 74 and 68 dB (budget) | 78.4 and 74.2 dB; 77.6 and 73.1 dB at 3.0 V | ff_hot | C |
-| One period of 4 kHz at -3 dBFS | recorded | 512 ones as the ideal loop; sinc2 output within 0.14 %FS rms, 0.39 %FS peak; v1 from 0.71 to 2.27 V per side | tt | D |
-| Peak SNDR, model agreement, sequencer rows | | not built | | |
+| Row | Limit | Worst figure | Corner | Source | Run |
+|---|---|---|---|---|---|
+| DC error, +0.15 V, 256 cycles | at most 0.5 %FS | -0.078 %FS (147 ones) | tt, ss_cold, ff_hot | extracted | E |
+| DC error with mismatch, four samples | at most 0.5 %FS | -0.078 %FS in each | tt | extracted | E |
+| Wake-up from en, through the release of rst | at most 2 us | 1.70 us (1.46 at tt, 1.22 at ff_hot) | ss_cold | extracted | E |
+| Power-down current | at most 2 uA | 0.048 uA | ff_hot, 85 C | extracted | E |
+| Active power | at most 3.3 mW | 1.76 mW | tt | extracted | E |
+| Bias current after a supply ramp | at least 5 uA | 7.89 uA | ss_cold | schematic | E |
+| OTA1 settling, 0.1% of 1 V | at most 100 ns | 69.1 ns | ss_cold | extracted | E, F |
+| OTA1 phase margin, lower phase | at least 55 deg | 86.5 deg | ff_hot | extracted | E |
+| OTA1 CM phase margin | at least 45 deg | 81.5 deg | ss_cold | extracted | E |
+| OTA2 phase margin, lower phase | at least 55 deg | 72.6 deg | ss_cold | schematic | E |
+| OTA2 CM phase margin | at least 45 deg | 72.0 deg | ss_cold | schematic | E |
+| OTA1 input noise at 8 kHz (.noise estimate) | at most 40 nV/rtHz | 35.9 nV/rtHz | ff_hot | extracted | E |
+| OTA1 gain at rest (budget) | at least 74 dB | 78.4 dB | ff_hot | extracted | E |
+| OTA1 gain at 0.8 V per side (budget) | at least 68 dB | 74.2 dB | ff_hot | extracted | E |
+| OTA1 offset, 3 sigma, 16 samples (budget) | at most 2.5 mV | 3.08 mV, missed (2.21 on the schematic) | tt | extracted | E, G |
+| Comparator offset, 3 sigma, 16 samples (budget) | at most 65 mV | 11.1 mV | tt | schematic | E |
+| Comparator decision at 1 mV (budget) | at most 9.8 ns | 1.27 ns | ss_cold | schematic | E |
+| Comparator hysteresis | at most 10 mV | 0.65 mV (the step of the ramp) | every corner | schematic | E |
+| Non-overlap gaps, lines loaded as in sdm_core | 3 to 10 ns | 5.00 and 5.03 ns; 3.70 ns at ff and -20 C | tt | schematic | E, H |
+| Up-shifter and down-shifter delay | at most 9.8 ns | 1.48 and 1.29 ns | ss_cold | schematic | E |
+| pd shifter with dvdd at 0 V | at least 0.9 of avdd | 1.0 | every corner | schematic | E |
+| vcm shift under the sampling kicks | at most 1.5 mV | 0.018 mV | ss_cold | schematic | E |
+| Bias current change with output level | at most 1% | 0.25% | ss_cold | schematic | E |
+| int1_core DRC, LVS, area | clean | clean, 71,024 um2 | | layout | E |
+| One period of 4 kHz at -3 dBFS | recorded | 512 ones as the ideal loop (earlier circuit) | tt | schematic | D |
+| Peak SNDR, model agreement, sequencer rows | | not built | | | |
 
-- A: `.ci/run` on a clean clone of commit 3206af9 with an empty HOME,
-  which runs `signoff run signoff/sdm.toml` with gear integration at
-  reltol = 1e-4 and the whole-modulator decks on KLU. It ended
-  `SIGNOFF OPEN` in 2727 s of wall time on 8 cores, set by the seven DC
-  runs of about 45 CPU minutes each. The ss_cold DC figure is the first
-  from any run.
-- C: `ota1_gain` through `signoff sim --corner ff_hot`, once as is and once
-  with `--at vdd=3.0`, at reltol = 1e-4.
+- E: `.ci/run` on a clean clone of commit c39f424 with an empty HOME, which
+  runs `signoff run` on signoff/int1_core.toml (SIGNOFF OPEN, drc, lvs and
+  the planted layout fault passed) and signoff/sdm.toml. It took 3385 s of
+  wall time on 8 cores, set by the seven dc runs of 3244 to 3337 CPU
+  seconds each. sdm ended SIGNOFF FAIL on the OTA1 offset row alone,
+  which was first run over its samples on the extracted OTA1 there and now
+  stands in the pending list. The later commits change documents, the
+  pending list, the crossings configuration and how CI prints the CPU
+  time, and were not run through the whole of CI.
 - D: `make sine` on an earlier state of the benches, at reltol = 1e-3 with
-  both supplies ramped together, 4500 CPU seconds.
+  both supplies ramped together, 4500 CPU seconds. Not run again on this
+  circuit.
+- F: signoff/int1_core.toml in run E gives the same 69.1 ns worst (58.96 to
+  69.08 ns over the corners).
+- G: `signoff sim signoff/sdm.toml ota1_gain --corner tt --samples 16`,
+  with and without `--schematic`.
+- H: `signoff sim signoff/sdm.toml clk_gap --at temp=-20,85` at ff_hot, on
+  the schematic, outside CI.
 
-The configuration runs at reltol = 1e-4, because at 1e-3 runs stop with
-a collapsed time step when the MOS model returns NaN after a wild Newton
-iterate. At 1e-4 the DC bench takes about 45 CPU minutes a run, against
-the 10-minute allocation of the CPU plan, so CI takes well over the
-30 minutes that it aims at. The design notes give the whole story, and the
-pending list keeps the item open.
+The configuration runs at reltol = 1e-4 with gear integration, because at
+1e-3 runs stop with a collapsed time step when the MOS model returns NaN
+after a wild Newton iterate. The DC bench then takes about 55 CPU minutes
+a run, against the 10-minute allocation of the CPU plan, so CI takes about
+an hour on 8 cores instead of the 30 minutes that it aims at, and would
+pass 120 minutes on a 2-core machine. The design notes give both rounds of
+attempts, and the pending list keeps the item open. The crossings of the
+ranges have their own document in doc/
 
 ## Ports
 
