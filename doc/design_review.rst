@@ -236,8 +236,8 @@ and the faults were in what the benches showed and in the run time.
      - every later run adds to a CI that misses its aim
      - open: a second round of attempts (reltol, a bound on the step, the
        reference inductors, Newton limits) found no setting that keeps
-       every run and reaches 15 minutes; the run takes about 53 CPU
-       minutes
+       every run and reaches 15 minutes; the run takes 54 to 56 CPU
+       minutes in CI
      - the analysis time of each dc run, printed by CI; the design notes
    * - W6
      - The recorded one-period sine came from an earlier state of the
