@@ -273,17 +273,46 @@ sampled once a cycle.
 
 Release step at fast MOS, 85 C and 3.0 V
    At the ff_hot_3v0 crossing (ff MOS, 85 C, avdd 3.0 V, typical
-   passives) the release of rst steps the output common modes by 21.2 and
-   15.2 mV, so wake_us reads 3.66 us. Through reset, cmc sits at cmref,
+   passives) the release of rst stepped the output common modes by 21.2 and
+   15.2 mV, so wake_us read 3.66 us. Through reset, cmc sits at cmref,
    6.4 mV away from the level that the running CMFB settles to, and the
    current that this offset pushes through the output reset switches holds
    vcm 10.5 mV off its running value. At the release the OTA moves its
    outputs until cmc reaches its running level, and that move is the offset
    multiplied by the ratio of all the capacitance on cmc to the two sense
    capacitors. The offset is a mismatch of drain voltage between the cmref
-   diode and the top sources, which grows at the low supply. It is not
-   mended yet. A cmref replica whose drain sits where the top sources' drains
-   sit would remove it.
+   diode and the top sources, which grows at the low supply.
+
+   Four attempts were made, each run on the schematic with
+   ``signoff sim benches/crossings.toml wakeup --corner ff_hot_3v0
+   --schematic`` and ``signoff sim signoff/sdm.toml wakeup --corner
+   tt,ss_cold --schematic``.
+
+   #. A cascoded cmref replica (see Cascoded cmref replica tried and
+      withdrawn) removed the offset at this
+      crossing but moved it elsewhere, and was withdrawn.
+   #. The output reset switches and the cmc preset switch were driven by pd
+      instead of rst, so that the CMFB ran through the ten cycles of reset
+      with only the integrating capacitors shorted. The release step fell to
+      3.8 and 2.8 mV, but at the release of pd cmc started from avdd, the
+      top sources stayed off, and both output common modes went 1.3 V
+      under vcm. The switched-capacitor CMFB then recovered by half a cycle,
+      so wake_us read 2.92 us at tt and ff_hot_3v0 and 3.17 us at ss_cold.
+      The switches went back to rst.
+   #. The sense capacitors were made three times larger (600 fF in
+      int1_core, 300 fF in int2_core), which cuts the ratio above. The
+      step fell to 14.7 and 13.0 mV and the crossing met its row at
+      1.95 us, but tt read 1.70 us and ss_cold 1.95 us. Through reset, cmc
+      now had three times the charge to move down from avdd, with the
+      10 uA of the cmref diode, and the top sources stayed off for about
+      400 ns, which pulled vcm 200 mV low through the reset switches.
+   #. With the larger sense capacitors, the cmref diode and its sink now
+      carry 40 uA (80/2 um and 40/4 um, the same density as before), so cmc
+      reaches its running level within a cycle. wake_us is 1.46 us at tt,
+      ss_cold and ff_hot_3v0, and at every other crossing of
+      benches/crossings.toml, with release steps of 8.6 and 6.9 mV at
+      ff_hot_3v0 and at most 11.3 mV (ss, -20 C, 3.6 V). This is kept. It
+      costs 60 uA from avdd, and int1_core grows to 77,007 um2.
 
 Power-down with dvdd absent at -20 C
    With dvdd held at 0 V, the pd bench reads 236 uA from avdd at ff and
@@ -445,6 +474,10 @@ Release step of OTA1 on the extracted layout
    output common mode misses its band by 1.2 mV one cycle longer than on
    the schematic, which costs the 25% margin there. Output reset switches
    twice as wide in int2_core did not move it.
+   With the larger sense capacitors and the 40 uA cmref diode (Release
+   step at fast MOS, 85 C and 3.0 V), the same run gives 1.46, 1.46 and
+   1.22 us, with release steps of
+   2.4, 1.9 and 4.7 mV on the OTA1 output common mode.
 
 OTA1 offset spread on the extracted cell
    Over 16 samples at tt, the OTA1 offset reads 3.08 mV at 3 sigma

@@ -23,10 +23,10 @@ set cmfb_switches {
 
 # CMFB capacitors: name, size in um, top plate, bottom plate
 set cmfb_caps {
-    CCp 11.5 cmc outp
+    CCp 20 cmc outp
     CRp 11.5 rap rbp
     CRn 11.5 ran rbn
-    CCn 11.5 cmc outn
+    CCn 20 cmc outn
 }
 
 # Ports in the order of the subcircuit
@@ -63,7 +63,7 @@ set row_sinks1 [concat $nd [weave ABBAAB $msp $msn] $nd]
 set row_sinks2 [concat $nd [weave BAABBA $msp $msn] $nd]
 set row_nbias [concat \
     [unit $n 10 4 1 ib avss ib] [unit $n 10 4 1 vbp avss ib] [unit $n 10 4 1 vcasp avss ib] \
-    [unit $n 10 4 1 cmref avss ib] [unit $n 3 4 1 rn avss vcasn] [unit $n 4 1 1 vcasn rn vcasn] \
+    [unit $n 10 4 4 avss cmref ib] [unit $n 3 4 1 rn avss vcasn] [unit $n 4 1 1 vcasn rn vcasn] \
     [weave ABBA [unit $n 12.5 1 2 foldp outp vcasn] [unit $n 12.5 1 2 foldn outn vcasn]] \
     [unit $n 1 0.45 1 ib avss pd] [unit $n 1 0.45 1 vcasn avss pd]]
 set row_nswitch {}
@@ -78,7 +78,7 @@ set row_top [concat [unit $p 20 2 15 avdd tail vbp] \
 set row_casc [weave ABBAABBA [unit $p 12.5 1 2 topp outp vcasp] [unit $p 12.5 1 2 topn outn vcasp]]
 set row_pbias [concat \
     [unit $p 20 2 1 vbp avdd vbp] [unit $p 20 2 1 vcasn avdd vbp] [unit $p 20 2 1 rp avdd vcasp] \
-    [unit $p 20 2 1 cmref avdd cmref] [unit $p 6 1 1 vcasp rp vcasp] \
+    [unit $p 20 2 4 avdd cmref cmref] [unit $p 6 1 1 vcasp rp vcasp] \
     [unit $p 1 0.45 1 vbp avdd pdb] [unit $p 1 0.45 1 vcasp avdd pdb] \
     [unit $p 1 0.45 1 cmc avdd pdb] [unit $p 1 0.45 1 cmref avdd pdb]]
 

@@ -170,31 +170,31 @@ C {lab_pin.sym} 20 930 0 0 {name=l_MD4_D lab=cmc}
 C {lab_pin.sym} -20 900 0 1 {name=l_MD4_G lab=pdb}
 C {lab_pin.sym} 20 870 0 0 {name=l_MD4_S lab=avdd}
 C {lab_pin.sym} 20 900 0 0 {name=l_MD4_B lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 900 0 0 {name=MR0 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 900 0 0 {name=MR0 l=2u w=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 930 0 0 {name=l_MR0_D lab=cmref}
 C {lab_pin.sym} 380 900 0 1 {name=l_MR0_G lab=cmref}
 C {lab_pin.sym} 420 870 0 0 {name=l_MR0_S lab=avdd}
 C {lab_pin.sym} 420 900 0 0 {name=l_MR0_B lab=avdd}
-T {cmref diode, top-source density} 440 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 900 0 0 {name=MR1 l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cmref diode, top-source density, 40 uA} 440 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 900 0 0 {name=MR1 l=4u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 870 0 0 {name=l_MR1_D lab=cmref}
 C {lab_pin.sym} 780 900 0 1 {name=l_MR1_G lab=ib}
 C {lab_pin.sym} 820 930 0 0 {name=l_MR1_S lab=avss}
 C {lab_pin.sym} 820 900 0 0 {name=l_MR1_B lab=avss}
-T {10 uA} 840 940 0 0 0.2 0.2 {}
+T {40 uA slews cmc and the sense caps down from avdd within a cycle of wake-up} 840 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 900 0 0 {name=MD5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 930 0 0 {name=l_MD5_D lab=cmref}
 C {lab_pin.sym} 1180 900 0 1 {name=l_MD5_G lab=pdb}
 C {lab_pin.sym} 1220 870 0 0 {name=l_MD5_S lab=avdd}
 C {lab_pin.sym} 1220 900 0 0 {name=l_MD5_B lab=avdd}
-C {sg13g2_pr/cap_cmim.sym} 1600 900 0 0 {name=CCp model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 900 0 0 {name=CCp model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 870 0 0 {name=l_CCp_c0 lab=cmc}
 C {lab_pin.sym} 1600 930 0 0 {name=l_CCp_c1 lab=outp}
-T {sense cap 200 fF} 1640 940 0 0 0.2 0.2 {}
+T {sense cap 600 fF, large against the gate load on cmc, so the release of rst moves the output CM by about the cmref replica error} 1640 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 900 0 0 {name=CRp model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 870 0 0 {name=l_CRp_c0 lab=rap}
 C {lab_pin.sym} 2000 930 0 0 {name=l_CRp_c1 lab=rbp}
-T {refresh cap 200 fF, CR/CC 1, against switch charge on cmc} 2040 940 0 0 0.2 0.2 {}
+T {refresh cap 200 fF against switch charge on cmc} 2040 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 900 0 0 {name=SApn l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 870 0 0 {name=l_SApn_D lab=rbp}
 C {lab_pin.sym} 2380 900 0 1 {name=l_SApn_G lab=p1}
@@ -238,7 +238,7 @@ C {lab_pin.sym} 2820 1230 0 0 {name=l_SRpp_D lab=outp}
 C {lab_pin.sym} 2780 1200 0 1 {name=l_SRpp_G lab=rstb}
 C {lab_pin.sym} 2820 1170 0 0 {name=l_SRpp_S lab=vcm}
 C {lab_pin.sym} 2820 1200 0 0 {name=l_SRpp_B lab=avdd}
-C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=CCn model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=CCn model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 0 {name=l_CCn_c0 lab=cmc}
 C {lab_pin.sym} 0 1530 0 0 {name=l_CCn_c1 lab=outn}
 C {sg13g2_pr/cap_cmim.sym} 400 1500 0 0 {name=CRn model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
