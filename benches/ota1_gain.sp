@@ -57,20 +57,27 @@ end
 let ota1_offset_mv = (v(gatep) - v(gaten)) * 1e3
 print ota1_offset_mv
 
-* sweep the output from -0.9 to +0.9 V per side
-dc vdrive -0.9 0.9 5m
+* sweep the output out to 0.9 V per side, each half from rest, because a
+* sweep that starts away from rest can miss its first operating point
+dc vdrive 0 -0.9 -5m
 let out = v(outp) - v(outn)
 let gate = v(gatep) - v(gaten)
 let gain_db = db(abs(deriv(out) / deriv(gate)))
-meas dc a_rest find gain_db when out=0
+meas dc a_rest find gain_db at=0
 meas dc a_high find gain_db when out=1.6
-meas dc a_low find gain_db when out=-1.6
 let gain_rest_db = a_rest
-let gain_08_db = a_high
-if a_low lt a_high
+print gain_rest_db
+set high = $&a_high
+
+dc vdrive 0 0.9 5m
+let out = v(outp) - v(outn)
+let gate = v(gatep) - v(gaten)
+let gain_db = db(abs(deriv(out) / deriv(gate)))
+meas dc a_low find gain_db when out=-1.6
+let gain_08_db = $high
+if a_low lt gain_08_db
   let gain_08_db = a_low
 end
-print gain_rest_db
 print gain_08_db
 .endc
 .end

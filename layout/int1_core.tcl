@@ -56,9 +56,9 @@ set n sg13_hv_nmos
 set p sg13_hv_pmos
 
 # Build the NMOS rows
-set msp [unit $n 9.92 4 2 avss foldp ib]
-set msn [unit $n 9.92 4 2 avss foldn ib]
-set nd [dummy $n 9.92 4 avss]
+set msp [unit $n 14.4 6 2 avss foldp ib]
+set msn [unit $n 14.4 6 2 avss foldn ib]
+set nd [dummy $n 14.4 6 avss]
 set row_sinks1 [concat $nd [weave ABBAAB $msp $msn] $nd]
 set row_sinks2 [concat $nd [weave BAABBA $msp $msn] $nd]
 set row_nbias [concat \
@@ -83,11 +83,12 @@ set row_pbias [concat \
     [unit $p 1 0.45 1 cmc avdd pdb] [unit $p 1 0.45 1 cmref avdd pdb]]
 
 # Interleave the input pair over two rows, common centroid with dummies
-set m1 [unit $p 20 1 1 foldp tail gatep]
-set m2 [unit $p 20 1 1 foldn tail gaten]
-set pd [dummy $p 20 1 tail]
-set row_pair1 [concat $pd [weave ABABABABAB $m1 $m2] $pd]
-set row_pair2 [concat $pd [weave BABABABABA $m1 $m2] $pd]
+# Finger pairs share their drain, to keep the fold nodes light
+set m1 [unit $p 18.75 1.5 2 tail foldp gatep]
+set m2 [unit $p 18.75 1.5 2 tail foldn gaten]
+set pd [dummy $p 18.75 1.5 tail]
+set row_pair1 [concat $pd [weave ABBAABBA $m1 $m2] $pd]
+set row_pair2 [concat $pd [weave BAABBAAB $m1 $m2] $pd]
 
 # List the regions from the bottom: tap, tap contact, rail, rows
 set regions [list \

@@ -88,23 +88,23 @@ C {lab_pin.sym} 380 300 0 1 {name=l_MT_G lab=vbp}
 C {lab_pin.sym} 420 270 0 0 {name=l_MT_S lab=avdd}
 C {lab_pin.sym} 420 300 0 0 {name=l_MT_B lab=avdd}
 T {tail 160 uA} 440 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 300 0 0 {name=M1 l=1u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 300 0 0 {name=M1 l=1.5u w=300u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 330 0 0 {name=l_M1_D lab=foldp}
 C {lab_pin.sym} 780 300 0 1 {name=l_M1_G lab=gatep}
 C {lab_pin.sym} 820 270 0 0 {name=l_M1_S lab=tail}
 C {lab_pin.sym} 820 300 0 0 {name=l_M1_B lab=tail}
-T {input pair, 200 um2 for 1/f and offset} 840 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 300 0 0 {name=M2 l=1u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {input pair, 450 um2 for offset and 1/f; L 1.5 um because the length spread of a 1 um gate set half the offset} 840 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 300 0 0 {name=M2 l=1.5u w=300u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 330 0 0 {name=l_M2_D lab=foldn}
 C {lab_pin.sym} 1180 300 0 1 {name=l_M2_G lab=gaten}
 C {lab_pin.sym} 1220 270 0 0 {name=l_M2_S lab=tail}
 C {lab_pin.sym} 1220 300 0 0 {name=l_M2_B lab=tail}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 300 0 0 {name=MSp l=4u w=119u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 300 0 0 {name=MSp l=6u w=172.8u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=l_MSp_D lab=foldp}
 C {lab_pin.sym} 1580 300 0 1 {name=l_MSp_G lab=ib}
 C {lab_pin.sym} 1620 330 0 0 {name=l_MSp_S lab=avss}
 C {lab_pin.sym} 1620 300 0 0 {name=l_MSp_B lab=avss}
-T {fold sink 120 uA} 1640 340 0 0 0.2 0.2 {}
+T {fold sink 120 uA, L 6 um for offset and 1/f; 14.4 um fingers set the output common mode} 1640 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=MCp l=1u w=50u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 0 {name=l_MCp_D lab=outp}
 C {lab_pin.sym} 1980 300 0 1 {name=l_MCp_G lab=vcasn}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 2780 300 0 1 {name=l_MQp_G lab=cmc}
 C {lab_pin.sym} 2820 270 0 0 {name=l_MQp_S lab=avdd}
 C {lab_pin.sym} 2820 300 0 0 {name=l_MQp_B lab=avdd}
 T {top source 40 uA, CMFB control} 2840 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MSn l=4u w=119u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MSn l=6u w=172.8u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l_MSn_D lab=foldn}
 C {lab_pin.sym} -20 600 0 1 {name=l_MSn_G lab=ib}
 C {lab_pin.sym} 20 630 0 0 {name=l_MSn_S lab=avss}
@@ -372,5 +372,5 @@ T {vcasp: 1.86 < 2.23 < 2.61 V} -600 530 0 0 0.2 0.2 {}
 T {vcasn: 1.13 < 1.18 < 1.22 V} -600 560 0 0 0.2 0.2 {}
 T {cmref: 2.00 < 2.39 < 2.79 V} -600 590 0 0 0.2 0.2 {}
 T {cmc: 2.00 < 2.39 < 2.79 V} -600 620 0 0 0.2 0.2 {}
-T {tail: 2.17 < 2.28 < 2.37 V} -600 650 0 0 0.2 0.2 {}
+T {tail: 2.18 < 2.29 < 2.38 V} -600 650 0 0 0.2 0.2 {}
 T {foldp, foldn: 0.34 < 0.36 < 0.39 V} -600 680 0 0 0.2 0.2 {}
