@@ -169,19 +169,21 @@ one on avdd around the other PMOS). Every source and drain strip runs
 down on Metal2 to a Metal3 track in the channel below its row, every
 gate runs up to a track in the channel above, and the tracks of one net
 meet on a Metal4 spine left of the rings. The input pair is common
-centroid over two rows of single 20 um fingers with a dummy at each
-end, the sinks are common centroid over two rows, and the PMOS loads
-and cascodes are interdigitated. Cs and Ci are 12.9 um cap_cmim units
+centroid over two rows of 18.75 um finger pairs that share their drain,
+with a dummy at each end, the sinks are common centroid over two rows,
+and the PMOS loads and cascodes are interdigitated. Cs and Ci are 12.9 um cap_cmim units
 (four and eight a side, 1.007 and 2.013 pF) in mirrored columns, and
 the schematic carries the same units so that LVS compares like with
-like. The cell measures about 202 by 352 um, 71,024 um2 as signoff
+like. The cell measures about 202 by 358 um, 72,327 um2 as signoff
 reports it, with the CMFB switches and the cmc shield of the later
 entries below.
 
 Sink fingers off the grid
-   The schematic gives MSp and MSn 119 um in 12 fingers, which is
-   9.9167 um a finger and no multiple of 10 nm. The layout draws
-   9.92 um fingers, 0.03% wide, inside the 1% that LVS allows.
+   The first schematic gave MSp and MSn 119 um in 12 fingers, which is
+   9.9167 um a finger and no multiple of 10 nm, so the layout drew
+   9.92 um fingers, 0.03% wide, inside the 1% that LVS allows. The 6 um
+   sinks of the offset fix below were trimmed in whole fingers of
+   14.4 um, so the schematic and the layout now carry the same width.
 
 Latch-up tie distance
    The first floorplan failed LU.a and LU.b (38 places), because devices
@@ -447,12 +449,56 @@ Release step of OTA1 on the extracted layout
    twice as wide in int2_core did not move it.
 
 OTA1 offset spread on the extracted cell
-   Over 16 samples at tt, the OTA1 offset reads 3.08 mV at 3 sigma
-   (sigma 1.05 mV) on the extracted int1_core against 2.21 mV on the
-   schematic (``signoff sim signoff/sdm.toml ota1_gain --corner tt
-   --samples 16``, with and without ``--schematic``), so the row misses
-   its 2.5 mV allocation on the drawn cell. The layout splits the input
-   pair and the sinks into single-finger devices, each with its own
-   mismatch draw, where the schematic has one multi-finger device a side.
-   The cause of the larger spread is not traced yet, and the row stands in
-   the pending list.
+   Over 16 samples at tt the OTA1 offset read 3.08 mV at 3 sigma on the
+   extracted int1_core (sigma 1.05 mV) and 2.21 mV on the schematic,
+   against the 2.5 mV allocation. Over 64 samples sigma was 0.71 mV
+   extracted and 0.80 mV on the schematic, so the design sat at the edge
+   of its allocation and the 16 draws of the row happened to fall high
+   on the extracted cell. Each group's share was found by setting its
+   mismatch parameters back to nominal in each of the 64 draws. The input
+   pair gave 0.70 mV on the schematic and 0.50 mV extracted, the folding
+   sinks 0.41 and 0.43 mV, the top sources MQp and MQn 0.22 and 0.14 mV,
+   and the cascodes less than 0.03 mV. The kit draws a gate-length error
+   of 3 nm for each device whatever its area, and at L = 1 um that error
+   moved the offset by 0.38 mV, more than the 0.32 mV threshold term of
+   each 200 um2 device. The schematic draws one length for the whole pair
+   device and the layout one for each finger, which is why the schematic
+   pair read higher. The sinks are referred to the input by their gm,
+   0.93 of the pair's, and at a fixed current and overdrive their
+   threshold term falls as 1/L.
+
+   The pair is now 300/1.5 um (16 fingers of 18.75 um, 450 um2) and the
+   sinks 172.8/6 um (12 fingers of 14.4 um), which keeps their
+   overdrive and the output common mode within 2.5 mV of 1.5 V. The
+   layout draws the pair as two-finger units that share their drain, to
+   keep the fold nodes light. Larger steps were rejected because they
+   cost settling. On the schematic over 64 samples, a 400/1 um pair
+   alone gave 0.62 mV, and 8 um sinks with a 300/1.5 um pair gave
+   0.51 mV but 67.9 ns of settling at ss_cold against 54.5 ns for the
+   chosen sizes. The extracted shares over 64 samples are now 0.35 mV
+   for the pair, 0.32 mV for the sinks and 0.16 mV for the top sources.
+
+   ==============================  ============  ============
+   Figure                          Extracted     Schematic
+   ==============================  ============  ============
+   Offset, 3 sigma of 16 samples   1.43 mV       1.51 mV
+   Offset sigma, 64 samples        0.586 mV      0.545 mV
+   Settling, ss_cold               75.2 ns       54.5 ns
+   Phase margin, ff_hot            83.9 deg      84.7 deg
+   CM phase margin, ss_cold        81.5 deg      83.3 deg
+   Input noise at 8 kHz, ff_hot    33.6 nV/rtHz  34.4 nV/rtHz
+   Gain at 0.8 V per side, ff_hot  75.7 dB       75.7 dB
+   ==============================  ============  ============
+
+   The offset figures come from ``signoff sim signoff/sdm.toml ota1_gain
+   --corner tt --samples 16`` and ``--samples 64``, with and without
+   ``--schematic``, the others from the same command for ota1_settle,
+   ota1_loop, ota1_noise and ota1_gain at tt, ss_cold and ff_hot.
+   Extracted settling is 70.3, 75.2 and 65.9 ns at tt, ss_cold and
+   ff_hot, against 63.4, 69.1 and 59.0 ns before, and the gain at rest
+   is 80.0 dB or more.
+
+   The first extracted run over 64 samples lost one sample, because the
+   gain sweep could not find its first operating point at full swing.
+   The ota1_gain bench now sweeps each half of the output range outward
+   from rest, which moves the gain figures by less than 0.002 dB.

@@ -49,7 +49,7 @@ Ordinary conversion
      - low side at most 0.6 V at ff_hot, cascode gates from a replica that
        tracks the saturation voltage
      - ota1_gain sweeps OTA1 gain against output level at every corner
-       (74.2 dB at 0.8 V per side at ff_hot); open: the SNDR model that it
+       (75.7 dB at 0.8 V per side at ff_hot); open: the SNDR model that it
        feeds is not built yet
    * - O4
      - The settling basis said 20 time constants in 110 ns, where a 25 MHz

@@ -50,17 +50,17 @@ below the table.
 | DC error with mismatch, four samples | at most 0.5 %FS | -0.078 %FS in each | tt | extracted | E |
 | Wake-up from en, through the release of rst | at most 2 us | 1.70 us (1.46 at tt, 1.22 at ff_hot) | ss_cold | extracted | E |
 | Power-down current | at most 2 uA | 0.048 uA | ff_hot, 85 C | extracted | E |
-| Active power | at most 3.3 mW | 1.76 mW | tt | extracted | E |
+| Active power | at most 3.3 mW | 1.76 mW | tt | extracted | E, J |
 | Bias current after a supply ramp | at least 5 uA | 7.89 uA | ss_cold | schematic | E |
-| OTA1 settling, 0.1% of 1 V | at most 100 ns | 69.1 ns | ss_cold | extracted | E, F |
-| OTA1 phase margin, lower phase | at least 55 deg | 86.5 deg | ff_hot | extracted | E |
-| OTA1 CM phase margin | at least 45 deg | 81.5 deg | ss_cold | extracted | E |
+| OTA1 settling, 0.1% of 1 V | at most 100 ns | 75.2 ns | ss_cold | extracted | J, F |
+| OTA1 phase margin, lower phase | at least 55 deg | 83.9 deg | ff_hot | extracted | J |
+| OTA1 CM phase margin | at least 45 deg | 81.5 deg | ss_cold | extracted | J |
 | OTA2 phase margin, lower phase | at least 55 deg | 72.6 deg | ss_cold | schematic | E |
 | OTA2 CM phase margin | at least 45 deg | 72.0 deg | ss_cold | schematic | E |
-| OTA1 input noise at 8 kHz (.noise estimate) | at most 40 nV/rtHz | 35.9 nV/rtHz | ff_hot | extracted | E |
-| OTA1 gain at rest (budget) | at least 74 dB | 78.4 dB | ff_hot | extracted | E |
-| OTA1 gain at 0.8 V per side (budget) | at least 68 dB | 74.2 dB | ff_hot | extracted | E |
-| OTA1 offset, 3 sigma, 16 samples (budget) | at most 2.5 mV | 3.08 mV, missed (2.21 on the schematic) | tt | extracted | E, G |
+| OTA1 input noise at 8 kHz (.noise estimate) | at most 40 nV/rtHz | 33.6 nV/rtHz | ff_hot | extracted | J |
+| OTA1 gain at rest (budget) | at least 74 dB | 80.0 dB | ff_hot | extracted | J |
+| OTA1 gain at 0.8 V per side (budget) | at least 68 dB | 75.7 dB | ff_hot | extracted | J |
+| OTA1 offset, 3 sigma, 16 samples (budget) | at most 2.5 mV | 1.43 mV (1.51 on the schematic) | tt | extracted | G |
 | Comparator offset, 3 sigma, 16 samples (budget) | at most 65 mV | 11.1 mV | tt | schematic | E |
 | Comparator decision at 1 mV (budget) | at most 9.8 ns | 1.27 ns | ss_cold | schematic | E |
 | Comparator hysteresis | at most 10 mV | 0.65 mV (the step of the ramp) | every corner | schematic | E |
@@ -69,7 +69,7 @@ below the table.
 | pd shifter with dvdd at 0 V | at least 0.9 of avdd | 1.0 | every corner | schematic | E |
 | vcm shift under the sampling kicks | at most 1.5 mV | 0.018 mV | ss_cold | schematic | E |
 | Bias current change with output level | at most 1% | 0.25% | ss_cold | schematic | E |
-| int1_core DRC, LVS, area | clean | clean, 71,024 um2 | | layout | E |
+| int1_core DRC, LVS, area | clean | clean, 72,327 um2 | | layout | K |
 | One period of 4 kHz at -3 dBFS | recorded | 512 ones as the ideal loop (earlier circuit) | tt | schematic | D |
 | Peak SNDR, model agreement, sequencer rows | | not built | | | |
 
@@ -78,17 +78,24 @@ below the table.
   the planted layout fault passed) and signoff/sdm.toml. It took 3385 s of
   wall time on 8 cores, set by the seven dc runs of 3244 to 3337 CPU
   seconds each. sdm ended SIGNOFF FAIL on the OTA1 offset row alone,
-  which was first run over its samples on the extracted OTA1 there and now
-  stands in the pending list. The later commits change documents, the
-  pending list, the crossings configuration and how CI prints the CPU
-  time, and were not run through the whole of CI.
+  which was first run over its samples on the extracted OTA1 there. The
+  larger input pair and longer sinks of the offset fix meet that row (G),
+  and the dc and wake-up rows were not run again on them. The other later
+  commits change documents, the pending list, the crossings configuration
+  and how CI prints the CPU time, and were not run through the whole of
+  CI.
 - D: `make sine` on an earlier state of the benches, at reltol = 1e-3 with
   both supplies ramped together, 4500 CPU seconds. Not run again on this
   circuit.
-- F: signoff/int1_core.toml in run E gives the same 69.1 ns worst (58.96 to
-  69.08 ns over the corners).
-- G: `signoff sim signoff/sdm.toml ota1_gain --corner tt --samples 16`,
-  with and without `--schematic`.
+- F: signoff/int1_core.toml in run K gives the same 75.2 ns worst (65.9 to
+  75.2 ns over the corners).
+- G: `signoff sim signoff/sdm.toml ota1_gain --corner tt --samples 16 -j 2`,
+  with and without `--schematic`, after the offset fix.
+- J: `signoff sim signoff/sdm.toml ota1_settle ota1_loop ota1_noise ota1_gain
+  --corner tt,ss_cold,ff_hot --samples 0 -j 2` and `signoff sim
+  signoff/sdm.toml power --corner tt`, after the offset fix, outside CI.
+- K: `signoff run signoff/int1_core.toml -j 2` after the offset fix (SIGNOFF
+  OPEN, drc, lvs, pex and the planted layout fault passed).
 - H: `signoff sim signoff/sdm.toml clk_gap --at temp=-20,85` at ff_hot, on
   the schematic, outside CI.
 
