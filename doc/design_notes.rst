@@ -174,9 +174,9 @@ with a dummy at each end, the sinks are common centroid over two rows,
 and the PMOS loads and cascodes are interdigitated. Cs and Ci are 12.9 um cap_cmim units
 (four and eight a side, 1.007 and 2.013 pF) in mirrored columns, and
 the schematic carries the same units so that LVS compares like with
-like. The cell measures about 202 by 358 um, 72,327 um2 as signoff
-reports it, with the CMFB switches and the cmc shield of the later
-entries below.
+like. The cell measures about 219 by 358 um, 78,420 um2 as signoff
+reports it, with the CMFB switches, the cmc shield, the larger input
+pair and the larger sense capacitors of the later entries below.
 
 Sink fingers off the grid
    The first schematic gave MSp and MSn 119 um in 12 fingers, which is
@@ -314,7 +314,8 @@ Release step at fast MOS, 85 C and 3.0 V
       ss_cold and ff_hot_3v0, and at every other crossing of
       benches/crossings.toml, with release steps of 8.6 and 6.9 mV at
       ff_hot_3v0 and at most 11.3 mV (ss, -20 C, 3.6 V). This is kept. It
-      costs 60 uA from avdd, and int1_core grows to 77,007 um2.
+      costs 60 uA from avdd, about 0.2 mW at tt, and the wider sense
+      capacitors widen int1_core by 17 um.
 
 Power-down with dvdd absent at -20 C
    With dvdd held at 0 V, the pd bench reads 236 uA from avdd at ff and
@@ -478,8 +479,8 @@ Release step of OTA1 on the extracted layout
    twice as wide in int2_core did not move it.
    With the larger sense capacitors and the 40 uA cmref diode (Release
    step at fast MOS, 85 C and 3.0 V), the same run gives 1.46, 1.46 and
-   1.22 us, with release steps of
-   2.4, 1.9 and 4.7 mV on the OTA1 output common mode.
+   1.22 us, with release steps of 2.4, 1.9 and 4.7 mV on the OTA1 output
+   common mode.
 
 OTA1 offset spread on the extracted cell
    Over 16 samples at tt the OTA1 offset read 3.08 mV at 3 sigma on the
