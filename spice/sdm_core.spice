@@ -9,7 +9,9 @@ xclk_inv clk_gb clk_g dvdd dvss sg13g2_inv_1
 xrst_inv rst_n rst dvdd dvss sg13g2_inv_1
 
 * shifters up to avdd
-xup_clk clk_g clk_gb clk_h clk_hb dvdd avdd avss lvlup
+* the clk shifter has its inputs and outputs swapped, so that without dvdd its
+* default leaves clk_h low and the comparator in reset, as in power-down
+xup_clk clk_gb clk_g clk_hb clk_h dvdd avdd avss lvlup
 xup_pd pd pd_n pd_h pd_hb dvdd avdd avss lvlup
 xup_rst rst rst_n rst_h rst_hb dvdd avdd avss lvlup
 
