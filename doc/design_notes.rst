@@ -286,12 +286,66 @@ Release step at fast MOS, 85 C and 3.0 V
    sit would remove it.
 
 Power-down with dvdd absent at -20 C
-   With dvdd held at 0 V, the pd bench reads 236 uA from avdd at ff and
-   -20 C, and 119 uA at ss and -20 C, while 85 C reads 0.007 uA (the ss run
-   at 85 C stopped with a time step too small at 243 ns). The pd shifter
-   settles to power-down too slowly at the cold end (lvl_pd_settle_us is
-   10.9 us at ss, -20 C and bcs passives), so the core runs through the
-   whole bench. It is not mended yet.
+   With dvdd held at 0 V, the pd bench read 236 uA from avdd at ff and
+   -20 C and 119 uA at ss and -20 C. On the circuit just before the fix it
+   read 118.7 uA at ss and -20 C and 114.2 uA at ss and 85 C. The pd
+   shifter was not the cause in that bench, because it reaches avdd with
+   the avdd ramp. The default of the clk shifter put clk_h at avdd, so
+   clkgen held p1 high and the comparator evaluated with both inputs at
+   1.0 V. The simulation keeps that balanced point, with both branches of
+   the StrongARM conducting. The clk shifter now has its inputs and outputs
+   swapped in sdm_core, so that without dvdd clk_h sits low and the
+   comparator stays in reset, as in power-down with dvdd up.
+
+   The shifter was too slow when dvdd falls while avdd is up and the output
+   is low. lvl_pd_settle_us was 10.9 us at ss, -20 C and 3.0 V. The pull-up
+   of two diodes and a PMOS gated by dvdd had to charge sb to about 1.3 V
+   before the old M8 could pull sa down against M3, and near that level
+   the three hv PMOS run in weak inversion. The pull-up (M5 to M7) now
+   charges only a small sense node, which M8 holds at avss while dvdd is
+   up. Once sense passes 0.63 to 0.81 V, M12 flips a latch of its own (M11
+   to M14), and its output pulls sa down through M15 at full gate drive.
+   M11 releases the latch as soon as dvdd is back. Neither latch draws
+   static current, so each cell draws only the leakage of the sense path,
+   at most 4.6 nA with dvdd up (ff, 85 C, 3.6 V). The old pull-up drew
+   that only with its output low, so the pd row at ff_hot rises from 0.048
+   to 0.057 uA. The lvl_up bench now also ramps avdd under a copy whose
+   dvdd stays at 0 V, and that output reaches 0.9 of avdd within 0.2 ns of
+   avdd itself at every corner (``lvl_pd_ramp_us``).
+
+   =======================================  ===========  ==========
+   Figure                                   Before       After
+   =======================================  ===========  ==========
+   lvl_pd_settle_us, ss, -20 C, 3.0 V        10.93 us     0.215 us
+   lvl_pd_settle_us, ss, 85 C, 3.0 V         1.21 us      0.067 us
+   pd with dvdd at 0 V, ss, -20 C, 3.0 V     118.7 uA     0.0010 uA
+   pd with dvdd at 0 V, ss, 85 C, 3.0 V      114.2 uA     0.0033 uA
+   pd with dvdd at 0 V, ff, -20 C, 3.6 V     0.0011 uA    0.0026 uA
+   pd with dvdd at 0 V, ff, 85 C, 3.6 V      0.0059 uA    0.0082 uA
+   pd row, ff_hot, 85 C                      0.048 uA     0.057 uA
+   lvl_delay_ns, ss_cold                     1.48 ns      1.57 ns
+   =======================================  ===========  ==========
+
+   The settling figures come from ``signoff sim benches/crossings.toml
+   lvl_up --corner ss_cold_bcs,ff_hot_wcs --at temp=-20,85 --at
+   vdd=3.0,3.6``, where the other six cases settle within 0.037 us. The
+   pd figures come from ``signoff sim benches/crossings.toml pd`` at
+   ss_cold_nodvdd and ff_hot_nodvdd and from ``signoff sim
+   signoff/sdm.toml pd``, with the extracted int1_core, and the delay
+   from ``signoff sim signoff/sdm.toml lvl_up``. The shifter has no
+   layout, so every shifter figure is from its schematic.
+
+   The ss run at 85 C that stopped with a time step too small at 243 ns did
+   so on the circuit before the clock-line wire loads, and that run
+   finishes on the later circuit with the old shifter. At the failing step
+   avdd stood at 0.86 V in its ramp, the three shifter latches sat
+   undecided with sa and sb near 0.4 V, the comparator outputs were
+   balanced, and every node moved by less than 0.1 V a step. On that older
+   circuit the run finishes with the new shifter, and also with the old
+   shifter and the 9 fF wire load on clk_h alone. No fault of the shifter
+   was found, and the stop belongs with the collapse described under Time
+   step collapsing at avdd.
+
 DC bench run time, second round
 -------------------------------
 
