@@ -98,7 +98,7 @@ end
 let h9 = 0.9 * v(avdd)[0]
 let tramp = 1
 meas tran tramp trig v(avdd3) val=$&h9 rise=1 targ v(out3) val=$&h9 rise=last
-let lvl_pd_ramp_us = tramp * 1e6
-print lvl_pd_default lvl_pd_outb lvl_pd_settle_us lvl_pd_ramp_us lvl_pd_iq_na
+let lvl_pd_ramp_ns = tramp * 1e9
+print lvl_pd_default lvl_pd_outb lvl_pd_settle_us lvl_pd_ramp_ns lvl_pd_iq_na
 .endc
 .end

@@ -311,7 +311,7 @@ Power-down with dvdd absent at -20 C
    that only with its output low, so the pd row at ff_hot rises from 0.048
    to 0.057 uA. The lvl_up bench now also ramps avdd under a copy whose
    dvdd stays at 0 V, and that output reaches 0.9 of avdd within 0.2 ns of
-   avdd itself at every corner (``lvl_pd_ramp_us``).
+   avdd itself at every corner (``lvl_pd_ramp_ns``).
 
    =======================================  ===========  ==========
    Figure                                   Before       After
