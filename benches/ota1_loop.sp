@@ -36,7 +36,8 @@ lrp refp1 refp 5n
 rrn refn0 refn1 20
 lrn refn1 refn 5n
 rcm vcm0 vcm 20
-iib vdda ib 10u
+* 20 uA from the bias core, as in sdm_core
+iib vdda ib 20u
 * switches
 xsw inp inn refp refn vcm bpp bpn tpp tpn sump sumn outp outn s1 s1b s1 s1b s2 s2b s2 s2b s2 s2b 0 vdda 0 vdda vdda 0 int_sw
 rinp inp vcm 1k

@@ -12,7 +12,8 @@ vcm vcm0 0 1.5
 rcm vcm0 vcm 20
 rinp inp vcm 1k
 rinn inn vcm 1k
-iib vdda ib 10u
+* 20 uA from the bias core, as in sdm_core
+iib vdda ib 20u
 
 * phase 2 held, bit 1
 vhi hi 0 {vdd}

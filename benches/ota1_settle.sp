@@ -14,7 +14,8 @@ vip inp0 0 2.0
 rip inp0 inp 1k
 vin inn0 0 1.0
 rin inn0 inn 1k
-iib vdda ib 10u
+* 20 uA from the bias core, as in sdm_core
+iib vdda ib 20u
 
 * clocks: a reset cycle, phase 1, then a phase 2 held for 1 us so that a slow tail shows
 vp1 p1s 0 pwl(0 {vdd} 110n {vdd} 111n 0 243.14n 0 244.14n {vdd} 354.14n {vdd} 355.14n 0)

@@ -317,6 +317,18 @@ Release step at fast MOS, 85 C and 3.0 V
       costs 60 uA from avdd, about 0.2 mW at tt, and the wider sense
       capacitors widen int1_core by 17 um.
 
+Bias line of OTA1 slowed by the longer sinks
+   The sinks of the offset fix (OTA1 offset spread on the extracted cell)
+   hang about 2 pF more gate on ib1, and the 40 uA cmref sink another
+   120 um2, so the ib1 line missed its 1% band for one more cycle at
+   ss_cold and tt. wake_us read 1.95 us at ss_cold and 1.70 us at tt
+   (``signoff sim signoff/sdm.toml wakeup --corner tt,ss_cold,ff_hot``,
+   extracted OTA1). The ib diode of int1_core and its copy in the bias core
+   now carry 20 uA (20/4 um and 16/4 um), which doubles the conductance
+   that settles the line at the same current density, and the run gives
+   1.46, 1.46 and 1.22 us again. The OTA1 benches feed ib with 20 uA to
+   match.
+
 Power-down with dvdd absent at -20 C
    With dvdd held at 0 V, the pd bench read 236 uA from avdd at ff and
    -20 C and 119 uA at ss and -20 C. On the circuit just before the fix it

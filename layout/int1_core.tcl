@@ -62,7 +62,7 @@ set nd [dummy $n 14.4 6 avss]
 set row_sinks1 [concat $nd [weave ABBAAB $msp $msn] $nd]
 set row_sinks2 [concat $nd [weave BAABBA $msp $msn] $nd]
 set row_nbias [concat \
-    [unit $n 10 4 1 ib avss ib] [unit $n 10 4 1 vbp avss ib] [unit $n 10 4 1 vcasp avss ib] \
+    [unit $n 10 4 2 avss ib ib] [unit $n 10 4 1 vbp avss ib] [unit $n 10 4 1 vcasp avss ib] \
     [unit $n 10 4 4 avss cmref ib] [unit $n 3 4 1 rn avss vcasn] [unit $n 4 1 1 vcasn rn vcasn] \
     [weave ABBA [unit $n 12.5 1 2 foldp outp vcasn] [unit $n 12.5 1 2 foldn outn vcasn]] \
     [unit $n 1 0.45 1 ib avss pd] [unit $n 1 0.45 1 vcasn avss pd]]

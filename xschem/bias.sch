@@ -59,12 +59,12 @@ T {11 kOhm rppd, low TC and 10% spread, sets 10 uA at tt} 460 -170 0 0 0.2 0.2 {
 T {vbp  1.74 < 2.04 < 2.30 V} -300 -200 0 0 0.2 0.2 {}
 T {vbn  0.78 < 0.82 < 0.86 V} -300 -170 0 0 0.2 0.2 {}
 T {Outputs} 1700 -640 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -500 0 0 {name=MP3 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -500 0 0 {name=MP3 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -530 0 1 {name=l37 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1680 -500 0 0 {name=l38 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1720 -470 0 1 {name=l39 sig_type=std_logic lab=ib1}
 C {lab_pin.sym} 1720 -500 0 1 {name=l40 sig_type=std_logic lab=avdd}
-T {copy of MP2, 10 uA into the OTA1 diode} 1760 -520 0 0 0.2 0.2 {}
+T {two copies of MP2, 20 uA into the OTA1 diode, to settle the 5.8 pF of gates on ib1 within a cycle} 1760 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -300 0 0 {name=MP4 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -330 0 1 {name=l41 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1680 -300 0 0 {name=l42 sig_type=std_logic lab=vbp}

@@ -28,12 +28,12 @@ C {iopin.sym} -600 200 0 0 {name=p21 lab=avdd}
 C {iopin.sym} -600 230 0 0 {name=p22 lab=avss}
 C {iopin.sym} -600 260 0 0 {name=p23 lab=cmc}
 C {opin.sym} -600 290 0 0 {name=p24 lab=cmref}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB0 l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB0 l=4u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l_MB0_D lab=ib}
 C {lab_pin.sym} -20 0 0 1 {name=l_MB0_G lab=ib}
 C {lab_pin.sym} 20 30 0 0 {name=l_MB0_S lab=avss}
 C {lab_pin.sym} 20 0 0 0 {name=l_MB0_B lab=avss}
-T {ib diode, sink density} 40 40 0 0 0.2 0.2 {}
+T {ib diode, 20 uA, sink density} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MB1 l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l_MB1_D lab=vbp}
 C {lab_pin.sym} 380 0 0 1 {name=l_MB1_G lab=ib}
