@@ -197,12 +197,15 @@ and the faults were in what the benches showed and in the run time.
      - the bench releases rst ten cycles after pd and judges bias, vcm, both
        output common modes and both control nodes against their running
        values; the CMFB switches on the control-node side are single
-       0.5 um PMOS, CR is doubled, the output reset switches are 4 and
-       8 um, and the cmc track is shielded from the output tracks in the
-       OTA1 layout
-     - wake_us at every corner on the extracted OTA1: 1.46 us at tt,
-       1.70 us at ss_cold, 1.22 us at ff_hot; the 25% margin is missed at
-       ss_cold and stands in the pending list
+       0.5 um PMOS, the output reset switches are 4 and 8 um, the cmc
+       track is shielded from the output tracks in the OTA1 layout, the
+       sense capacitors are three times larger (600 and 300 fF), and the
+       cmref diode carries 40 uA, so that the release of rst moves each
+       output common mode by about the cmref replica error
+     - wake_us at every corner on the extracted OTA1: 1.46 us at tt and
+       ss_cold, 1.22 us at ff_hot, and 1.46 us at every crossing of the
+       ranges (Crossings of the ranges), with release steps of 14.5 mV at most
+       (ff, 85 C, 3.0 V)
    * - W2
      - vcm carried the sampling and CMFB capacitors and the reset current
        through a 10 kOhm divider, settled 1.22 us after pd at ss_cold, and
@@ -210,10 +213,11 @@ and the faults were in what the benches showed and in the run time.
        their real load.
      - the wake-up row without margin
      - the divider is 2.5 kOhm (100 uA from refp) with an 80 um switch;
-       the cell-alone vcm and bias wake-up benches are removed, because the
-       wakeup bench loads both cells with their real next stages
-     - wake_us with its margin printed; at least 25% at tt and ff_hot,
-       15% at ss_cold
+       the ib1 line carries 20 uA to settle its gates; the cell-alone vcm
+       and bias wake-up benches are removed, because the wakeup bench
+       loads both cells with their real next stages
+     - wake_us with its margin printed: 27% at tt, ss_cold and every
+       crossing, 39% at ff_hot
    * - W3
      - The clock lines of sdm_core carried no wire load, and the
        non-overlap bench loaded them unlike sdm_core and sensed phase 2 on
