@@ -247,9 +247,11 @@ and the faults were in what the benches showed and in the run time.
      - The recorded one-period sine came from an earlier state of the
        circuit.
      - the recorded figure is stale
-     - open: the 4 kHz sine takes about four times the dc run and was not
-       run again on this circuit
-     - none yet
+     - open: make sine was run again on commit 785c1a9 (512 ones, as the
+       ideal loop, sinc2 difference 0.165 %FS rms and 0.39 %FS peak,
+       9548 CPU s), before the CMFB, bias, input pair and shifter changes
+       of the wake-up and offset fixes
+     - make sine, outside CI, on an earlier commit
    * - W7
      - No cell bench ran in CI.
      - a cell could drift past its target with CI green
