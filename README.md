@@ -46,67 +46,60 @@ below the table.
 
 | Row | Limit | Worst figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| DC error, +0.15 V, 256 cycles | at most 0.5 %FS | -0.078 %FS (147 ones) | tt, ss_cold, ff_hot | extracted | E |
-| DC error with mismatch, four samples | at most 0.5 %FS | -0.078 %FS in each | tt | extracted | E |
-| Wake-up from en, through the release of rst | at most 2 us | 1.70 us (1.46 at tt, 1.22 at ff_hot) | ss_cold | extracted | E |
-| Power-down current | at most 2 uA | 0.048 uA | ff_hot, 85 C | extracted | E |
-| Active power | at most 3.3 mW | 1.76 mW | tt | extracted | E, J |
-| Bias current after a supply ramp | at least 5 uA | 7.89 uA | ss_cold | schematic | E |
-| OTA1 settling, 0.1% of 1 V | at most 100 ns | 75.2 ns | ss_cold | extracted | J, F |
-| OTA1 phase margin, lower phase | at least 55 deg | 83.9 deg | ff_hot | extracted | J |
-| OTA1 CM phase margin | at least 45 deg | 81.5 deg | ss_cold | extracted | J |
-| OTA2 phase margin, lower phase | at least 55 deg | 72.6 deg | ss_cold | schematic | E |
-| OTA2 CM phase margin | at least 45 deg | 72.0 deg | ss_cold | schematic | E |
-| OTA1 input noise at 8 kHz (.noise estimate) | at most 40 nV/rtHz | 33.6 nV/rtHz | ff_hot | extracted | J |
-| OTA1 gain at rest (budget) | at least 74 dB | 80.0 dB | ff_hot | extracted | J |
-| OTA1 gain at 0.8 V per side (budget) | at least 68 dB | 75.7 dB | ff_hot | extracted | J |
-| OTA1 offset, 3 sigma, 16 samples (budget) | at most 2.5 mV | 1.43 mV (1.51 on the schematic) | tt | extracted | G |
-| Comparator offset, 3 sigma, 16 samples (budget) | at most 65 mV | 11.1 mV | tt | schematic | E |
-| Comparator decision at 1 mV (budget) | at most 9.8 ns | 1.27 ns | ss_cold | schematic | E |
-| Comparator hysteresis | at most 10 mV | 0.65 mV (the step of the ramp) | every corner | schematic | E |
-| Non-overlap gaps, lines loaded as in sdm_core | 3 to 10 ns | 5.00 and 5.03 ns; 3.70 ns at ff and -20 C | tt | schematic | E, H |
-| Up-shifter and down-shifter delay | at most 9.8 ns | 1.48 and 1.29 ns | ss_cold | schematic | E |
-| pd shifter with dvdd at 0 V | at least 0.9 of avdd | 1.0 | every corner | schematic | E |
-| vcm shift under the sampling kicks | at most 1.5 mV | 0.018 mV | ss_cold | schematic | E |
-| Bias current change with output level | at most 1% | 0.25% | ss_cold | schematic | E |
-| int1_core DRC, LVS, area | clean | clean, 72,327 um2 | | layout | K |
-| One period of 4 kHz at -3 dBFS | recorded | 512 ones as the ideal loop (earlier circuit) | tt | schematic | D |
+| DC error, +0.15 V, 256 cycles | at most 0.5 %FS | -0.078 %FS (147 ones) | tt, ss_cold, ff_hot | extracted | L |
+| DC error with mismatch, four samples | at most 0.5 %FS | -0.078 %FS in each | tt | extracted | L |
+| Wake-up from en, through the release of rst | at most 2 us | 1.46 us (1.22 at ff_hot), 27% margin | tt, ss_cold | extracted | L |
+| Wake-up at the crossings of the ranges | at most 2 us | 1.46 us at every crossing | all six | extracted | M |
+| Power-down current | at most 2 uA | 0.056 uA | ff_hot, 85 C | extracted | L |
+| Power-down current with dvdd at 0 V | at most 2 uA | 0.0080 uA | ff, 85 C, bcs | extracted | M |
+| Active power | at most 3.3 mW | 1.99 mW | tt | extracted | L |
+| Bias current after a supply ramp | at least 5 uA | 15.7 uA | ss_cold | schematic | L |
+| OTA1 settling, 0.1% of 1 V | at most 100 ns | 80.7 ns | ss_cold | extracted | L |
+| OTA1 phase margin, lower phase | at least 55 deg | 84.2 deg | ff_hot | extracted | L |
+| OTA1 CM phase margin | at least 45 deg | 75.5 deg | tt | extracted | L |
+| OTA2 phase margin, lower phase | at least 55 deg | 79.3 deg | ff_hot | schematic | L |
+| OTA2 CM phase margin | at least 45 deg | 60.9 deg | ss_cold | schematic | L |
+| OTA1 input noise at 8 kHz (.noise estimate) | at most 40 nV/rtHz | 33.6 nV/rtHz | ff_hot | extracted | L |
+| OTA1 gain at rest (budget) | at least 74 dB | 80.0 dB | ff_hot | extracted | L |
+| OTA1 gain at 0.8 V per side (budget) | at least 68 dB | 75.7 dB | ff_hot | extracted | L |
+| OTA1 offset, 3 sigma, 16 samples (budget) | at most 2.5 mV | 1.15 mV | tt | extracted | L |
+| Comparator offset, 3 sigma, 16 samples (budget) | at most 65 mV | 11.1 mV | tt | schematic | L |
+| Comparator decision at 1 mV (budget) | at most 9.8 ns | 1.27 ns | ss_cold | schematic | L |
+| Comparator hysteresis | at most 10 mV | 0.65 mV (the step of the ramp) | every corner | schematic | L |
+| Non-overlap gaps, lines loaded as in sdm_core | 3 to 10 ns | 5.00 and 5.03 ns; 3.70 ns at ff and -20 C | tt | schematic | L, H |
+| Up-shifter and down-shifter delay | at most 9.8 ns | 1.57 and 1.29 ns | ss_cold | schematic | L |
+| pd shifter with dvdd at 0 V | at least 0.9 of avdd | 1.0 | every corner | schematic | L |
+| vcm shift under the sampling kicks | at most 1.5 mV | 0.018 mV | ss_cold | schematic | L |
+| Bias current change with output level | at most 1% | 0.25% | ss_cold | schematic | L |
+| int1_core DRC, LVS, area | clean | clean, 78,420 um2 | | layout | L |
+| One period of 4 kHz at -3 dBFS | recorded | 512 ones as the ideal loop, sinc2 difference 0.165 %FS rms (earlier circuit) | tt | schematic | D |
 | Peak SNDR, model agreement, sequencer rows | | not built | | | |
 
-- E: `.ci/run` on a clean clone of commit c39f424 with an empty HOME, which
-  runs `signoff run` on signoff/int1_core.toml (SIGNOFF OPEN, drc, lvs and
-  the planted layout fault passed) and signoff/sdm.toml. It took 3385 s of
-  wall time on 8 cores, set by the seven dc runs of 3244 to 3337 CPU
-  seconds each. sdm ended SIGNOFF FAIL on the OTA1 offset row alone,
-  which was first run over its samples on the extracted OTA1 there. The
-  larger input pair and longer sinks of the offset fix meet that row (G),
-  and the dc and wake-up rows were not run again on them. The other later
-  commits change documents, the pending list, the crossings configuration
-  and how CI prints the CPU time, and were not run through the whole of
-  CI.
-- D: `make sine` on an earlier state of the benches, at reltol = 1e-3 with
-  both supplies ramped together, 4500 CPU seconds. Not run again on this
-  circuit.
-- F: signoff/int1_core.toml in run K gives the same 75.2 ns worst (65.9 to
-  75.2 ns over the corners).
-- G: `signoff sim signoff/sdm.toml ota1_gain --corner tt --samples 16 -j 2`,
-  with and without `--schematic`, after the offset fix.
-- J: `signoff sim signoff/sdm.toml ota1_settle ota1_loop ota1_noise ota1_gain
-  --corner tt,ss_cold,ff_hot --samples 0 -j 2` and `signoff sim
-  signoff/sdm.toml power --corner tt`, after the offset fix, outside CI.
-- K: `signoff run signoff/int1_core.toml -j 2` after the offset fix (SIGNOFF
-  OPEN, drc, lvs, pex and the planted layout fault passed).
+- L: `.ci/run` on a clean clone of commit 5fff7dc with an empty HOME, which
+  runs `signoff run` on signoff/int1_core.toml (SIGNOFF OPEN, drc, lvs,
+  pex and the planted layout fault passed; OTA1 settling 80.7 ns worst on
+  the extracted cell, counted as schematic because int_sw is not drawn)
+  and signoff/sdm.toml (SIGNOFF OPEN, every open row listed). It took
+  4138 s of wall time on 8 cores, shared with other simulations, and
+  447 CPU minutes, of which the seven dc runs took 3909 to 4077 CPU
+  seconds each. The later commits change documents and the pending list
+  only.
+- M: `make crossings` on the same circuit, outside CI (Crossings of the
+  ranges).
+- D: `make sine` on commit 785c1a9, before the wake-up and offset fixes,
+  at reltol = 1e-4, 9548 CPU seconds. Not run on the final circuit.
 - H: `signoff sim signoff/sdm.toml clk_gap --at temp=-20,85` at ff_hot, on
   the schematic, outside CI.
 
 The configuration runs at reltol = 1e-4 with gear integration, because at
 1e-3 runs stop with a collapsed time step when the MOS model returns NaN
-after a wild Newton iterate. The DC bench then takes about 55 CPU minutes
-a run, against the 10-minute allocation of the CPU plan, so CI takes about
-an hour on 8 cores instead of the 30 minutes that it aims at, and would
-pass 120 minutes on a 2-core machine. The design notes give both rounds of
-attempts, and the pending list keeps the item open. The crossings of the
-ranges have their own document in doc/
+after a wild Newton iterate. The DC bench then takes 49 to 68 CPU minutes
+a run (49 at tt beside four other simulations, 65 to 68 in run L on a
+busier machine), against the 10-minute allocation of the CPU plan, so CI
+took 69 minutes on 8 cores instead of the 30 minutes that it aims at, and
+would pass 120 minutes on a 2-core machine. The design notes give both
+rounds of attempts, and the pending list keeps the item open. The
+crossings of the ranges have their own document, Crossings of the ranges.
 
 ## Ports
 
