@@ -240,8 +240,9 @@ and the faults were in what the benches showed and in the run time.
      - every later run adds to a CI that misses its aim
      - open: a second round of attempts (reltol, a bound on the step, the
        reference inductors, Newton limits) found no setting that keeps
-       every run and reaches 15 minutes; the run takes 54 to 56 CPU
-       minutes in CI
+       every run and reaches 15 minutes; the run takes 65 to 68 CPU
+       minutes in the last CI run on a busy machine, 49 minutes at tt
+       beside four other simulations
      - the analysis time of each dc run, printed by CI; the design notes
    * - W6
      - The recorded one-period sine came from an earlier state of the
