@@ -33,7 +33,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l_MB0_D lab=ib}
 C {lab_pin.sym} -20 0 0 1 {name=l_MB0_G lab=ib}
 C {lab_pin.sym} 20 30 0 0 {name=l_MB0_S lab=avss}
 C {lab_pin.sym} 20 0 0 0 {name=l_MB0_B lab=avss}
-T {ib diode, 20 uA, sink density} 40 40 0 0 0.2 0.2 {}
+T {ib diode, 20 uA; the 6 um sinks are sized against it for the output common mode} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MB1 l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l_MB1_D lab=vbp}
 C {lab_pin.sym} 380 0 0 1 {name=l_MB1_G lab=ib}
