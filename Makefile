@@ -10,9 +10,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: all netlist layout layout_png budget unit test signoff dc sine crossings clean
+.PHONY: all netlist seq layout layout_png budget unit test signoff dc sine crossings clean
 
-all: netlist
+all: netlist seq
 
 # xschem leaf netlists
 netlist: $(NETLISTS)
@@ -22,6 +22,17 @@ build/xschem/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# sequencer synthesised onto sg13g2_stdcell, as gates and as SPICE
+seq: build/seq/seq.spice
+
+build/seq/seq.v build/seq/seq.json &: rtl/seq.sv rtl/seq_synth.tcl
+	@mkdir -p build/seq
+	yosys -q -l build/seq/yosys.log -c rtl/seq_synth.tcl
+	@test -s build/seq/seq.v || { echo "yosys wrote no netlist for seq"; exit 1; }
+
+build/seq/seq.spice: build/seq/seq.json rtl/seq_spice.py
+	$(PYTHON) rtl/seq_spice.py $< $@
 
 # int1_core drawn by its own script with the kit's device generators
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
