@@ -59,7 +59,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # every sign-off configuration, then the open items
-signoff: netlist layout
+signoff: netlist seq layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
