@@ -602,3 +602,58 @@ OTA1 offset spread on the extracted cell
    gain sweep could not find its first operating point at full swing.
    The ota1_gain bench now sweeps each half of the output range outward
    from rest, which moves the gain figures by less than 0.002 dB.
+
+Wake-up sequencer
+-----------------
+
+The figures come from ``signoff sim signoff/sdm.toml seq_bench`` and
+``seq_flow``, and from a 16-cycle ngspice check of ``build/seq/seq.spice``
+at tt outside CI (gate netlist, no wires).
+
+Stock power grid on a small block
+   The platform's grid puts TopMetal1 straps at a 75.6 um pitch with a
+   13.6 um offset, and on the 50 um core of seq the flow stopped at the
+   grid with PDN-0185. seq has its own grid (``benches/seq_flow/pdn.tcl``)
+   with a ring and straps on Metal4 and Metal5, where the top level joins
+   it.
+
+Hold at the synchronizer after the clock tree
+   With the slow and fast corners in one session, the flow found 9
+   endpoints short of its 0.1 ns hold margin after the clock tree, worst
+   -0.119 ns at the second synchronizer flop, and put in 9 delay cells
+   (sg13g2_dlygate4sd3_1). Timed one corner at a time with a 5% derate,
+   the routed block keeps 0.106 ns of hold slack at the fast corner. The
+   SPICE netlist of ``make seq`` comes from its own synthesis without a
+   clock tree, so it has none of these cells, and its flops share one clk
+   net.
+
+A pulse of en read as a glitch
+   The first glitch check allowed each output one change between two
+   samples, so a 10 ns low pulse of en, which raises and drops pd inside
+   one sample interval, counted as a glitch of pd. The testbench now
+   counts the changes of the reference model in the same interval and
+   allows the output exactly as many.
+
+Reference gclk pulsing at zero time
+   The model of gclk was clk AND a flag that was updated at the same
+   rising edge, so at the first edge after en fell it pulsed for zero time,
+   and the RTL showed 17 glitches of gclk that it did not have. The model
+   now sets the flag and its gclk in one process at each edge.
+
+Icarus messages on the kit's cell models
+   iverilog prints "sorry: ifnone with an edge-sensitive path is not
+   supported" for every flop of the kit's Verilog models, because it parses
+   the specify blocks even when it ignores their delays. The bench script
+   filters these lines. The simulation is zero-delay either way, so the
+   glitch check sees only zero-time pulses, and the drivers of pd, rst and
+   valid are checked in the gate netlist as well.
+
+Gate netlist in ngspice
+   The check deck (reltol 1e-4, gear, as in the sign-off configuration)
+   took 250 CPU seconds for 5 us of the 27 cells alone. It found pd low
+   0.11 ns after en, cycle 0 at 2.98 clk periods after en (en 5 ns after a
+   clk edge), rst low at cycle 10.00 and valid high at cycle 12.00, and on
+   en falling pd, rst and valid at power-down after 0.08, 0.49 and
+   0.46 ns, with no glitch. The counter is held to four bits and the
+   output flops to three, so that the top level adds as few transistors
+   (420) as it can to the whole-modulator runs.

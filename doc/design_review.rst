@@ -86,14 +86,19 @@ Limits and mode changes
      - fails the reset test, can flag bad data
      - rst_n port, asynchronous reset, two-flop synchronizer, unreachable
        states decode to power-down
-     - open: the sequencer is not built yet
+     - seq_bench starts with en high and every flop unknown, asserts rst_n
+       and counts outputs unknown after reset (seq_reset_unknowns), and
+       forces each unreachable count, which must read power-down, on the
+       RTL and the gate netlist
    * - L3
      - Each flop that sees clk in power-down costs about 0.1 uA, so ten
        flops take most of the 2 uA.
      - misses the power-down current
      - a clock gate fed by the synchronized en, power-down split between
        avdd leakage, dvdd switching and margin
-     - the pd bench prints the avdd and dvdd parts; open for the sequencer
+     - the pd bench prints the avdd and dvdd parts; open: the sequencer's
+       gate netlist draws 0.20 uA from dvdd in power-down at tt in a check
+       outside CI, and the pd bench on the top level is not built yet
    * - L4
      - With avdd up and dvdd at 0 V the pd shifter keeps whichever state it
        powered up in. If that state reads pd = 0, the core draws 0.7 mA.
@@ -104,7 +109,9 @@ Limits and mode changes
      - rst was held 8 cycles (1.95 us) while wake-up may take 2 us.
      - corrupts the first samples at a corner that meets wake-up
      - rst held 10 cycles, valid at cycle 12
-     - the dc bench holds rst 10 cycles; open for the sequencer bench
+     - the dc bench holds rst 10 cycles; seq_bench checks rst low from
+       cycle 10 and valid high from cycle 12 of the gated clock against its
+       reference model, for en rising at five phases of clk
    * - R2
      - Wake-up counted from pd leaves out the synchronizer. If en rises just
        after a clk edge, pd falls almost three cycles (0.73 us) later.

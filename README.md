@@ -13,9 +13,11 @@ This tree holds every analog cell as a transistor-level xschem schematic,
 the whole modulator core (`sdm_core`) in SPICE, OTA1 with its CMFB and
 integrator capacitors (`int1_core`) drawn in Magic, a bench for every
 transistor row of the specification and for every cell target of the
-noise budget, and the budget itself. The wake-up sequencer, the Python
-model of errors and noise with its FFTs and the datasheet are not built
-yet. They stand in `signoff/pending`.
+noise budget, and the budget itself. It also holds the wake-up sequencer
+(`seq`) in SystemVerilog with its testbench, its gate and SPICE netlists
+and its run through the stock OpenROAD flow. The top level `sdm` that joins
+`seq` to `sdm_core`, the Python model of errors and noise with its FFTs and
+the datasheet are not built yet. They stand in `signoff/pending`.
 
 ## Block diagram
 
@@ -73,7 +75,12 @@ below the table.
 | Bias current change with output level | at most 1% | 0.25% | ss_cold | schematic | L |
 | int1_core DRC, LVS, area | clean | clean, 78,420 um2 | | layout | L |
 | One period of 4 kHz at -3 dBFS | recorded | 512 ones as the ideal loop, sinc2 difference 0.165 %FS rms (earlier circuit) | tt | schematic | D |
-| Peak SNDR, model agreement, sequencer rows | | not built | | | |
+| Sequencer testbench, failed checks | 0 | 0 on the RTL and the gate netlist | | logic | S |
+| Sequencer outputs unknown after reset | 0 | 0 | | logic | S |
+| Sequencer setup slack, 5% derate | at least 0 ns | 241.5 ns | slow Liberty, 1.08 V, 125 C | routed, RCX | F |
+| Sequencer hold slack, 5% derate | at least 0 ns | 0.106 ns | fast Liberty, 1.32 V, -40 C | routed, RCX | F |
+| Sequencer route violations | 0 | 0 | | routed | F |
+| Peak SNDR, model agreement | | not built | | | |
 
 - L: `.ci/run` on a clean clone of commit 5fff7dc with an empty HOME, which
   runs `signoff run` on signoff/int1_core.toml (SIGNOFF OPEN, drc, lvs,
@@ -90,6 +97,10 @@ below the table.
   at reltol = 1e-4, 9548 CPU seconds. Not run on the final circuit.
 - H: `signoff sim signoff/sdm.toml clk_gap --at temp=-20,85` at ff_hot, on
   the schematic, outside CI.
+- S: `signoff sim signoff/sdm.toml seq_bench --corner tt -j 1`, which
+  simulates the RTL and the gate netlist of `make seq` in Icarus Verilog.
+- F: `signoff sim signoff/sdm.toml seq_flow --corner tt -j 1`, which runs
+  `benches/seq_flow.sh` (about one CPU minute).
 
 The configuration runs at reltol = 1e-4 with gear integration, because at
 1e-3 runs stop with a collapsed time step when the MOS model returns NaN
@@ -114,11 +125,69 @@ ports `en`, `rst_n` and `valid`, and is not built yet.
 | refp, refn | avdd | in | 2.0 V and 1.0 V reference |
 | clk | dvdd | in | 4.096 MHz, 50% duty cycle, running in power-down |
 | pd | dvdd | in | power-down, high opens every branch (from the sequencer in `sdm`) |
-| rst | dvdd | in | integrator and CMFB reset, held 10 cycles after pd falls (from the sequencer in `sdm`) |
+| rst | dvdd | in | integrator and CMFB reset, released at cycle 10 of the sequencer, 12 to 13 cycles after pd falls (from the sequencer in `sdm`) |
 | dout | dvdd | out | bitstream, launched on the falling edge of clk, sampled on the rising edge |
 | en | dvdd | in | `sdm` only: 1 runs the channel. en must stay low until both avdd and dvdd are in range, so that the full reset sequence runs before valid rises |
 | rst_n | dvdd | in | `sdm` only: asynchronous reset of the sequencer, low at power-on |
 | valid | dvdd | out | `sdm` only: dout is valid |
+
+## Wake-up sequencer
+
+`seq` (`rtl/seq.sv`) runs on dvdd from sg13g2_stdcell cells and drives pd
+and rst of `sdm_core`. Its gated clock `gclk` drives the clk port of
+`sdm_core`, so the dout register stops in power-down. clk runs at
+4.096 MHz in power-down too, and only the two synchronizer flops and the
+clock gate (sg13g2_lgcp_1) see it then.
+
+While rst_n or en is low, every flop is held in reset. pd is released as
+soon as en and rst_n are both high. en then passes the two-flop
+synchronizer and opens the clock gate, so the first rising edge of gclk
+(cycle 0) comes 2 to 3 clk periods after en. A 4-bit counter on gclk
+times the rest.
+
+| Cycle of gclk | pd | rst | valid |
+|---|---|---|---|
+| reset, or en low | 1 | 1 | 0 |
+| before cycle 0 (en and rst_n high) | 0 | 1 | 0 |
+| 0 to 9 | 0 | 1 | 0 |
+| 10 to 11 (from 2.44 us after cycle 0) | 0 | 0 | 0 |
+| 12 and later | 0 | 0 | 1 |
+
+When en or rst_n falls, pd and rst rise and valid falls at once, without a
+clock edge. The counter saturates at 12. Counts 13 to 15 cannot be reached,
+and if one is entered, the next edge of gclk sets a fault flop that holds
+pd, rst and valid in power-down until en or rst_n falls.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 4.096 MHz, 50% duty cycle |
+| en | in | 1 runs the channel, asynchronous |
+| rst_n | in | asynchronous reset, low at power-on |
+| pd | out | power-down of `sdm_core` |
+| rst | out | integrator and CMFB reset of `sdm_core` |
+| valid | out | dout is valid |
+| gclk | out | gated clock for `sdm_core` |
+
+| Register | Bits | Clock | Contents |
+|---|---|---|---|
+| sync | 2 | clk | synchronized en |
+| count | 4 | gclk | cycles since cycle 0, saturating at 12 |
+| released | 1 | gclk | rst released (rst is its inverse) |
+| valid | 1 | gclk | valid |
+| fault | 1 | gclk | the counter held an unreachable count |
+
+pd, rst and valid are free of glitches. valid comes straight from a flop,
+rst through one inverter from a flop, and pd from one gate (sg13g2_nand3b_1,
+instantiated by name so that synthesis keeps it) whose inputs are en, rst_n
+and the fault flop.
+
+`make seq` synthesises `seq` with Yosys at the typical Liberty and writes
+`build/seq/seq.v` and `build/seq/seq.spice`, the subcircuit
+`seq clk en rst_n pd rst valid gclk dvdd dvss` with the kit's cells:
+27 cells and 420 transistors. The testbench (`benches/seq_tb.sv`, run by
+`benches/seq_bench.py`) checks both netlists against a reference model
+every half cycle, and `benches/seq_flow.sh` takes `seq` through the stock
+flow in `$FLOW_HOME` into `build/seq/flow`.
 
 ## Tools
 
@@ -129,6 +198,8 @@ The project needs these tools on PATH, with the IHP SG13G2 kit under
   is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure
   stands in `signoff/pending`.
 - ngspice 45 and xschem.
+- Icarus Verilog (iverilog, vvp), Yosys, OpenROAD and the stock
+  OpenROAD flow in `$FLOW_HOME` with its ihp-sg13g2 platform.
 - Python 3.11 with numpy and pytest (`requirements.txt`).
 
 ## Commands
@@ -144,6 +215,8 @@ Run the tests (unit tests, `signoff run` on each configuration in
 
 Other targets: `make budget` prints the noise budget, `make netlist`
 writes the leaf netlists from the schematics into `build/xschem`,
+`make seq` writes the gate and SPICE netlists of the sequencer into
+`build/seq`,
 `make layout` draws int1_core into `build/layout` (Magic, a second),
 `make layout_png` renders `doc/int1_core_layout.png` with KLayout's Python
 module (`PYTHON_EXE`), `make crossings` runs the shortest bench of each
@@ -157,9 +230,10 @@ corner; `CORNER=ff_hot make sine` at another corner).
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cell schematics |
+| `rtl/` | the sequencer in SystemVerilog, its synthesis script and SPICE writer |
 | `layout/` | the Magic script that draws int1_core, and its renderer |
 | `spice/sdm_core.spice` | the modulator core, joining the cells |
-| `benches/` | ngspice decks and their post-processing |
+| `benches/` | ngspice decks and their post-processing, the sequencer testbench and flow |
 | `model/` | noise budget, loop equations, bitstream figures |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `tests/` | unit tests and planted faults |
