@@ -8,7 +8,7 @@ module seq_tb;
   localparam realtime HALF = PERIOD / 2;
   localparam realtime QUARTER = PERIOD / 4;
 
-  // Edges of clk after the release at which cycle 0, rst and valid fall due
+  // Rising edges of clk after the release for cycle 0, cycle 10 and cycle 12
   localparam int FIRST_EDGE = 3;
   localparam int RELEASE_EDGE = FIRST_EDGE + 10;
   localparam int READY_EDGE = FIRST_EDGE + 12;
@@ -35,7 +35,6 @@ module seq_tb;
     end else if (edges < 1000) begin
       edges <= edges + 1;
     end
-
 
   wire pd_model = !awake || forced;
   wire rst_model = !(awake && edges >= RELEASE_EDGE && !forced);

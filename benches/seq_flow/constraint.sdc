@@ -6,7 +6,7 @@ current_design seq
 create_clock -name clk -period 244.140625 [get_ports clk]
 set_clock_uncertainty 0.25 [get_clocks clk]
 
-# en and rst_n are asynchronous: they reach only the synchronizer, the
+# en and rst_n are asynchronous and reach only the synchronizer, the
 # asynchronous resets and the pd gate
 set_false_path -from [get_ports {en rst_n}]
 
