@@ -654,6 +654,8 @@ Gate netlist in ngspice
    0.11 ns after en, cycle 0 at 2.98 clk periods after en (en 5 ns after a
    clk edge), rst low at cycle 10.00 and valid high at cycle 12.00, and on
    en falling pd, rst and valid at power-down after 0.08, 0.49 and
-   0.46 ns, with no glitch. The counter is held to four bits and the
+   0.46 ns, with no glitch. In power-down with clk running, the cells draw
+   0.18 uA from dvdd at tt and 0.51 uA with ff MOS, 85 C and 1.32 V,
+   averaged over eight cycles. The counter is held to four bits and the
    output flops to three, so that the top level adds as few transistors
    (420) as it can to the whole-modulator runs.

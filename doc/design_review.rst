@@ -97,8 +97,9 @@ Limits and mode changes
      - a clock gate fed by the synchronized en, power-down split between
        avdd leakage, dvdd switching and margin
      - the pd bench prints the avdd and dvdd parts; open: the sequencer's
-       gate netlist draws 0.20 uA from dvdd in power-down at tt in a check
-       outside CI, and the pd bench on the top level is not built yet
+       gate netlist draws 0.18 uA from dvdd in power-down at tt and
+       0.51 uA with ff MOS, 85 C and 1.32 V in checks outside CI, and the
+       pd bench on the top level is not built yet
    * - L4
      - With avdd up and dvdd at 0 V the pd shifter keeps whichever state it
        powered up in. If that state reads pd = 0, the core draws 0.7 mA.
