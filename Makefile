@@ -23,8 +23,13 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-# sequencer synthesised onto sg13g2_stdcell, as gates and as SPICE
-seq: build/seq/seq.spice
+# sequencer synthesised onto sg13g2_stdcell, as gates and as SPICE, and
+# compiled for co-simulation in the whole-modulator benches
+seq: build/seq/seq.spice build/seq/seq_cosim.vvp
+
+build/seq/seq_cosim.vvp: rtl/seq.sv rtl/seq_cosim.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -o $@ rtl/seq.sv rtl/seq_cosim.sv
 
 build/seq/seq.v build/seq/seq.json &: rtl/seq.sv rtl/seq_synth.tcl
 	@mkdir -p build/seq
@@ -74,7 +79,7 @@ signoff: netlist seq layout
 test: netlist unit signoff
 
 # DC conversion at the typical corner
-dc: netlist
+dc: netlist seq layout
 	signoff sim signoff/sdm.toml dc --corner tt --samples 0
 
 # one period of a 4 kHz sine at -3 dBFS, 1024 cycles

@@ -1,5 +1,7 @@
-sdm_core DC conversion, +0.15 V differential
+sdm DC conversion, +0.15 V differential
+.include spice/sdm.spice
 .include spice/sdm_core.spice
+.include spice/seq_cosim.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param period=244.140625n start=10n
@@ -25,45 +27,66 @@ rinp inp_s inp 1k
 vinn inn_s 0 pwl(0 0 100n 0 600n 1.425)
 rinn inn_s inn 1k
 
-* clock from the end of the supply ramp, control through 50 Ohm, 1 ns edges
+* clock from the end of the supply ramp, en 2 ns after a clk edge,
+* control through 50 Ohm, 1 ns edges
 vclk clk_s 0 pulse(0 {dvdd} {start+3*period} 1n 1n {period/2-1n} {period})
 rclk clk_s clk 50
-vpd pd_s 0 pwl(0 0 100n {dvdd} {start+4*period+2n} {dvdd} {start+4*period+3n} 0)
-rpd pd_s pd 50
-vrst rst_s 0 pwl(0 0 100n {dvdd} {start+14*period+2n} {dvdd} {start+14*period+3n} 0)
-rrst rst_s rst 50
+vrstn rstn_s 0 pwl(0 0 100n 0 {start+2*period} 0 {start+2*period+1n} {dvdd})
+rrstn rstn_s rst_n 50
+ven en_s 0 pwl(0 0 {start+4*period+2n} 0 {start+4*period+3n} {dvdd})
+ren en_s en 50
 
-xdut inp inn refp refn clk pd rst dout avdd 0 dvdd 0 sdm_core
+xdut inp inn refp refn clk en rst_n dout valid avdd 0 dvdd 0 sdm
 cdout dout 0 50f
+cvalid valid 0 50f
 
 * KLU: Sparse 1.3 takes ten times longer to factor at -20 C
 .options klu
 
-.tran 5n {start+270.5*period}
+.tran 5n {start+274.5*period}
 
 .control
-save dout dvdd xdut.v1p xdut.v1n xdut.v2p xdut.v2n
+save dout dvdd valid xdut.gclk xdut.rst xdut.xcore.v1p xdut.xcore.v1n xdut.xcore.v2p xdut.xcore.v2n
 run
 rusage all
 
-* sample dout at each rising edge after reset
+* sequencer edges: cycle 0 is the first edge of the gated clock, rst
+* must fall at cycle 10 and valid rise at cycle 12
+let period = 244.140625n
+let half = v(dvdd)
+let half = half[length(half) - 1] / 2
+meas tran gclk_first when v(xdut.gclk)=$&half rise=1
+meas tran rst_fall when v(xdut.rst)=$&half fall=1
+meas tran valid_rise when v(valid)=$&half rise=1
+let rst_cycle = (rst_fall - gclk_first) / period
+let valid_cycle = (valid_rise - gclk_first) / period
+print rst_cycle valid_cycle
+
+* sample dout at each rising edge from the first cycle after reset; a
+* sequencer off its count writes no bits, so the run fails
 shell rm -f bits.txt
-let k = 0
-while k < 256
-  let ts = 10n + (15 + k) * 244.140625n
-  meas tran level find v(dout) at=$&ts
-  meas tran rail find v(dvdd) at=$&ts
-  let threshold = rail / 2
-  echo "$&level $&threshold" >> bits.txt
-  let k = k + 1
+let first = floor((rst_fall - 10n) / period) + 1
+let count_ok = (abs(rst_cycle - 10) lt 0.5) * (abs(valid_cycle - 12) lt 0.5)
+if count_ok lt 1
+  echo "sequencer off its count: rst at cycle $&rst_cycle, valid at cycle $&valid_cycle"
+else
+  let k = 0
+  while k < 256
+    let ts = 10n + (first + k) * period
+    meas tran level find v(dout) at=$&ts
+    meas tran rail find v(dvdd) at=$&ts
+    let threshold = rail / 2
+    echo "$&level $&threshold" >> bits.txt
+    let k = k + 1
+  end
 end
 
 * swing of both integrators per side
-let v1d = v(xdut.v1p) - v(xdut.v1n)
-let v2d = v(xdut.v2p) - v(xdut.v2n)
-meas tran v1_peak max v1d from=4.5u
-meas tran v1_trough min v1d from=4.5u
-meas tran v2_peak max v2d from=4.5u
-meas tran v2_trough min v2d from=4.5u
+let v1d = v(xdut.xcore.v1p) - v(xdut.xcore.v1n)
+let v2d = v(xdut.xcore.v2p) - v(xdut.xcore.v2n)
+meas tran v1_peak max v1d from=5.2u
+meas tran v1_trough min v1d from=5.2u
+meas tran v2_peak max v2d from=5.2u
+meas tran v2_trough min v2d from=5.2u
 .endc
 .end

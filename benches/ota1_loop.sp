@@ -144,6 +144,9 @@ meas ac hsa find vm(xc.cmc) at=1k
 echo "cm phase 2: crossover $&fcca Hz  margin $&pmca deg  sense gain $&hsa"
 echo "cm phase 1: crossover $&fccb Hz  margin $&pmcb deg"
 
+* loop gain of both phases for the datasheet
+wrdata loop_gain.txt dba pha dbb phb
+
 let pm_deg = min(pma, pmb)
 let cm_pm_deg = min(pmca, pmcb)
 print pm_deg

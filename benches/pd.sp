@@ -1,5 +1,7 @@
-sdm_core power-down current, clk running
+sdm power-down current, clk running
+.include spice/sdm.spice
 .include spice/sdm_core.spice
+.include build/seq/seq.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param period=244.140625n start=10n
@@ -25,16 +27,19 @@ rinp inp_s inp 1k
 vinn inn_s 0 pwl(0 0 100n 0 600n 1.5)
 rinn inn_s inn 1k
 
-* clock from the end of the supply ramp, pd and rst stay high
+* clock from the end of the supply ramp, rst_n released, en stays low; the
+* sequencer is its gate netlist here, so that every flop and the clock gate
+* that see clk in power-down draw their real current
 vclk clk_s 0 pulse(0 {dvdd} {start+3*period} 1n 1n {period/2-1n} {period})
 rclk clk_s clk 50
-vpd pd_s 0 pwl(0 0 100n {dvdd})
-rpd pd_s pd 50
-vrst rst_s 0 pwl(0 0 100n {dvdd})
-rrst rst_s rst 50
+vrstn rstn_s 0 pwl(0 0 100n 0 {start+2*period} 0 {start+2*period+1n} {dvdd})
+rrstn rstn_s rst_n 50
+ven en_s 0 0
+ren en_s en 50
 
-xdut inp inn refp refn clk pd rst dout avdd 0 dvdd 0 sdm_core
+xdut inp inn refp refn clk en rst_n dout valid avdd 0 dvdd 0 sdm
 cdout dout 0 50f
+cvalid valid 0 50f
 
 * KLU: Sparse 1.3 takes ten times longer to factor at -20 C
 .options klu

@@ -1,5 +1,7 @@
-sdm_core active power, 20 running cycles
+sdm active power, 20 running cycles
+.include spice/sdm.spice
 .include spice/sdm_core.spice
+.include spice/seq_cosim.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param period=244.140625n start=10n
@@ -25,28 +27,33 @@ rinp inp_s inp 1k
 vinn inn_s 0 pwl(0 0 100n 0 600n 1.425)
 rinn inn_s inn 1k
 
-* clock from the end of the supply ramp, control through 50 Ohm, 1 ns edges
+* clock from the end of the supply ramp, en 2 ns after a clk edge,
+* control through 50 Ohm, 1 ns edges
 vclk clk_s 0 pulse(0 {dvdd} {start+3*period} 1n 1n {period/2-1n} {period})
 rclk clk_s clk 50
-vpd pd_s 0 pwl(0 0 100n {dvdd} {start+4*period+2n} {dvdd} {start+4*period+3n} 0)
-rpd pd_s pd 50
-vrst rst_s 0 pwl(0 0 100n {dvdd} {start+14*period+2n} {dvdd} {start+14*period+3n} 0)
-rrst rst_s rst 50
+vrstn rstn_s 0 pwl(0 0 100n 0 {start+2*period} 0 {start+2*period+1n} {dvdd})
+rrstn rstn_s rst_n 50
+ven en_s 0 pwl(0 0 {start+4*period+2n} 0 {start+4*period+3n} {dvdd})
+ren en_s en 50
 
-xdut inp inn refp refn clk pd rst dout avdd 0 dvdd 0 sdm_core
+xdut inp inn refp refn clk en rst_n dout valid avdd 0 dvdd 0 sdm
 cdout dout 0 50f
+cvalid valid 0 50f
 
 * KLU: Sparse 1.3 takes ten times longer to factor at -20 C
 .options klu
 
-.tran 5n {start+35*period}
+.tran 5n {start+39*period}
 
 .control
-save i(vavdd) i(vdvdd) i(vrefp) i(vrefn) avdd_s dvdd_s
+save i(vavdd) i(vdvdd) i(vrefp) i(vrefn) avdd_s dvdd_s xdut.rst
 run
 
-* average over 20 cycles after reset
-let from = 10n + 15 * 244.140625n
+* average over 20 cycles from the first cycle after reset
+let half = v(dvdd_s)
+let half = half[length(half) - 1] / 2
+meas tran rst_fall when v(xdut.rst)=$&half fall=1
+let from = 10n + (floor((rst_fall - 10n) / 244.140625n) + 1) * 244.140625n
 let to = from + 20 * 244.140625n
 let pavdd = -v(avdd_s) * i(vavdd)
 let pdvdd = -v(dvdd_s) * i(vdvdd)

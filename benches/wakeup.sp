@@ -1,5 +1,7 @@
-sdm_core wake-up from power-down through the release of rst
+sdm wake-up from en through the release of rst
+.include spice/sdm.spice
 .include spice/sdm_core.spice
+.include spice/seq_cosim.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param period=244.140625n start=10n
@@ -25,17 +27,17 @@ rinp inp_s inp 1k
 vinn inn_s 0 pwl(0 0 100n 0 600n 1.5)
 rinn inn_s inn 1k
 
-* sequencer timing: pd falls 2 ns after a clk edge (cycle 0), rst
-* follows ten cycles later
+* rst_n high before the clock starts, en 2 ns after a clk edge
 vclk clk_s 0 pulse(0 {dvdd} {start+3*period} 1n 1n {period/2-1n} {period})
 rclk clk_s clk 50
-vpd pd_s 0 pwl(0 0 100n {dvdd} {start+4*period+2n} {dvdd} {start+4*period+3n} 0)
-rpd pd_s pd 50
-vrst rst_s 0 pwl(0 0 100n {dvdd} {start+14*period+2n} {dvdd} {start+14*period+3n} 0)
-rrst rst_s rst 50
+vrstn rstn_s 0 pwl(0 0 100n 0 {start+2*period} 0 {start+2*period+1n} {dvdd})
+rrstn rstn_s rst_n 50
+ven en_s 0 pwl(0 0 {start+4*period+2n} 0 {start+4*period+3n} {dvdd})
+ren en_s en 50
 
-xdut inp inn refp refn clk pd rst dout avdd 0 dvdd 0 sdm_core
+xdut inp inn refp refn clk en rst_n dout valid avdd 0 dvdd 0 sdm
 cdout dout 0 50f
+cvalid valid 0 50f
 
 * replicas of the ib diode at 10 and 10.1 uA, outside the macro, give the
 * voltage band of 1% of the bias current at this corner
@@ -48,10 +50,11 @@ xdio_hi dio_hi dio_hi 0 0 sg13_hv_nmos w=10u l=4u ng=1 m=1
 * KLU: Sparse 1.3 takes ten times longer to factor at -20 C
 .options klu
 
-.tran 5n {start+25*period}
+.tran 5n {start+28*period}
 
 .control
-save dio_lo dio_hi xdut.ib1 xdut.ib2 xdut.vcm xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.cmc1 xdut.cmc2
+save dio_lo dio_hi dvdd en valid xdut.gclk xdut.rst xdut.xcore.ib1 xdut.xcore.ib2 xdut.xcore.vcm
++ xdut.xcore.v1p xdut.xcore.v1n xdut.xcore.v2p xdut.xcore.v2n xdut.xcore.cmc1 xdut.xcore.cmc2
 run
 rusage all
 
@@ -59,8 +62,19 @@ rusage all
 * switching ripple of a running clock does not count as unsettled
 let period = 244.140625n
 let release = 10n + 4 * period + 2n
-let rst_fall = 10n + 14 * period + 2n
-let cycles = 20
+
+* sequencer edges: cycle 0 is the first edge of the gated clock
+let half = v(dvdd)
+let half = half[length(half) - 1] / 2
+meas tran gclk_first when v(xdut.gclk)=$&half rise=1
+meas tran rst_fall when v(xdut.rst)=$&half fall=1
+meas tran valid_rise when v(valid)=$&half rise=1
+let rst_cycle = (rst_fall - gclk_first) / period
+let valid_cycle = (valid_rise - gclk_first) / period
+let en_to_gclk_ns = (gclk_first - release) * 1e9
+print en_to_gclk_ns rst_cycle valid_cycle
+
+let cycles = 23
 let when = vector(cycles)
 let s_ib1 = vector(cycles)
 let s_ib2 = vector(cycles)
@@ -73,21 +87,21 @@ let k = 0
 while k < cycles
   let ts = 10n + (5 + k) * period - 3n
   let when[k] = ts
-  meas tran a find v(xdut.ib1) at=$&ts
+  meas tran a find v(xdut.xcore.ib1) at=$&ts
   let s_ib1[k] = a
-  meas tran a find v(xdut.ib2) at=$&ts
+  meas tran a find v(xdut.xcore.ib2) at=$&ts
   let s_ib2[k] = a
-  meas tran a find v(xdut.vcm) at=$&ts
+  meas tran a find v(xdut.xcore.vcm) at=$&ts
   let s_vcm[k] = a
-  meas tran a find v(xdut.v1p) at=$&ts
-  meas tran b find v(xdut.v1n) at=$&ts
+  meas tran a find v(xdut.xcore.v1p) at=$&ts
+  meas tran b find v(xdut.xcore.v1n) at=$&ts
   let s_cm1[k] = (a + b) / 2
-  meas tran a find v(xdut.v2p) at=$&ts
-  meas tran b find v(xdut.v2n) at=$&ts
+  meas tran a find v(xdut.xcore.v2p) at=$&ts
+  meas tran b find v(xdut.xcore.v2n) at=$&ts
   let s_cm2[k] = (a + b) / 2
-  meas tran a find v(xdut.cmc1) at=$&ts
+  meas tran a find v(xdut.xcore.cmc1) at=$&ts
   let s_cmc1[k] = a
-  meas tran a find v(xdut.cmc2) at=$&ts
+  meas tran a find v(xdut.xcore.cmc2) at=$&ts
   let s_cmc2[k] = a
   let k = k + 1
 end
@@ -182,21 +196,23 @@ print dev_cm2_mv dev_cmc1_mv dev_cmc2_mv
 print after_vcm_mv after_cm1_mv after_cm2_mv after_cmc1_mv after_cmc2_mv
 * common mode against vcm at the end of phase 1 too, where the CMFB samples it
 let ts1 = when[last] - period / 2
-meas tran a find v(xdut.v1p) at=$&ts1
-meas tran b find v(xdut.v1n) at=$&ts1
+meas tran a find v(xdut.xcore.v1p) at=$&ts1
+meas tran b find v(xdut.xcore.v1n) at=$&ts1
 let cm1_p1_err_mv = ((a + b) / 2 - s_vcm[last]) * 1e3
-meas tran a find v(xdut.v2p) at=$&ts1
-meas tran b find v(xdut.v2n) at=$&ts1
+meas tran a find v(xdut.xcore.v2p) at=$&ts1
+meas tran b find v(xdut.xcore.v2n) at=$&ts1
 let cm2_p1_err_mv = ((a + b) / 2 - s_vcm[last]) * 1e3
 print cm1_err_mv cm2_err_mv cm1_p1_err_mv cm2_p1_err_mv
 
-* add the worst en-to-pd delay of the sequencer: en just after an edge,
-* two synchronizer flops and the first gated edge, three cycles in all
+* wake-up from the rise of en, synchronizer included
 let settle_before_us = (settled_before - release) * 1e6
-let wake_from_pd_us = (settled - release) * 1e6
-let wake_us = (settled - release + 3 * period) * 1e6
+let wake_us = (settled - release) * 1e6
 let wake_margin_pct = (2 - wake_us) / 2 * 100
-print settle_before_us wake_from_pd_us
+print settle_before_us
 print wake_us wake_margin_pct
+
+* waveforms on a 5 ns grid for the datasheet
+linearize v(en) v(valid) v(xdut.rst) v(xdut.xcore.ib1) v(xdut.xcore.vcm) v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(xdut.xcore.cmc1)
+wrdata wake.txt v(en) v(valid) v(xdut.rst) v(xdut.xcore.ib1) v(xdut.xcore.vcm) v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(xdut.xcore.cmc1)
 .endc
 .end

@@ -656,6 +656,25 @@ Gate netlist in ngspice
    en falling pd, rst and valid at power-down after 0.08, 0.49 and
    0.46 ns, with no glitch. In power-down with clk running, the cells draw
    0.18 uA from dvdd at tt and 0.51 uA with ff MOS, 85 C and 1.32 V,
-   averaged over eight cycles. The counter is held to four bits and the
-   output flops to three, so that the top level adds as few transistors
-   (420) as it can to the whole-modulator runs.
+   averaged over eight cycles.
+
+Time step collapsing with the gate netlist in sdm
+   With ``build/seq/seq.spice`` (420 transistors) in the top level, the
+   wakeup and dc decks stopped with "timestep too small, trouble with node
+   avdd" on a falling edge of clk after the clock gate had opened (1.841 us
+   at tt with en 2 ns after a clk edge, 2.818 us with en 20 ns after it).
+   The same deck ran with trapezoidal integration, and with the sequencer on
+   an ideal dvdd source of its own, but not with 2 pF of decoupling on dvdd
+   or with rshunt. The sequencer alone on an ideal supply ran 40 cycles in
+   49 CPU seconds. The whole-modulator benches therefore simulate seq
+   through ngspice's co-simulation (``spice/seq_cosim.spice``): the flops
+   and counter of ``rtl/seq.sv`` run in Icarus Verilog, compiled by
+   ``make seq`` with ``rtl/seq_cosim.sv``, and the clock gate
+   (sg13g2_lgcp_1), the pd gate (sg13g2_nand3b_1), the rst inverter and
+   buffers on the flop outputs are the kit's transistor cells. The logic
+   inputs are read at half of dvdd with no unknown band, because Icarus
+   took the 0 to x and x to 1 steps of a rising clk as two rising edges
+   and counted twice. Alone, the co-simulated sequencer ran 40 cycles in
+   6 CPU seconds with cycle 0 at 7 clk periods after the start of the
+   clock, rst low 10 gated cycles and valid high 12 gated cycles after it,
+   the same edges as the gate netlist.

@@ -269,3 +269,72 @@ and the faults were in what the benches showed and in the run time.
        comparator decision and hysteresis, both shifters, the non-overlap
        gap, the vcm kick and the bias swing
      - those rows at every corner in CI
+
+Review of the asynchronous pd release
+-------------------------------------
+
+With pd released at cycle 0 of the gated clock, the synchronizer's two to
+three clk periods (up to 0.73 us) add to the 1.46 us that the core takes
+to settle after pd, so wake-up from en would take about 2.19 us. pd is
+therefore released as soon as en and rst_n are both high, through one gate
+that a fault flop can hold high, while rst and valid stay on the gated
+clock at cycles 10 and 12. The change was reviewed before it was built by
+one reviewer who read only the specification and the plan, and who found
+the asynchronous release itself sound (en glitches, en falling in reset or
+conversion, rst_n against en, dvdd absent, power-down current,
+metastability and the pd gate's hazards gave no fault). The cases below
+were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - A fault flag without a reset that powers up at 1 holds pd high until
+       cycle 0, 2.19 us after en, and leaves pd unknown in Icarus until
+       then. A flag that is not held lets a clamped counter drop pd for one
+       cycle and rise again with rst released and valid high.
+     - medium
+     - the fault flop is reset with the counter while en or rst_n is low,
+       stays set once an unreachable count is seen, and holds pd, rst and
+       valid at power-down until en or rst_n falls
+     - seq_bench forces each unreachable count and starts from unknown
+       flops (seq_bench_failures, seq_reset_unknowns)
+   * - A2
+     - A low pulse of en of a few ns in conversion now reaches the bias,
+       its start-up, vcmgen and the CMFB preset as a pd pulse of the same
+       width, where the synchronous release held pd high for at least two
+       periods.
+     - medium (gap in the tests)
+     - none in the logic if the circuit recovers
+     - open: the wakeup bench does not pulse en
+   * - A3
+     - The sdm_core wakeup bench clocked the core from the fall of pd, while
+       in sdm the gated clock starts two to three periods later.
+     - medium
+     - wakeup, pd, power and dc run on sdm with the sequencer, en 2 ns after
+       a clk edge
+     - wakeup at every corner; en just before a clk edge is not run
+   * - A4
+     - The release of rst moves the OTA1 common mode by 14.5 mV at ff,
+       85 C and avdd 3.0 V against the 15 mV band. One kick past the band
+       moves wake_us past the release of rst, about 3 us after en.
+     - medium (unchanged by the pd release)
+     - none yet, the margin is 0.5 mV at that crossing
+     - wakeup at every corner, and make crossings
+   * - A5
+     - The longer wakeup run adds CPU time.
+     - low
+     - none
+     - CI wall time
+   * - A6
+     - The Timing section of the plan still shows pd falling at cycle 0.
+     - low
+     - pd falls with en, rst rises 12 to 13 periods and valid 14 to 15
+       periods after en, as the datasheet gives them
+     - seq_bench checks the counts at five phases of en against clk

@@ -1,0 +1,261 @@
+sdm datasheet
+=============
+
+sdm is the microphone channel of a push-to-talk radio SoC: a second-order,
+1-bit, fully differential switched-capacitor sigma-delta modulator on IHP
+SG13G2. It samples a differential input at 4.096 MHz and delivers a
+bitstream for an 8 kHz band (oversampling ratio 256), which a decimation
+filter outside the macro turns into audio samples. Its wake-up sequencer
+powers the analog core down between bursts and wakes it in under 2 us.
+
+The loop follows Boser and Wooley. Both integrators are delaying, with
+gains of 0.5 (Cs = 1 pF, Ci = 2 pF per side), and the DAC shares the
+sampling capacitors. In units of the differential reference (refp - refn
+= 1.0 V), with x the input and y the bit:
+
+.. code-block:: text
+
+   y[n]    = sgn(v2[n])
+   v1[n+1] = v1[n] + 0.5 (x[n] - y[n])
+   v2[n+1] = v2[n] + 0.5 (v1[n] - y[n])
+
+Full scale (FS) is the differential input range from -1.0 V to +1.0 V. A
+bit of 1 stands for +1.0 V, so the mean of the bitstream, mapped from
+{0, 1} to {-1, +1}, is the input in units of the reference.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+                 refp refn
+                   |   |
+                   | vcmgen ---- vcm ------------+----------------+
+                   |   |                         |                |
+   inp/inn ---> int_sw --> int1_core --v1--> int_sw --> int2_core --v2--> comparator --+
+                   ^          (OTA1)             ^         (OTA2)                      |
+                   +----- dp/dn (DAC) -----------+                           bit       |
+                        bias: ib1, ib2                                                 |
+                                                                                       |
+   clk ----> seq --gclk--> pd gate --> lvlup --> clkgen --> p1, p2, dp, dn <---- bit --+
+   en -----> seq --pd----> lvlup --> bias, vcmgen, integrators                         |
+   rst_n --> seq --rst---> lvlup --> integrator and CMFB reset                         |
+             seq --valid--> valid                                                      |
+                                          dout <-- sg13g2_dfrbp_1 <-- lvldn <-- bit ---+
+
+The analog core (``sdm_core``) runs on avdd with sg13_hv MOS and cap_cmim
+capacitors. The sequencer (``seq``), the clock gate, the output register
+and the low side of the level shifters run on dvdd with sg13g2_stdcell
+cells.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Domain
+     - Direction
+     - Function
+   * - avdd, avss
+     - 3.0 to 3.6 V
+     - supply
+     - analog core
+   * - dvdd, dvss
+     - 1.2 V
+     - supply
+     - sequencer, clock gate, output register, shifters. Join dvss to
+       avss outside the macro
+   * - inp, inn
+     - avdd
+     - in
+     - differential input, common mode 1.5 V, plus or minus 0.5 V each at
+       full scale
+   * - refp, refn
+     - avdd
+     - in
+     - 2.0 V and 1.0 V reference
+   * - clk
+     - dvdd
+     - in
+     - 4.096 MHz, 50% duty cycle. Keep it running in power-down
+   * - en
+     - dvdd
+     - in
+     - 1 runs the channel, 0 powers it down. Asynchronous
+   * - rst_n
+     - dvdd
+     - in
+     - asynchronous reset of the sequencer, low at power-on
+   * - dout
+     - dvdd
+     - out
+     - bitstream, launched on the falling edge of clk. Sample it on the
+       rising edge
+   * - valid
+     - dvdd
+     - out
+     - dout is valid
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - avdd
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - dvdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - clk frequency
+     -
+     - 4.096
+     -
+     - MHz
+   * - refp, refn
+     -
+     - 2.0, 1.0
+     -
+     - V
+   * - Input common mode
+     -
+     - 1.5
+     -
+     - V
+   * - Differential input
+     - -1.0
+     -
+     - 1.0
+     - V
+
+The macro was verified with a source impedance of 1 kOhm on each input
+pin, 20 Ohm and 5 nH on each reference pin, 1 Ohm on each supply, 50 Ohm
+and 1 ns edges on clk, en and rst_n, and 50 fF on dout and valid.
+
+Power-up and wake-up
+--------------------
+
+Either supply may come up first. While dvdd is absent, the power-down
+shifter holds the analog core off, and the clock shifter holds the
+comparator in reset. Hold rst_n low at power-on, and keep en low until
+both avdd and dvdd are within their ranges, so that the whole reset
+sequence runs before valid rises.
+
+When en rises with rst_n high, the sequencer releases pd at once. en then
+passes a two-flop synchronizer on clk and opens the clock gate, so the
+first edge of the gated clock (cycle 0) comes 2 to 3 clk periods after en.
+The integrators stay in reset until cycle 10, and valid rises at cycle 12.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - pd
+     - rst
+     - valid
+   * - rst_n low, or en low
+     - 1
+     - 1
+     - 0
+   * - en and rst_n high, before cycle 0
+     - 0
+     - 1
+     - 0
+   * - cycles 0 to 9
+     - 0
+     - 1
+     - 0
+   * - cycles 10 and 11
+     - 0
+     - 0
+     - 0
+   * - cycle 12 and later
+     - 0
+     - 0
+     - 1
+
+valid therefore rises 14 to 15 clk periods (3.4 to 3.7 us) after en. The
+bias, vcm and both common-mode loops settle within 1% in about 1.5 us, so
+the integrators always leave reset settled. When en falls or rst_n is
+asserted, pd and rst rise and valid falls at once, without a clock edge,
+and the gated clock stops. Use dout only while valid is high, and discard
+the first output samples of the decimation filter that span the release
+of rst.
+
+.. figure:: datasheet_wakeup.png
+
+   Wake-up at tt: en, rst and valid, with vcm, the OTA1 output common
+   mode, its CMFB control node and the ib1 bias line. Transistor
+   simulation with the extracted OTA1 (the wakeup bench of the sign-off
+   run).
+
+Electrical characteristics
+--------------------------
+
+The table below gives every row of the specification and the project's
+cell rows over the three corners (tt: typical MOS, 3.3 V, 27 C; ss_cold:
+slow MOS, resistors and capacitors, 3.0 V, -20 C; ff_hot: fast, 3.6 V,
+85 C), and over four mismatch samples at tt where a row takes them. The
+typical column is tt. "extracted" means that OTA1 with its CMFB and
+integrator capacitors is simulated from its extracted layout
+(capacitance only) and every other cell from its schematic with estimated
+wire loads. "model" means the Python model of errors and noise fed by
+block simulations at the same corner. The thermal part of every model
+figure is an estimate from .noise, because ngspice has no periodic noise
+analysis and its devices are silent in transient.
+
+.. include:: datasheet_table.rst
+
+Signal to noise and distortion
+------------------------------
+
+.. figure:: datasheet_spectrum.png
+
+   Output spectrum at the input level of peak SNDR, 65,536 points, from
+   the model with the block parameters of the tt corner. The thermal part
+   is an estimate from .noise.
+
+.. figure:: datasheet_sndr.png
+
+   SNDR in 8 kHz against input level at each corner, from the model. The
+   thermal part is an estimate from .noise.
+
+OTA1
+----
+
+.. figure:: datasheet_ota1_loop.png
+
+   Loop gain of OTA1 in its integrator feedback in both switch states, at
+   tt, with the extracted OTA1 (the ota1_loop bench of the sign-off run).
+
+.. figure:: int1_core_layout.png
+
+   Layout of int1_core: OTA1 with its switched-capacitor CMFB and the
+   first integrator's capacitors.
+
+Limitations
+-----------
+
+No periodic noise analysis was run, so every noise figure is an estimate
+from .noise. Only int1_core is drawn, so every other cell, the wiring
+between the cells and the sequencer are simulated from schematics with
+estimated wire loads. In the whole-modulator simulations the sequencer's
+flops run in Icarus Verilog through ngspice's co-simulation, and only its
+clock gate, its pd gate and its output drivers are transistors.
