@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: all netlist seq layout layout_png budget unit test signoff dc sine crossings clean
+.PHONY: all netlist seq layout layout_png budget unit test signoff dc sine crossings datasheet clean
 
 all: netlist seq
 
@@ -89,6 +89,10 @@ sine: netlist
 # shortest bench of each cell at the crossings of the ranges, outside CI
 crossings: netlist layout
 	$(PYTHON) benches/crossings.py $(CROSSINGS_ARGS)
+
+# datasheet tables and curves from the last sign-off run and the model
+datasheet:
+	$(PYTHON) doc/datasheet.py --run "$(or $(RUN),signoff run in build/signoff)"
 
 clean:
 	rm -rf build

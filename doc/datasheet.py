@@ -164,6 +164,55 @@ def plot_loop(folder, out):
     plt.close(figure)
 
 
+def model_parameters(spec, corner):
+    from model import modulator
+    return modulator.load(spec / "budget" / corner / "blocks.toml", need_noise=True)
+
+
+def plot_spectrum(spec, out):
+    from model import modulator, spectrum
+    loop = modulator.constants()
+    parameters = model_parameters(spec, "tt")
+    sweep = modulator.sndr_sweep(parameters, loop)
+    level, peak = spectrum.best(modulator.LEVELS_DBFS, sweep)
+    amplitude = 10 ** (level / 20) * loop["reference_v"]
+    bits = modulator.run(spectrum.tone(amplitude), parameters, loop)[0]
+    bins = spectrum.power(bits)
+    frequency = np.arange(len(bins)) * spectrum.SAMPLE_RATE_HZ / spectrum.RECORD
+    full_scale = loop["reference_v"] ** 2 / 2
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    axes.semilogx(frequency[1:], 10 * np.log10(bins[1:] / full_scale + 1e-30), linewidth=0.6)
+    axes.axvline(8e3, color="grey", linewidth=0.5)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("power (dBFS)")
+    axes.set_ylim(-180, 5)
+    axes.set_title(f"Model at tt, {level} dBFS tone, SNDR {peak:.1f} dB in 8 kHz", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90, metadata={"Description": GENERATED})
+    plt.close(figure)
+    return level, peak
+
+
+def plot_sndr(spec, out):
+    from model import modulator
+    loop = modulator.constants()
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    levels = np.arange(-60, 0, 3)
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        parameters = model_parameters(spec, corner)
+        sweep = modulator.sndr_sweep(parameters, loop, levels=levels)
+        axes.plot(levels, sweep, marker=".", label=corner)
+        print(f"  SNDR against level at {corner}: peak {max(sweep):.1f} dB", flush=True)
+    axes.set_xlabel("input level (dBFS)")
+    axes.set_ylabel("SNDR in 8 kHz (dB)")
+    axes.grid(linewidth=0.3)
+    axes.legend(fontsize=8)
+    axes.set_title("Model fed by block simulations at each corner", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90, metadata={"Description": GENERATED})
+    plt.close(figure)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--signoff", default="build/signoff/sdm",
@@ -182,6 +231,10 @@ def main(argv):
     print("wrote doc/datasheet_wakeup.png")
     plot_loop(spec / "ota1_loop" / "tt", doc / "datasheet_ota1_loop.png")
     print("wrote doc/datasheet_ota1_loop.png")
+    level, peak = plot_spectrum(spec, doc / "datasheet_spectrum.png")
+    print(f"wrote doc/datasheet_spectrum.png, peak {peak:.1f} dB at {level} dBFS")
+    plot_sndr(spec, doc / "datasheet_sndr.png")
+    print("wrote doc/datasheet_sndr.png")
     return 0
 
 

@@ -10,14 +10,13 @@ sg13g2_stdcell cells. It powers down between bursts and wakes in
 microseconds.
 
 This tree holds every analog cell as a transistor-level xschem schematic,
-the whole modulator core (`sdm_core`) in SPICE, OTA1 with its CMFB and
-integrator capacitors (`int1_core`) drawn in Magic, a bench for every
-transistor row of the specification and for every cell target of the
-noise budget, and the budget itself. It also holds the wake-up sequencer
-(`seq`) in SystemVerilog with its testbench, its gate and SPICE netlists
-and its run through the stock OpenROAD flow. The top level `sdm` that joins
-`seq` to `sdm_core`, the Python model of errors and noise with its FFTs and
-the datasheet are not built yet. They stand in `signoff/pending`.
+the modulator core (`sdm_core`) and the top level (`sdm`) in SPICE, OTA1
+with its CMFB and integrator capacitors (`int1_core`) drawn in Magic, the
+wake-up sequencer (`seq`) in SystemVerilog with its testbench and its run
+through the stock OpenROAD flow, a bench for every transistor row of the
+specification and for every cell target of the noise budget, the budget,
+the Python model of errors and noise, and the datasheet
+(`doc/datasheet.rst`). Open items stand in `signoff/pending`.
 
 ## Block diagram
 
@@ -114,8 +113,8 @@ crossings of the ranges have their own document, Crossings of the ranges.
 
 ## Ports
 
-`sdm_core` is the block that exists now. `sdm` adds the sequencer and the
-ports `en`, `rst_n` and `valid`, and is not built yet.
+`sdm` is the macro. `sdm_core` is the analog core that it contains, with
+pd, rst and clk driven by the sequencer.
 
 | Port | Domain | Direction | Function |
 |---|---|---|---|
@@ -188,6 +187,18 @@ and the fault flop.
 `benches/seq_bench.py`) checks both netlists against a reference model
 every half cycle, and `benches/seq_flow.sh` takes `seq` through the stock
 flow in `$FLOW_HOME` into `build/seq/flow`.
+
+In the whole-modulator benches the sequencer is simulated in two ways.
+The wakeup, power and dc decks include `spice/seq_cosim.spice`, in which
+the flops of `rtl/seq.sv` run in Icarus Verilog through ngspice's
+co-simulation (`rtl/seq_cosim.sv`, compiled by `make seq`), while the
+clock gate, the pd gate, the rst inverter and buffers on the flop outputs
+are the kit's transistor cells. The pd deck includes the gate netlist
+`build/seq/seq.spice`, so that the synchronizer flops and the clock gate,
+which see clk in power-down, draw their real current. The gate netlist
+cannot run the whole modulator, because ngspice stops on a collapsed time
+step at the first falling clk edges after the clock gate opens (the design
+notes give the runs).
 
 ## Tools
 
