@@ -71,5 +71,11 @@ if abs(check_error_pct) gt 5
 end
 let vn_8k_nv = $bare_value * 1e9
 print vn_8k_nv
+
+* white floor at 1 MHz for the flicker corner, without the check resistor
+alter rser resistance=1m
+noise v(outp,outn) vnz lin 1 1meg 1meg
+let vn_1mhz_nv = inoise_spectrum * 1e9
+print vn_1mhz_nv
 .endc
 .end

@@ -1,0 +1,410 @@
+"""Second-order modulator with the errors of its blocks."""
+
+import argparse
+import dataclasses
+import math
+import pathlib
+import sys
+import tomllib
+
+import numpy as np
+
+from model import bitstream, budget, spectrum
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+SEED = 20260
+LEVELS_DBFS = (-6, -5, -4, -3, -2, -1)
+TERMS = ("quantization", "settling", "thermal", "distortion")
+THERMAL_NOTE = ("thermal noise is an estimate from .noise: ngspice has no periodic noise "
+                "analysis and its devices are silent in transient")
+
+
+class ParameterError(ValueError):
+    pass
+
+
+@dataclasses.dataclass
+class Amplifier:
+    """DC gain against differential output level, input offset and swing."""
+    output_v: np.ndarray
+    gain_db: np.ndarray
+    offset_v: float = 0.0
+
+    @property
+    def swing_v(self):
+        return float(min(-self.output_v[0], self.output_v[-1]))
+
+    def gain_at_rest(self):
+        return float(10 ** (np.interp(0.0, self.output_v, self.gain_db) / 20))
+
+    def gain(self, level):
+        return 10 ** (np.interp(level, self.output_v, self.gain_db) / 20)
+
+    @classmethod
+    def flat(cls, gain_db, swing_v=10.0, offset_v=0.0):
+        return cls(np.array([-swing_v, swing_v]), np.array([gain_db, gain_db]), offset_v)
+
+
+@dataclasses.dataclass
+class Parameters:
+    """One corner's block figures, in volts differential."""
+    corner: str
+    temp_c: float
+    ota1: Amplifier
+    ota2: Amplifier
+    comparator_offset_v: float = 0.0
+    hysteresis_v: float = 0.0
+    slew_v_per_s: float | None = None
+    tau_s: float | None = None
+    sampling_cap_f: float | None = None
+    white_v_rthz: float | None = None
+    flicker_corner_hz: float | None = None
+
+    @classmethod
+    def ideal(cls):
+        infinite = Amplifier.flat(200.0)
+        return cls("ideal", 27.0, infinite, infinite)
+
+    def has_noise(self):
+        return None not in (self.sampling_cap_f, self.white_v_rthz, self.flicker_corner_hz,
+                            self.tau_s)
+
+    def has_settling(self):
+        return None not in (self.slew_v_per_s, self.tau_s)
+
+
+# Parameter files
+
+def _number(table, key, where, positive=False):
+    if key not in table:
+        raise ParameterError(f"{where}: missing {key}")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParameterError(f"{where}: {key} is not a finite number: {value!r}")
+    if positive and value <= 0:
+        raise ParameterError(f"{where}: {key} must be positive: {value!r}")
+    return float(value)
+
+
+def _amplifier(data, name, where):
+    if name not in data:
+        raise ParameterError(f"{where}: missing table [{name}]")
+    table = data[name]
+    try:
+        output_v = np.array(table["curve_output_v"], dtype=float)
+        gain_db = np.array(table["curve_gain_db"], dtype=float)
+    except KeyError as error:
+        raise ParameterError(f"{where}: [{name}] lacks {error.args[0]}") from error
+    except (TypeError, ValueError) as error:
+        raise ParameterError(f"{where}: [{name}] gain curve is not a list of numbers") from error
+    if output_v.ndim != 1 or output_v.shape != gain_db.shape or len(output_v) < 2:
+        raise ParameterError(f"{where}: [{name}] gain curve needs two equal lists of two or more")
+    if not (np.all(np.isfinite(output_v)) and np.all(np.isfinite(gain_db))):
+        raise ParameterError(f"{where}: [{name}] gain curve holds non-finite values")
+    if np.any(np.diff(output_v) <= 0) or output_v[0] >= 0 or output_v[-1] <= 0:
+        raise ParameterError(f"{where}: [{name}] gain curve must rise through zero output")
+    return Amplifier(output_v, gain_db, _number(table, "offset_v", f"{where}: [{name}]"))
+
+
+def load(path, need_noise=False):
+    """Read a corner's block parameters."""
+    path = pathlib.Path(path)
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError as error:
+        raise ParameterError(f"no block parameters at {path}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise ParameterError(f"unreadable block parameters {path}: {error}") from error
+
+    where = str(path)
+    if not isinstance(data.get("corner"), str):
+        raise ParameterError(f"{where}: missing corner name")
+    comparator = data.get("comparator")
+    if not isinstance(comparator, dict):
+        raise ParameterError(f"{where}: missing table [comparator]")
+    parameters = Parameters(
+        corner=data["corner"],
+        temp_c=_number(data, "temp_c", where),
+        ota1=_amplifier(data, "ota1", where),
+        ota2=_amplifier(data, "ota2", where),
+        comparator_offset_v=_number(comparator, "offset_v", f"{where}: [comparator]"),
+        hysteresis_v=_number(comparator, "hysteresis_v", f"{where}: [comparator]"),
+    )
+    if parameters.hysteresis_v < 0:
+        raise ParameterError(f"{where}: [comparator] hysteresis_v is negative")
+
+    if "settling" in data:
+        table, label = data["settling"], f"{where}: [settling]"
+        parameters.slew_v_per_s = _number(table, "slew_v_per_s", label, positive=True)
+        parameters.tau_s = _number(table, "tau_s", label, positive=True)
+    if "noise" in data:
+        table, label = data["noise"], f"{where}: [noise]"
+        parameters.sampling_cap_f = _number(table, "sampling_cap_f", label, positive=True)
+        parameters.white_v_rthz = _number(table, "white_v_rthz", label, positive=True)
+        parameters.flicker_corner_hz = _number(table, "flicker_corner_hz", label)
+    if need_noise and not (parameters.has_noise() and parameters.has_settling()):
+        raise ParameterError(f"{where}: the budget needs the [settling] and [noise] tables")
+    return parameters
+
+
+def _list(values):
+    return "[" + ", ".join(f"{value:.6g}" for value in values) + "]"
+
+
+def dump(parameters, path):
+    """Write a parameter file that load() reads back."""
+    lines = [f'corner = "{parameters.corner}"', f"temp_c = {parameters.temp_c:g}", ""]
+    for name in ("ota1", "ota2"):
+        amplifier = getattr(parameters, name)
+        lines += [f"[{name}]", f"offset_v = {amplifier.offset_v:.6g}",
+                  f"curve_output_v = {_list(amplifier.output_v)}",
+                  f"curve_gain_db = {_list(amplifier.gain_db)}", ""]
+    lines += ["[comparator]", f"offset_v = {parameters.comparator_offset_v:.6g}",
+              f"hysteresis_v = {parameters.hysteresis_v:.6g}", ""]
+    if parameters.has_settling():
+        lines += ["[settling]", f"slew_v_per_s = {parameters.slew_v_per_s:.6g}",
+                  f"tau_s = {parameters.tau_s:.6g}", ""]
+    if None not in (parameters.sampling_cap_f, parameters.white_v_rthz,
+                    parameters.flicker_corner_hz):
+        lines += ["[noise]", f"sampling_cap_f = {parameters.sampling_cap_f:.6g}",
+                  f"white_v_rthz = {parameters.white_v_rthz:.6g}",
+                  f"flicker_corner_hz = {parameters.flicker_corner_hz:.6g}", ""]
+    pathlib.Path(path).write_text("\n".join(lines))
+
+
+# Loop constants
+
+def constants(inputs=budget.DEFAULT_INPUTS):
+    data = budget.load(inputs)
+    modulator, timing = data["modulator"], data["timing"]
+    cs = modulator["sampling_cap_pf"]
+    ci = modulator["integrating_cap_pf"]
+    cp = modulator["summing_node_cap_pf"]
+    return {
+        "gain": modulator["integrator_gain"],
+        "reference_v": modulator["reference_v"],
+        "oversampling": modulator["oversampling"],
+        "sample_rate_hz": modulator["sample_rate_hz"],
+        "hold_factor": 1.0 + cp / ci,
+        "transfer_factor": 1.0 + (cs + cp) / ci,
+        "window_s": timing["transfer_window_ns"] * 1e-9,
+    }
+
+
+# Thermal noise
+
+def ktc_variance(cap_f, temp_c):
+    """Variance a sample of the input-referred kT/C noise, both sides and phases."""
+    return 4.0 * BOLTZMANN * (temp_c + KELVIN) / cap_f
+
+
+def shaped_noise(white_psd, flicker_corner_hz, points, sample_rate, rng):
+    """Gaussian sequence of one-sided density white_psd (1 + fc / f), in V^2/Hz."""
+    frequency = np.fft.rfftfreq(points, 1.0 / sample_rate)
+    density = np.full(len(frequency), white_psd)
+    density[1:] += white_psd * flicker_corner_hz / frequency[1:]
+    density[0] = 0.0
+    spectrum_ = (rng.standard_normal(len(frequency)) + 1j * rng.standard_normal(len(frequency)))
+    spectrum_ *= np.sqrt(density * sample_rate * points / 4.0)
+    spectrum_[-1] = spectrum_[-1].real * math.sqrt(2.0)
+    return np.fft.irfft(spectrum_, points)
+
+
+def input_noise(parameters, loop, points=spectrum.RECORD, seed=SEED):
+    """Input-referred thermal noise: kT/C of Cs, OTA1 white and flicker."""
+    rng = np.random.default_rng(seed)
+    sample_rate = loop["sample_rate_hz"]
+    ktc = ktc_variance(parameters.sampling_cap_f, parameters.temp_c)
+    # OTA1 white noise is sampled over the closed-loop noise bandwidth 1/(4 tau)
+    ota_white = parameters.white_v_rthz ** 2 / (4.0 * parameters.tau_s)
+    white_psd = 2.0 * (ktc + ota_white) / sample_rate
+    flicker_share = parameters.white_v_rthz ** 2 / white_psd
+    return shaped_noise(white_psd, parameters.flicker_corner_hz * flicker_share, points,
+                        sample_rate, rng)
+
+
+# Loop
+
+def transfer(level, step, amplifier, loop, curve):
+    """Integrator output after one charge transfer with finite OTA gain."""
+    if curve:
+        gain_old = amplifier.gain(level)
+    else:
+        gain_old = amplifier.gain_at_rest()
+    held = level * (1.0 + loop["hold_factor"] / gain_old) + step
+    new = held
+    for _ in range(2):
+        gain_new = amplifier.gain(new) if curve else gain_old
+        new = held / (1.0 + loop["transfer_factor"] / gain_new)
+    return new
+
+
+def settled(change, parameters, loop):
+    """Share of a charge transfer left after the window, slew then linear."""
+    if change == 0.0:
+        return 0.0
+    residue = budget.settling_error(parameters.tau_s, abs(change), parameters.slew_v_per_s,
+                                    loop["window_s"])
+    return change * residue
+
+
+def run(x, parameters, loop, terms=TERMS, noise=None):
+    """Run the loop on input x (volts differential).
+
+    terms picks the errors: quantization (finite gain at rest, offsets,
+    hysteresis and clipping), settling, thermal and distortion (gain
+    against output level).  Returns the bits, both states and the
+    input-referred error that each term put in.
+    """
+    terms = set(terms)
+    unknown = terms - set(TERMS)
+    if unknown:
+        raise ValueError(f"unknown terms {sorted(unknown)}")
+    points = len(x)
+    reference = loop["reference_v"]
+    gain = loop["gain"]
+    ota1, ota2 = parameters.ota1, parameters.ota2
+    curve = "distortion" in terms
+    settle = "settling" in terms
+    if settle and not parameters.has_settling():
+        raise ParameterError("the settling term needs slew_v_per_s and tau_s")
+    if "thermal" in terms:
+        if noise is None:
+            if not parameters.has_noise():
+                raise ParameterError("the thermal term needs the [noise] table")
+            noise = input_noise(parameters, loop, points)
+    else:
+        noise = np.zeros(points)
+
+    bits = np.empty(points)
+    v1_trace = np.empty(points)
+    v2_trace = np.empty(points)
+    settling_error = np.zeros(points)
+    distortion_error = np.zeros(points)
+    v1 = v2 = 0.0
+
+    # the comparator leaves reset with the decision on v2 = 0, offset alone
+    bit = 1.0 if parameters.comparator_offset_v <= 0 else -1.0
+    for n in range(points):
+        # decide on v2
+        level = v2 - parameters.comparator_offset_v
+        if level > parameters.hysteresis_v / 2:
+            bit = 1.0
+        elif level < -parameters.hysteresis_v / 2:
+            bit = -1.0
+        bits[n] = bit
+        v1_trace[n] = v1
+        v2_trace[n] = v2
+
+        # first integrator
+        step1 = gain * (x[n] + noise[n] + ota1.offset_v - bit * reference)
+        new1 = transfer(v1, step1, ota1, loop, curve)
+        if curve:
+            distortion_error[n] = (new1 - transfer(v1, step1, ota1, loop, False)) / gain
+        if settle:
+            residue = settled(new1 - v1, parameters, loop)
+            new1 -= residue
+            settling_error[n] = -residue / gain
+        new1 = min(max(new1, -ota1.swing_v), ota1.swing_v)
+
+        # second integrator, fed by v1 of this cycle
+        step2 = gain * (v1 + ota2.offset_v - bit * reference)
+        new2 = transfer(v2, step2, ota2, loop, curve)
+        v1, v2 = new1, min(max(new2, -ota2.swing_v), ota2.swing_v)
+
+    errors = {"settling": settling_error, "thermal": noise, "distortion": distortion_error}
+    return bits * reference, v1_trace, v2_trace, errors
+
+
+# Figures
+
+def available(parameters):
+    """Terms that the parameters carry figures for."""
+    terms = ["quantization", "distortion"]
+    if parameters.has_settling():
+        terms.append("settling")
+    if parameters.has_noise():
+        terms.append("thermal")
+    return terms
+
+
+def sndr_sweep(parameters, loop, levels=LEVELS_DBFS, terms=None, noise=None):
+    """SNDR at each level, in dB, over the band."""
+    terms = available(parameters) if terms is None else terms
+    results = []
+    for level in levels:
+        amplitude = 10 ** (level / 20) * loop["reference_v"]
+        bits = run(spectrum.tone(amplitude), parameters, loop, terms, noise)[0]
+        results.append(spectrum.sndr_db(bits))
+    return results
+
+
+def term_powers(parameters, loop, level=-3.0):
+    """In-band power of each term run alone at one level, V^2."""
+    amplitude = 10 ** (level / 20) * loop["reference_v"]
+    x = spectrum.tone(amplitude)
+    powers = {}
+    bits = run(x, parameters, loop, ["quantization"])[0]
+    powers["quantization"] = spectrum.inband(bits)[1]
+    for term in ("settling", "thermal", "distortion"):
+        if term not in available(parameters):
+            continue
+        errors = run(x, parameters, loop, ["quantization", term])[3]
+        powers[term] = spectrum.inband_power(errors[term])
+    return powers
+
+
+def evaluate(parameters, loop, stream=sys.stdout):
+    """Peak SNDR over the sweep and the terms at -3 dBFS."""
+    print(f"model at {parameters.corner}: {spectrum.RECORD}-point coherent FFT, "
+          f"tone at bin {spectrum.TONE_BIN}, band to bin {spectrum.BAND_EDGE_BIN}", file=stream)
+    if parameters.has_noise():
+        print(f"note: {THERMAL_NOTE}", file=stream)
+    sweep = sndr_sweep(parameters, loop)
+    for level, value in zip(LEVELS_DBFS, sweep):
+        print(f"  {level:+d} dBFS: SNDR {value:.2f} dB", file=stream)
+    peak_level, peak = spectrum.best(LEVELS_DBFS, sweep)
+    powers = term_powers(parameters, loop)
+    return {"sndr_db": peak, "peak_level_dbfs": peak_level, "sweep": sweep, "terms": powers}
+
+
+def report(result, stream=sys.stdout):
+    signal = 0.25
+    print("terms at -3 dBFS, each run alone, in-band power in V^2 differential", file=stream)
+    for name, value in result["terms"].items():
+        alone = f"{10 * math.log10(signal / value):6.1f} dB" if value > 0 else "  none"
+        print(f"  {name:<13} {value:10.3e} V^2  SNR alone {alone}", file=stream)
+    total = sum(result["terms"].values())
+    print(f"  {'sum':<13} {total:10.3e} V^2  SNR {10 * math.log10(signal / total):6.1f} dB",
+          file=stream)
+    print(f"peak at {result['peak_level_dbfs']} dBFS", file=stream)
+
+
+def dc_sinc2(parameters, loop, input_v, cycles=bitstream.CYCLES):
+    """sinc2 value of a DC run from reset, in volts, without noise."""
+    x = np.full(cycles, input_v)
+    bits = run(x, parameters, loop, ["quantization"])[0]
+    return bitstream.sinc2((bits > 0).astype(int), loop["reference_v"]), bits
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the sdm model on block parameters.")
+    parser.add_argument("parameters", nargs="?",
+                        help="parameter file written by the budget bench; the ideal loop without")
+    args = parser.parse_args(argv)
+    try:
+        loop = constants()
+        parameters = load(args.parameters, need_noise=True) if args.parameters else Parameters.ideal()
+        result = evaluate(parameters, loop)
+    except (ParameterError, budget.BudgetError, spectrum.SpectrumError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    report(result)
+    print(f"sndr_db = {result['sndr_db']:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
