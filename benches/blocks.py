@@ -21,9 +21,9 @@ ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 TOTAL_TIME = "Total analysis time"
 
-# gain against output level, both halves of each OTA gain sweep
-GAIN_CURVE = ["set wr_singlescale", "setplot dc1", "wrdata {name}_rising.txt out gain_db",
-              "setplot dc2", "wrdata {name}_falling.txt out gain_db"]
+# output against input, both halves of each OTA gain sweep
+GAIN_CURVE = ["set wr_singlescale", "setplot dc1", "wrdata {name}_rising.txt out gate",
+              "setplot dc2", "wrdata {name}_falling.txt out gate"]
 SETTLE_WAVE = ["set wr_singlescale", "wrdata {name}_wave.txt vd"]
 
 
@@ -156,31 +156,36 @@ def read_columns(path, columns):
 
 # Amplifiers
 
-def gain_curve(folder, name):
-    """Gain in dB against differential output, from both halves of the sweep."""
+def dc_curve(folder, name):
+    """Input that holds each differential output, rising with it, from rest."""
     halves = [read_columns(pathlib.Path(folder) / f"{name}_{half}.txt", 3)
               for half in ("rising", "falling")]
-    # the derivative is one-sided at the ends of each half
-    data = np.vstack([half[1:-1] for half in halves])
-    output, gain_db = data[:, 1], data[:, 2]
+    data = np.vstack(halves)
+    output, gate = data[:, 1], data[:, 2]
     order = np.argsort(output)
     output, index = np.unique(output[order], return_index=True)
-    gain_db = gain_db[order][index]
-    if not np.all(np.isfinite(gain_db)):
-        raise BlockError(f"{name}: gain curve holds non-finite values")
-    return output, gain_db
+    gate = gate[order][index]
+    if not (np.all(np.isfinite(output)) and np.all(np.isfinite(gate))):
+        raise BlockError(f"{name}: DC curve holds non-finite values")
+    needed = gate - np.interp(0.0, output, gate)
+    if needed[-1] < needed[0]:
+        needed = -needed
+    if np.any(np.diff(needed) < -1e-6):
+        raise BlockError(f"{name}: output does not follow the input monotonically")
+    return output, np.maximum.accumulate(needed)
 
 
 def amplifier(deck, name, folder):
     figures, _ = run(deck, name, GAIN_CURVE, folder)
-    prefix = "ota1" if "ota1" in name else "ota2"
+    prefix = name.split("_")[0]
     offset = figure(figures, f"{prefix}_offset_mv", deck) * 1e-3
-    output, gain_db = gain_curve(folder, name)
+    output, needed = dc_curve(folder, name)
     rest = figure(figures, "gain_rest_db", deck)
-    swing = figure(figures, "gain_08_db", deck)
-    print(f"  {prefix}: gain at rest {rest:.1f} dB, at 0.8 V a side {swing:.1f} dB, "
+    swing = (f"{figures['gain_08_db'][-1]:.1f} dB" if "gain_08_db" in figures
+             else "not reached")
+    print(f"  {prefix}: gain at rest {rest:.1f} dB, at 0.8 V a side {swing}, "
           f"offset {offset * 1e3:.3f} mV, output {output[0]:.3f} to {output[-1]:.3f} V")
-    return modulator.Amplifier(output, gain_db, offset)
+    return modulator.Amplifier(output, needed, rest, offset)
 
 
 def comparator(folder):
@@ -193,27 +198,30 @@ def comparator(folder):
 
 # Settling
 
-def settling(folder, window_s):
-    """Slew rate and time constant of the long phase-2 step."""
-    figures, _ = run("benches/ota1_settle.sp", "ota1_settle", SETTLE_WAVE, folder)
-    settle_ns = figure(figures, "settle_ns", "ota1_settle")
-    data = read_columns(pathlib.Path(folder) / "ota1_settle_wave.txt", 2)
-    time, output = data[:, 0], data[:, 1]
+def slew_and_tau(time, output):
+    """Fastest slope and the time constant of the tail of one step."""
     final = output[-1]
     slope = np.gradient(output, time)
     fastest = int(np.argmax(np.abs(slope)))
-    slew = float(abs(slope[fastest]))
     step = abs(final - output[0])
 
     # fit the tail between 1% and 0.03% of the step after the steepest point
     error = np.abs(output - final)
     tail = (time > time[fastest]) & (error < 1e-2 * step) & (error > 3e-4 * step)
     if np.count_nonzero(tail) < 5:
-        raise BlockError("ota1_settle: too few points on the settling tail")
+        raise BlockError("too few points on the settling tail")
     fit = np.polyfit(time[tail], np.log(error[tail]), 1)
     if fit[0] >= 0:
-        raise BlockError("ota1_settle: the settling tail does not decay")
-    tau = -1.0 / fit[0]
+        raise BlockError("the settling tail does not decay")
+    return float(abs(slope[fastest])), -1.0 / fit[0]
+
+
+def settling(folder):
+    """Slew rate and time constant of the long phase-2 step."""
+    figures, _ = run("benches/ota1_settle.sp", "ota1_settle", SETTLE_WAVE, folder)
+    settle_ns = figure(figures, "settle_ns", "ota1_settle")
+    data = read_columns(pathlib.Path(folder) / "ota1_settle_wave.txt", 2)
+    slew, tau = slew_and_tau(data[:, 0], data[:, 1])
     print(f"  ota1 settling: {settle_ns:.1f} ns to 0.1%, slew {slew / 1e6:.1f} V/us "
           f"differential, time constant {tau * 1e9:.2f} ns")
     return slew, tau
@@ -221,14 +229,19 @@ def settling(folder, window_s):
 
 # Noise
 
+def white_and_corner(low, high, low_hz=8e3, high_hz=1e6):
+    """White density and flicker corner of vn^2 = white^2 (1 + corner / f)."""
+    ratio = (low / high) ** 2
+    corner = max((ratio - 1.0) / (1.0 / low_hz - ratio / high_hz), 0.0)
+    return high / np.sqrt(1.0 + corner / high_hz), corner
+
+
 def noise(folder):
     """White density and flicker corner from the two .noise points."""
     figures, _ = run("benches/ota1_noise.sp", "ota1_noise", (), folder)
     low = figure(figures, "vn_8k_nv", "ota1_noise") * 1e-9
     high = figure(figures, "vn_1mhz_nv", "ota1_noise") * 1e-9
-    ratio = (low / high) ** 2
-    corner = max((ratio - 1.0) / (1.0 / 8e3 - ratio / 1e6), 0.0)
-    white = high / np.sqrt(1.0 + corner / 1e6)
+    white, corner = white_and_corner(low, high)
     print(f"  ota1 noise (estimate from .noise): {low * 1e9:.1f} nV/rtHz at 8 kHz, "
           f"{high * 1e9:.1f} at 1 MHz, white {white * 1e9:.1f}, flicker corner {corner / 1e3:.1f} kHz")
     return white, corner
@@ -259,9 +272,9 @@ def dc_parameters(folder):
     return modulator.Parameters(corner_name(), temperature(), ota1, ota2, offset, hysteresis)
 
 
-def all_parameters(folder, window_s):
+def all_parameters(folder):
     parameters = dc_parameters(folder)
-    parameters.slew_v_per_s, parameters.tau_s = settling(folder, window_s)
+    parameters.slew_v_per_s, parameters.tau_s = settling(folder)
     parameters.white_v_rthz, parameters.flicker_corner_hz = noise(folder)
     parameters.sampling_cap_f = sampling_cap(folder)
     return parameters

@@ -18,7 +18,7 @@ def main():
     try:
         loop = modulator.constants()
         print(f"block figures at {blocks.corner_name()}, {blocks.temperature():g} C", flush=True)
-        parameters = blocks.all_parameters(folder, loop["window_s"])
+        parameters = blocks.all_parameters(folder)
         path = folder / "blocks.toml"
         modulator.dump(parameters, path)
         print(f"block parameters in {path}", flush=True)

@@ -61,20 +61,25 @@ let out = v(outp) - v(outn)
 let gate = v(gatep) - v(gaten)
 let gain_db = db(abs(deriv(out) / deriv(gate)))
 meas dc a_rest find gain_db at=0
-meas dc a_high find gain_db when out=1.6
 let gain_rest_db = a_rest
 print gain_rest_db
-set high = $&a_high
+let reach_high = vecmax(out)
 
 dc vdrive 0 0.9 5m
 let out = v(outp) - v(outn)
 let gate = v(gatep) - v(gaten)
 let gain_db = db(abs(deriv(out) / deriv(gate)))
-meas dc a_low find gain_db when out=-1.6
-let gain_08_db = $high
-if a_low lt gain_08_db
-  let gain_08_db = a_low
+let reach_low = vecmin(out)
+
+* gain at 0.8 V per side, only where both halves reach it
+if (dc1.reach_high ge 1.6) & (reach_low le -1.6)
+  meas dc a_low find gain_db when out=-1.6
+  setplot dc1
+  meas dc a_high find gain_db when out=1.6
+  let gain_08_db = min(a_high, dc2.a_low)
+  print gain_08_db
+else
+  echo "output reaches only $&reach_low to $&dc1.reach_high V, short of 0.8 V per side"
 end
-print gain_08_db
 .endc
 .end

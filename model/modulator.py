@@ -26,9 +26,10 @@ class ParameterError(ValueError):
 
 @dataclasses.dataclass
 class Amplifier:
-    """DC gain against differential output level, input offset and swing."""
+    """Input that the OTA needs for each differential output, from its DC sweep."""
     output_v: np.ndarray
-    gain_db: np.ndarray
+    input_v: np.ndarray
+    gain_rest_db: float
     offset_v: float = 0.0
 
     @property
@@ -36,14 +37,19 @@ class Amplifier:
         return float(min(-self.output_v[0], self.output_v[-1]))
 
     def gain_at_rest(self):
-        return float(10 ** (np.interp(0.0, self.output_v, self.gain_db) / 20))
+        return 10 ** (self.gain_rest_db / 20)
+
+    def needs(self, level):
+        return np.interp(level, self.output_v, self.input_v)
 
     def gain(self, level):
-        return 10 ** (np.interp(level, self.output_v, self.gain_db) / 20)
+        """Large-signal gain, output over the input that holds it."""
+        return abs(level / self.needs(level)) if level else self.gain_at_rest()
 
     @classmethod
     def flat(cls, gain_db, swing_v=10.0, offset_v=0.0):
-        return cls(np.array([-swing_v, swing_v]), np.array([gain_db, gain_db]), offset_v)
+        output = np.array([-swing_v, swing_v])
+        return cls(output, output / 10 ** (gain_db / 20), gain_db, offset_v)
 
 
 @dataclasses.dataclass
@@ -90,21 +96,24 @@ def _number(table, key, where, positive=False):
 def _amplifier(data, name, where):
     if name not in data:
         raise ParameterError(f"{where}: missing table [{name}]")
-    table = data[name]
+    table, label = data[name], f"{where}: [{name}]"
     try:
         output_v = np.array(table["curve_output_v"], dtype=float)
-        gain_db = np.array(table["curve_gain_db"], dtype=float)
+        input_v = np.array(table["curve_input_v"], dtype=float)
     except KeyError as error:
-        raise ParameterError(f"{where}: [{name}] lacks {error.args[0]}") from error
+        raise ParameterError(f"{label} lacks {error.args[0]}") from error
     except (TypeError, ValueError) as error:
-        raise ParameterError(f"{where}: [{name}] gain curve is not a list of numbers") from error
-    if output_v.ndim != 1 or output_v.shape != gain_db.shape or len(output_v) < 2:
-        raise ParameterError(f"{where}: [{name}] gain curve needs two equal lists of two or more")
-    if not (np.all(np.isfinite(output_v)) and np.all(np.isfinite(gain_db))):
-        raise ParameterError(f"{where}: [{name}] gain curve holds non-finite values")
+        raise ParameterError(f"{label} DC curve is not a list of numbers") from error
+    if output_v.ndim != 1 or output_v.shape != input_v.shape or len(output_v) < 2:
+        raise ParameterError(f"{label} DC curve needs two equal lists of two or more")
+    if not (np.all(np.isfinite(output_v)) and np.all(np.isfinite(input_v))):
+        raise ParameterError(f"{label} DC curve holds non-finite values")
     if np.any(np.diff(output_v) <= 0) or output_v[0] >= 0 or output_v[-1] <= 0:
-        raise ParameterError(f"{where}: [{name}] gain curve must rise through zero output")
-    return Amplifier(output_v, gain_db, _number(table, "offset_v", f"{where}: [{name}]"))
+        raise ParameterError(f"{label} DC curve must rise through zero output")
+    if np.any(np.diff(input_v) < 0):
+        raise ParameterError(f"{label} DC curve input must not fall as the output rises")
+    return Amplifier(output_v, input_v, _number(table, "gain_rest_db", label),
+                     _number(table, "offset_v", label))
 
 
 def load(path, need_noise=False):
@@ -159,8 +168,9 @@ def dump(parameters, path):
     for name in ("ota1", "ota2"):
         amplifier = getattr(parameters, name)
         lines += [f"[{name}]", f"offset_v = {amplifier.offset_v:.6g}",
+                  f"gain_rest_db = {amplifier.gain_rest_db:.6g}",
                   f"curve_output_v = {_list(amplifier.output_v)}",
-                  f"curve_gain_db = {_list(amplifier.gain_db)}", ""]
+                  f"curve_input_v = {_list(amplifier.input_v)}", ""]
     lines += ["[comparator]", f"offset_v = {parameters.comparator_offset_v:.6g}",
               f"hysteresis_v = {parameters.hysteresis_v:.6g}", ""]
     if parameters.has_settling():
@@ -228,17 +238,20 @@ def input_noise(parameters, loop, points=spectrum.RECORD, seed=SEED):
 # Loop
 
 def transfer(level, step, amplifier, loop, curve):
-    """Integrator output after one charge transfer with finite OTA gain."""
-    if curve:
-        gain_old = amplifier.gain(level)
-    else:
-        gain_old = amplifier.gain_at_rest()
-    held = level * (1.0 + loop["hold_factor"] / gain_old) + step
-    new = held
-    for _ in range(2):
-        gain_new = amplifier.gain(new) if curve else gain_old
-        new = held / (1.0 + loop["transfer_factor"] / gain_new)
-    return new
+    """Integrator output after one charge transfer with finite OTA gain.
+
+    The summing node ends each transfer at the input that the OTA needs to
+    hold its output, which charge conservation weighs by (Ci + Cs + Cp) / Ci
+    against the (Ci + Cp) / Ci of the level it started from.
+    """
+    if not curve:
+        gain = amplifier.gain_at_rest()
+        return (level * (1.0 + loop["hold_factor"] / gain) + step) / (
+            1.0 + loop["transfer_factor"] / gain)
+    target = level + loop["hold_factor"] * amplifier.needs(level) + step
+    # invert v + k needs(v), which rises with v; the ends of the sweep clip
+    reach = amplifier.output_v + loop["transfer_factor"] * amplifier.input_v
+    return float(np.interp(target, reach, amplifier.output_v))
 
 
 def settled(change, parameters, loop):
@@ -250,7 +263,7 @@ def settled(change, parameters, loop):
     return change * residue
 
 
-def run(x, parameters, loop, terms=TERMS, noise=None):
+def run(x, parameters, loop, terms=None, noise=None):
     """Run the loop on input x (volts differential).
 
     terms picks the errors: quantization (finite gain at rest, offsets,
@@ -258,7 +271,7 @@ def run(x, parameters, loop, terms=TERMS, noise=None):
     against output level).  Returns the bits, both states and the
     input-referred error that each term put in.
     """
-    terms = set(terms)
+    terms = set(available(parameters) if terms is None else terms)
     unknown = terms - set(TERMS)
     if unknown:
         raise ValueError(f"unknown terms {sorted(unknown)}")
