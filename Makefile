@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: all netlist layout layout_png budget unit test signoff dc sine crossings clean
+.PHONY: all netlist layout layout_png budget model unit test signoff dc sine crossings clean
 
 all: netlist
 
@@ -43,6 +43,10 @@ layout_png: build/layout/int1_core.mag
 # noise budget
 budget:
 	$(PYTHON) -m model.budget
+
+# model on the ideal loop; the budget bench runs it on the blocks of a corner
+model:
+	$(PYTHON) -m model.modulator
 
 unit:
 	$(PYTHON) -m pytest -q tests

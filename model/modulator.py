@@ -335,7 +335,9 @@ def run(x, parameters, loop, terms=None, noise=None):
 
 def available(parameters):
     """Terms that the parameters carry figures for."""
-    terms = ["quantization", "distortion"]
+    terms = ["quantization"]
+    if len(parameters.ota1.output_v) > 2 or len(parameters.ota2.output_v) > 2:
+        terms.append("distortion")
     if parameters.has_settling():
         terms.append("settling")
     if parameters.has_noise():

@@ -191,7 +191,9 @@ def test_falling_gain_puts_distortion_in_band():
                                        np.array([-0.06, -1e-3, 0.0, 1e-3, 0.06]), 60.0)
     flat = ideal()
     flat.ota1 = modulator.Amplifier.flat(60.0)
-    assert modulator.term_powers(flat, LOOP)["distortion"] < 1e-25
+    assert "distortion" not in modulator.term_powers(flat, LOOP)
+    errors = modulator.run(spectrum.tone(MINUS_3_DBFS), flat, LOOP, ["distortion"])[3]
+    assert spectrum.inband_power(errors["distortion"]) < 1e-25
     assert modulator.term_powers(falling, LOOP)["distortion"] > 1e-10
 
 
