@@ -74,7 +74,8 @@ Results
 
 ``make budget`` on the committed inputs prints a total of 2.74e-10
 V\ :sup:`2`, 89.6 dB. These are figures of the budget equations, not of a
-simulation of the circuit.
+simulation of the circuit. The model of errors and noise takes each term
+from the block simulations of a corner instead (Model of errors and noise).
 
 ==========================================  =========
 Target                                      Value

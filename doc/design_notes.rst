@@ -602,3 +602,71 @@ OTA1 offset spread on the extracted cell
    gain sweep could not find its first operating point at full swing.
    The ota1_gain bench now sweeps each half of the output range outward
    from rest, which moves the gain figures by less than 0.002 dB.
+
+Model of errors and noise
+-------------------------
+
+Every figure in this section comes from ``signoff sim signoff/sdm.toml
+budget --corner CORNER --samples 0 -j 1``, with int1_core extracted and the
+other cells from their schematics, unless another command is named.
+
+Model unstable on a collapsed OTA2
+   The first model read the incremental gain off the ota2_gain sweep and
+   held each summing node at v/A(v). Under the planted OTA2 fault the
+   incremental gain fell to almost nothing at the ends of the sweep, the
+   transfer divided by it, and the budget bench read -21 dB at every level.
+   The gain at a level is not what a large-signal transfer needs. The
+   benches now write the input that holds each output of the sweep, and the
+   model inverts v + (Ci + Cs + Cp)/Ci e(v) by interpolation, which also
+   clips at the end of the sweep. The clean circuit moved by less than
+   0.5 dB (94.5 to 94.0 dB at tt).
+
+OTA2 gain against the SNDR row
+   OTA2 errors reach the input through the first integrator, so a gain
+   collapse must be deep before the row sees it. With the ideal loop and a
+   flat OTA2 gain, the peak SNDR is 91.7 dB at 20 dB of gain, 84.4 dB at
+   10 dB, 80.6 dB at 0 dB and 79.5 dB at -3 dB (``python3 -m
+   model.modulator --ota2-gain-db 0`` and so on). Two
+   cascode-bias slips in int2_core were tried as the planted fault. The
+   PMOS cascodes on vcasn still gave 78.5 dB of gain at rest and 71.8 dB at
+   0.8 V per side, and the NMOS cascodes on vcasp put the output common
+   mode 10.4 mV under 1.5 V, so the ota2_gain bench gave no figure. The
+   fault kept is the NMOS output-reset switches of OTA2 on p2 instead of
+   rst (``tests/faults/ota2_reset_on_phase2.patch``). Every phase 2 then
+   ties the outputs to vcm, OTA2 reads -10.9, -7.5 and -12.4 dB of gain at
+   tt, ss_cold and ff_hot with an output range of 32, 61 and 28 mV, and the
+   budget bench on a patched copy gives 78.0, 78.4 and 78.1 dB. The clean
+   circuit gives 94.0, 94.6 and 93.1 dB.
+
+ota2_gain run voided by its own measure
+   Under the fault the output never reached 0.8 V per side, the
+   ``when out=1.6`` measure failed, and ngspice's error voided the whole
+   run. The deck now measures the gain at 0.8 V per side only where both
+   halves of the sweep reach it, and says how far the output got otherwise.
+
+Model bits out of step with the transistor run
+   The model started with the comparator holding +1, but the transistor
+   run's first bit after reset is 0, the decision on v2 = 0 with +0.30 mV
+   of comparator offset. The model now leaves reset with that decision, and
+   its first 16 bits match the bits of the last CI run at tt. The loops
+   then part, as two chaotic loops do, but the sinc2 values agree within
+   0.031 %FS.
+
+Plain average near the DC row
+   The model's DC transfer over plus and minus 0.3 V in 10 mV steps, with
+   the corners of the 3-sigma box of OTA1 (1.15 mV) and comparator
+   (12.8 mV) offsets from the last CI run and 16 Gaussian draws
+   (``python3 -m model.transfer tests/cases/blocks_tt.toml --ota1-mv 1.153
+   --comparator-mv 12.77``), keeps the sinc2 error within 0.068 %FS. The
+   plain 256-cycle average errs by up to 0.44 %FS, because a 256-bit count
+   moves in steps of 0.39 %FS and the loop's state at the end of the
+   window is not counted. The DC rows judge the plain average at +0.15 V,
+   where it reads -0.078 %FS, so another input of the same run can come
+   within 0.06 %FS of the 0.5 %FS limit.
+
+SNDR at ff, 85 C and 3.0 V
+   ``signoff sim signoff/sdm.toml budget --corner ff_hot --at vdd=3.0
+   --samples 0 -j 1``, outside CI, takes OTA1 at 79.0 dB at rest and
+   74.5 dB at 0.8 V per side and gives a peak SNDR of 92.8 dB at -2 dBFS.
+   Distortion alone is 139 dB, and the estimate of thermal noise (92.7 dB)
+   sets the figure.

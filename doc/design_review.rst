@@ -49,8 +49,9 @@ Ordinary conversion
      - low side at most 0.6 V at ff_hot, cascode gates from a replica that
        tracks the saturation voltage
      - ota1_gain sweeps OTA1 gain against output level at every corner
-       (75.7 dB at 0.8 V per side at ff_hot); open: the SNDR model that it
-       feeds is not built yet
+       (75.7 dB at 0.8 V per side at ff_hot), and the budget bench feeds
+       that curve to the model: distortion alone 140 dB and peak SNDR
+       93.1 dB at ff_hot (extracted OTA1)
    * - O4
      - The settling basis said 20 time constants in 110 ns, where a 25 MHz
        crossover gives 17.
@@ -165,9 +166,10 @@ Budgets
        linear range above 1.9 to 2.15 V.
      - a -3 dBFS tone distorts at a legal crossing
      - high side sized for at most 0.7 V at ff, 85 C and 3.0 V
-     - ota1_gain at ff, 85 C and 3.0 V, run once outside CI, keeps 73.1 dB
-       at 0.8 V per side; open: the SNDR model that it feeds is not built
-       yet
+     - ota1_gain at ff, 85 C and 3.0 V keeps 74.5 dB at 0.8 V per side
+       on the extracted OTA1, and the budget bench at that crossing, run
+       once outside CI, gives a peak SNDR of 92.8 dB with distortion alone
+       at 139 dB
 
 Review of the first cut
 -----------------------

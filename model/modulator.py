@@ -408,10 +408,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the sdm model on block parameters.")
     parser.add_argument("parameters", nargs="?",
                         help="parameter file written by the budget bench; the ideal loop without")
+    parser.add_argument("--ota2-gain-db", type=float,
+                        help="flat OTA2 gain in place of the file's or the ideal one")
     args = parser.parse_args(argv)
     try:
         loop = constants()
         parameters = load(args.parameters, need_noise=True) if args.parameters else Parameters.ideal()
+        if args.ota2_gain_db is not None:
+            parameters.ota2 = Amplifier.flat(args.ota2_gain_db,
+                                             offset_v=parameters.ota2.offset_v)
         result = evaluate(parameters, loop)
     except (ParameterError, budget.BudgetError, spectrum.SpectrumError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -13,9 +13,10 @@ This tree holds every analog cell as a transistor-level xschem schematic,
 the whole modulator core (`sdm_core`) in SPICE, OTA1 with its CMFB and
 integrator capacitors (`int1_core`) drawn in Magic, a bench for every
 transistor row of the specification and for every cell target of the
-noise budget, and the budget itself. The wake-up sequencer, the Python
-model of errors and noise with its FFTs and the datasheet are not built
-yet. They stand in `signoff/pending`.
+noise budget, the budget itself, and a Python model of errors and noise
+that runs the loop with the block figures of each corner. The wake-up
+sequencer and the datasheet are not built yet. They stand in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -41,7 +42,8 @@ rst --> lvlup --> rst_h (integrator and CMFB reset)                             
 Source "extracted" means that int1_core (OTA1 with its CMFB and
 integrator capacitors) is simulated from its extracted layout (capacitance
 only) and every other cell from its schematic with estimated wire loads.
-No figure comes from the model, which is not built yet. The runs are named
+The peak SNDR comes from the model, fed by block simulations of the same
+corner, and its thermal part is an estimate from .noise. The runs are named
 below the table.
 
 | Row | Limit | Worst figure | Corner | Source | Run |
@@ -73,7 +75,10 @@ below the table.
 | Bias current change with output level | at most 1% | 0.25% | ss_cold | schematic | L |
 | int1_core DRC, LVS, area | clean | clean, 78,420 um2 | | layout | L |
 | One period of 4 kHz at -3 dBFS | recorded | 512 ones as the ideal loop, sinc2 difference 0.165 %FS rms (earlier circuit) | tt | schematic | D |
-| Peak SNDR, model agreement, sequencer rows | | not built | | | |
+| Peak SNDR in 8 kHz, -6 to -1 dBFS (model) | at least 80 dB | 93.1 dB at -2 dBFS | ff_hot | extracted | B |
+| Peak SNDR at ff, 85 C and 3.0 V (model) | recorded | 92.8 dB | ff_hot, 3.0 V | extracted | B |
+| Model against transistors, sinc2 at +0.15 V | at most 0.5 %FS | AGREEMENT_TT %FS | tt | extracted | A |
+| Sequencer rows | | not built | | | |
 
 - L: `.ci/run` on a clean clone of commit 5fff7dc with an empty HOME, which
   runs `signoff run` on signoff/int1_core.toml (SIGNOFF OPEN, drc, lvs,
@@ -90,6 +95,12 @@ below the table.
   at reltol = 1e-4, 9548 CPU seconds. Not run on the final circuit.
 - H: `signoff sim signoff/sdm.toml clk_gap --at temp=-20,85` at ff_hot, on
   the schematic, outside CI.
+- B: `signoff sim signoff/sdm.toml budget --corner tt,ss_cold,ff_hot
+  --samples 0`, and `--corner ff_hot --at vdd=3.0`, outside CI (94.0,
+  94.6 and 93.1 dB). The figures and terms are in Model of errors and
+  noise.
+- A: `signoff sim signoff/sdm.toml dc --corner tt --samples 0` with the dc
+  bench as a command, outside CI, DC_MINUTES CPU minutes.
 
 The configuration runs at reltol = 1e-4 with gear integration, because at
 1e-3 runs stop with a collapsed time step when the MOS model returns NaN
@@ -142,7 +153,8 @@ Run the tests (unit tests, `signoff run` on each configuration in
 
     make test
 
-Other targets: `make budget` prints the noise budget, `make netlist`
+Other targets: `make budget` prints the noise budget, `make model` runs
+the model on the ideal loop, `make netlist`
 writes the leaf netlists from the schematics into `build/xschem`,
 `make layout` draws int1_core into `build/layout` (Magic, a second),
 `make layout_png` renders `doc/int1_core_layout.png` with KLayout's Python
@@ -160,7 +172,7 @@ corner; `CORNER=ff_hot make sine` at another corner).
 | `layout/` | the Magic script that draws int1_core, and its renderer |
 | `spice/sdm_core.spice` | the modulator core, joining the cells |
 | `benches/` | ngspice decks and their post-processing |
-| `model/` | noise budget, loop equations, bitstream figures |
+| `model/` | noise budget, loop equations, model of errors and noise, coherent FFT, bitstream figures |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `tests/` | unit tests and planted faults |
-| `doc/` | budget guide, design review, design notes, crossings, layout picture |
+| `doc/` | budget guide, model guide, design review, design notes, crossings, layout picture |
