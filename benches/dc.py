@@ -20,12 +20,13 @@ def transistor_run(deck, folder):
     print(f"running {deck} as run.sp", flush=True)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    # run.log is where CI looks for the analysis time of each dc run
     log = result.stdout
-    (folder / "ngspice.log").write_text(log)
+    (folder / "run.log").write_text(log)
     errors = [line.strip() for line in log.splitlines() if blocks.ERROR.search(line)]
     if result.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit {result.returncode}"
-        raise blocks.BlockError(f"{deck}: ngspice failed ({detail}), see {folder / 'ngspice.log'}")
+        raise blocks.BlockError(f"{deck}: ngspice failed ({detail}), see {folder / 'run.log'}")
 
     # names printed once are the deck's figures; those printed every cycle are not
     values = collections.defaultdict(list)

@@ -74,8 +74,9 @@ quantization      in-band noise of the loop with both OTAs at their gain at
                   rest, the offsets, the hysteresis and the clipping
 settling          in-band power of the residues, referred to the input
 thermal           in-band power of the noise sequence (estimate from .noise)
-distortion        in-band power of the difference between the DC curves and
-                  the gain at rest, referred to the input
+distortion        in-band power of the difference between OTA1's DC curve
+                  and its gain at rest, referred to the input (OTA2's curve
+                  acts in the same run, but its error is shaped)
 ================  ===========================================================
 
 Note that the harmonics of the 4.19 kHz tone fall beyond the band, so the

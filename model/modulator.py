@@ -255,7 +255,7 @@ def transfer(level, step, amplifier, loop, curve):
 
 
 def settled(change, parameters, loop):
-    """Share of a charge transfer left after the window, slew then linear."""
+    """Part of a charge transfer left at the end of the window, slew then linear."""
     if change == 0.0:
         return 0.0
     residue = budget.settling_error(parameters.tau_s, abs(change), parameters.slew_v_per_s,
@@ -267,9 +267,9 @@ def run(x, parameters, loop, terms=None, noise=None):
     """Run the loop on input x (volts differential).
 
     terms picks the errors: quantization (finite gain at rest, offsets,
-    hysteresis and clipping), settling, thermal and distortion (gain
-    against output level).  Returns the bits, both states and the
-    input-referred error that each term put in.
+    hysteresis and clipping), settling, thermal and distortion (DC
+    curves in place of the gain at rest).  Returns the bits, both states
+    and the input-referred error that each term put in through OTA1.
     """
     terms = set(available(parameters) if terms is None else terms)
     unknown = terms - set(TERMS)
