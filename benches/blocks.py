@@ -47,8 +47,13 @@ def defined_subckts(path):
     return names
 
 
+def project_root(line):
+    """Put the project's root where a deck names $ROOT, as signoff does for its own decks."""
+    return re.sub(r"\$(ROOT\b|\{ROOT\})", str(ROOT), line)
+
+
 def expand(text, base):
-    path = pathlib.Path(os.path.expandvars(text.strip("'\"")))
+    path = pathlib.Path(os.path.expandvars(project_root(text.strip("'\""))))
     if "$" in str(path):
         raise BlockError(f"cannot expand {text}: set the variable it names")
     return path if path.is_absolute() else base / path
@@ -94,7 +99,7 @@ def compose(deck, extra=()):
         if include:
             body += inline(expand(include.group(1), ROOT), skip)
             continue
-        body.append(line)
+        body.append(project_root(line))
 
     composed = [lines[0], f".include {header}", f".include {netlist}"]
     control = False

@@ -149,3 +149,12 @@ def test_white_and_corner_known_answer(white, corner):
     found_white, found_corner = blocks.white_and_corner(low, high)
     assert found_white == pytest.approx(white, rel=1e-9)
     assert found_corner == pytest.approx(corner, abs=1e-6)
+
+
+def test_project_root_is_filled_in(signoff_env, tmp_path):
+    deck = tmp_path / "root.sp"
+    deck.write_text("root case\n.include $ROOT/tests/cases/deck_library.spice\n"
+                    "adut [a] [b] cosim\n.model cosim d_cosim simulation=\"$ROOT/build/seq.so\"\n.end\n")
+    text = blocks.compose(deck)
+    assert ".subckt libcell y a" in text
+    assert f'simulation="{ROOT}/build/seq.so"' in text
