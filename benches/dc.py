@@ -28,13 +28,15 @@ def transistor_run(deck, folder):
         detail = errors[0] if errors else f"exit {result.returncode}"
         raise blocks.BlockError(f"{deck}: ngspice failed ({detail}), see {folder / 'run.log'}")
 
-    # names printed once are the deck's figures; those printed every cycle are not
+    # names printed once are the deck's figures, those printed every cycle are not
     values = collections.defaultdict(list)
     for line in log.splitlines():
         match = blocks.FIGURE.match(line)
         if match:
             values[match.group(1)].append(match.group(2))
-    single = {name: found[0] for name, found in values.items() if len(found) == 1}
+    # ngspice prints vectors in lower case, and its own rusage lines capitalised
+    single = {name: found[0] for name, found in values.items()
+              if len(found) == 1 and name == name.lower()}
     timing = [line.strip() for line in log.splitlines() if blocks.TOTAL_TIME in line]
     if not timing:
         raise blocks.BlockError(f"{deck}: ngspice printed no '{blocks.TOTAL_TIME}' line")

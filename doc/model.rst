@@ -145,7 +145,10 @@ resolution of the cmp_hyst ramp.
 The model's sinc2 value at +0.15 V is 0.150024 V at every corner. Against
 the bits of the last CI run it agrees within 0.031 %FS at tt, 0.024 %FS at
 ss_cold, 0.031 %FS at ff_hot and 0.018 to 0.067 %FS for the four mismatch
-samples, the samples read with the nominal tt figures.
+samples, the samples read with the nominal tt figures. The dc bench itself
+(``signoff sim signoff/sdm.toml dc --corner tt --samples 0``, extracted
+OTA1) prints ``agreement_pct_fs = 0.0305`` at tt, from the transistor
+sinc2 value of 0.150635 V.
 
 Tests
 -----

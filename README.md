@@ -77,7 +77,7 @@ below the table.
 | One period of 4 kHz at -3 dBFS | recorded | 512 ones as the ideal loop, sinc2 difference 0.165 %FS rms (earlier circuit) | tt | schematic | D |
 | Peak SNDR in 8 kHz, -6 to -1 dBFS (model) | at least 80 dB | 93.1 dB at -2 dBFS | ff_hot | extracted | B |
 | Peak SNDR at ff, 85 C and 3.0 V (model) | recorded | 92.8 dB | ff_hot, 3.0 V | extracted | B |
-| Model against transistors, sinc2 at +0.15 V | at most 0.5 %FS | AGREEMENT_TT %FS | tt | extracted | A |
+| Model against transistors, sinc2 at +0.15 V | at most 0.5 %FS | 0.031 %FS | tt | extracted | A |
 | Sequencer rows | | not built | | | |
 
 - L: `.ci/run` on a clean clone of commit 5fff7dc with an empty HOME, which
@@ -100,7 +100,9 @@ below the table.
   94.6 and 93.1 dB). The figures and terms are in Model of errors and
   noise.
 - A: `signoff sim signoff/sdm.toml dc --corner tt --samples 0` with the dc
-  bench as a command, outside CI, DC_MINUTES CPU minutes.
+  bench as a command, outside CI: 147 ones, -0.078 %FS, sinc2 error
+  0.032 %FS, agreement 0.031 %FS, 2949 CPU seconds of ngspice analysis
+  plus about a minute for the three block decks.
 
 The configuration runs at reltol = 1e-4 with gear integration, because at
 1e-3 runs stop with a collapsed time step when the MOS model returns NaN
