@@ -42,7 +42,8 @@ rst --> lvlup --> rst_h (integrator and CMFB reset)                             
 Source "extracted" means that int1_core (OTA1 with its CMFB and
 integrator capacitors) is simulated from its extracted layout (capacitance
 only) and every other cell from its schematic with estimated wire loads.
-No figure comes from the model, which is not built yet. The runs are named
+The peak SNDR comes from the model, fed by block simulations of the same
+corner, and its thermal part is an estimate from .noise. The runs are named
 below the table.
 
 | Row | Limit | Worst figure | Corner | Source | Run |
@@ -79,7 +80,9 @@ below the table.
 | Sequencer setup slack, 5% derate | at least 0 ns | 241.5 ns | slow Liberty, 1.08 V, 125 C | routed, RCX | F |
 | Sequencer hold slack, 5% derate | at least 0 ns | 0.106 ns | fast Liberty, 1.32 V, -40 C | routed, RCX | F |
 | Sequencer route violations | 0 | 0 | | routed | F |
-| Peak SNDR, model agreement | | not built | | | |
+| Peak SNDR in 8 kHz, -6 to -1 dBFS (model) | at least 80 dB | 93.1 dB at -2 dBFS | ff_hot | extracted | B |
+| Peak SNDR at ff, 85 C and 3.0 V (model) | recorded | 92.8 dB | ff_hot, 3.0 V | extracted | B |
+| Model against transistors, sinc2 at +0.15 V | at most 0.5 %FS | 0.031 %FS | tt | extracted | A |
 
 - L: `.ci/run` on a clean clone of commit 5fff7dc with an empty HOME, which
   runs `signoff run` on signoff/int1_core.toml (SIGNOFF OPEN, drc, lvs,
@@ -100,6 +103,14 @@ below the table.
   simulates the RTL and the gate netlist of `make seq` in Icarus Verilog.
 - F: `signoff sim signoff/sdm.toml seq_flow --corner tt -j 1`, which runs
   `benches/seq_flow.sh` (about one CPU minute).
+- B: `signoff sim signoff/sdm.toml budget --corner tt,ss_cold,ff_hot
+  --samples 0`, and `--corner ff_hot --at vdd=3.0`, outside CI (94.0,
+  94.6 and 93.1 dB). The figures and terms are in Model of errors and
+  noise.
+- A: `signoff sim signoff/sdm.toml dc --corner tt --samples 0` with the dc
+  bench as a command, outside CI: 147 ones, -0.078 %FS, sinc2 error
+  0.032 %FS, agreement 0.031 %FS, 2949 CPU seconds of ngspice analysis
+  plus about a minute for the three block decks.
 
 The configuration runs at reltol = 1e-4 with gear integration, because at
 1e-3 runs stop with a collapsed time step when the MOS model returns NaN
@@ -224,7 +235,8 @@ Run the tests (unit tests, `signoff run` on each configuration in
 
     make test
 
-Other targets: `make budget` prints the noise budget, `make netlist`
+Other targets: `make budget` prints the noise budget, `make model` runs
+the model on the ideal loop, `make netlist`
 writes the leaf netlists from the schematics into `build/xschem`,
 `make seq` writes the gate and SPICE netlists of the sequencer into
 `build/seq`,
@@ -243,9 +255,9 @@ corner; `CORNER=ff_hot make sine` at another corner).
 | `xschem/` | leaf cell schematics |
 | `rtl/` | the sequencer in SystemVerilog, its synthesis script and SPICE writer |
 | `layout/` | the Magic script that draws int1_core, and its renderer |
-| `spice/sdm_core.spice` | the modulator core, joining the cells |
-| `benches/` | ngspice decks and their post-processing, the sequencer testbench and flow |
-| `model/` | noise budget, loop equations, bitstream figures |
+| `spice/` | the top level `sdm`, the modulator core `sdm_core` and the co-simulation view of the sequencer |
+| `benches/` | ngspice decks and their post-processing, the block and model benches, the sequencer testbench and flow |
+| `model/` | noise budget, loop equations, model of errors and noise, coherent FFT, bitstream figures |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `tests/` | unit tests and planted faults |
-| `doc/` | budget guide, design review, design notes, crossings, layout picture |
+| `doc/` | budget guide, model guide, design review, design notes, crossings, layout picture |
