@@ -97,7 +97,7 @@ def compose(deck, extra=()):
     for line in lines[1:]:
         include = INCLUDE.match(line)
         if include:
-            body += inline(expand(include.group(1), ROOT), skip)
+            body += [project_root(text) for text in inline(expand(include.group(1), ROOT), skip)]
             continue
         body.append(project_root(line))
 

@@ -665,7 +665,8 @@ Time step collapsing with the gate netlist in sdm
    at tt with en 2 ns after a clk edge, 2.818 us with en 20 ns after it).
    The same deck ran with trapezoidal integration, and with the sequencer on
    an ideal dvdd source of its own, but not with 2 pF of decoupling on dvdd
-   or with rshunt. The sequencer alone on an ideal supply ran 40 cycles in
+   or with rshunt. Without KLU it passed the first edges at tt but stopped
+   at 2.818 us there and at 1.719 us at ss_cold. The sequencer alone on an ideal supply ran 40 cycles in
    49 CPU seconds. The whole-modulator benches therefore simulate seq
    through ngspice's co-simulation (``spice/seq_cosim.spice``): the flops
    and counter of ``rtl/seq.sv`` run in Icarus Verilog, compiled by
@@ -678,6 +679,19 @@ Time step collapsing with the gate netlist in sdm
    6 CPU seconds with cycle 0 at 7 clk periods after the start of the
    clock, rst low 10 gated cycles and valid high 12 gated cycles after it,
    the same edges as the gate netlist.
+
+Run time with the co-simulated sequencer
+   A 34-cycle cut of the dc deck at tt took 586 to 608 CPU seconds with the
+   co-simulated sequencer against 384 s for the sdm_core deck, with 54,921
+   accepted time points against 29,462. The cost does not come from the
+   logic. The sdm_core deck with one adc_bridge on clk and nothing else took
+   58,868 accepted points (615 s), and with the adc_bridge on the static
+   dvdd 58,852 (557 s), so any XSPICE event instance in the deck about
+   doubles the time points. Slower bridge edges (1 ns delays, 1 ns output
+   ramps) and reading only clk, en and rst_n into Icarus changed nothing. A
+   longer output step (.tran 20n) let the core stop converting, so it was
+   dropped. This is the third round of attempts on the dc run time, and the
+   whole dc run now takes about 1.55 times as long as on sdm_core.
 
 Model of errors and noise
 -------------------------

@@ -97,10 +97,10 @@ Limits and mode changes
      - misses the power-down current
      - a clock gate fed by the synchronized en, power-down split between
        avdd leakage, dvdd switching and margin
-     - the pd bench prints the avdd and dvdd parts; open: the sequencer's
-       gate netlist draws 0.18 uA from dvdd in power-down at tt and
-       0.51 uA with ff MOS, 85 C and 1.32 V in checks outside CI, and the
-       pd bench on the top level is not built yet
+     - pd_current_ua at every corner and at -20 and 85 C in CI, on sdm with
+       the sequencer's gate netlist, so that its synchronizer flops and
+       clock gate draw their real current (0.28 uA at tt and 85 C in a run
+       outside CI, of which 0.28 uA from dvdd)
    * - L4
      - With avdd up and dvdd at 0 V the pd shifter keeps whichever state it
        powered up in. If that state reads pd = 0, the core draws 0.7 mA.
@@ -111,22 +111,25 @@ Limits and mode changes
      - rst was held 8 cycles (1.95 us) while wake-up may take 2 us.
      - corrupts the first samples at a corner that meets wake-up
      - rst held 10 cycles, valid at cycle 12
-     - the dc bench holds rst 10 cycles; seq_bench checks rst low from
-       cycle 10 and valid high from cycle 12 of the gated clock against its
-       reference model, for en rising at five phases of clk
+     - seq_bench checks rst low from cycle 10 and valid high from cycle 12
+       of the gated clock against its reference model, for en rising at
+       five phases of clk; the dc bench on sdm writes no bits, so its run
+       fails, unless rst falls at cycle 10 and valid rises at cycle 12
    * - R2
      - Wake-up counted from pd leaves out the synchronizer. If en rises just
        after a clk edge, pd falls almost three cycles (0.73 us) later.
      - a macro that settles 1.7 us after pd needs 2.4 us from en
      - wake-up is counted from en, placed just after a clk edge
-     - the wakeup bench adds three cycles to the time from pd until the
-       sequencer drives it
+     - the wakeup bench on sdm, timed from en placed 2 ns after a clk
+       edge, with pd released by en (review of the asynchronous pd
+       release below)
    * - R3
      - With dvdd up first, the sequencer can raise valid before avdd is
        there, so the core leaves reset unbiased and unpreset.
      - valid high while dout is meaningless
      - en must stay low until both avdd and dvdd are in range
-     - the port table of the README; open for the datasheet
+     - the port table of the README and Power-up and wake-up in the
+       datasheet
 
 Budgets
 -------
@@ -250,9 +253,11 @@ and the faults were in what the benches showed and in the run time.
      - every later run adds to a CI that misses its aim
      - open: a second round of attempts (reltol, a bound on the step, the
        reference inductors, Newton limits) found no setting that keeps
-       every run and reaches 15 minutes; the run takes 65 to 68 CPU
-       minutes in the last CI run on a busy machine, 49 minutes at tt
-       beside four other simulations
+       every run and reaches 15 minutes; a third round on the top level
+       found that any XSPICE instance about doubles the time points, while
+       the sequencer's gate netlist stops with a collapsed time step, so
+       the co-simulated run takes about 1.55 times the 49 to 68 CPU
+       minutes of the sdm_core run
      - the analysis time of each dc run, printed by CI; the design notes
    * - W6
      - The recorded one-period sine came from an earlier state of the

@@ -226,7 +226,9 @@ The project needs these tools on PATH, with the IHP SG13G2 kit under
 
 ## Commands
 
-Run the main job, the DC conversion of `sdm_core` at the typical corner:
+Run the main job, the DC conversion of `sdm` from power-down through the
+sequencer at the typical corner, with the model's reading of the same
+input:
 
     make dc
 
@@ -236,17 +238,18 @@ Run the tests (unit tests, `signoff run` on each configuration in
     make test
 
 Other targets: `make budget` prints the noise budget, `make model` runs
-the model on the ideal loop, `make netlist`
-writes the leaf netlists from the schematics into `build/xschem`,
-`make seq` writes the gate and SPICE netlists of the sequencer into
-`build/seq`,
+the model on the ideal loop, `make netlist` writes the leaf netlists from
+the schematics into `build/xschem`, `make seq` writes the gate and SPICE
+netlists of the sequencer and its co-simulation image into `build/seq`,
 `make layout` draws int1_core into `build/layout` (Magic, a second),
 `make layout_png` renders `doc/int1_core_layout.png` with KLayout's Python
-module (`PYTHON_EXE`), `make crossings` runs the shortest bench of each
-cell at the crossings of the ranges on the schematics, two simulations at
-a time, and `make sine` runs one period of a 4 kHz sine at -3 dBFS
-(1024 cycles, about four times the CPU of the dc run at the typical
-corner; `CORNER=ff_hot make sine` at another corner).
+module (`PYTHON_EXE`), `make datasheet` writes the datasheet's table and
+curves from the last sign-off run in `build/signoff` and the model
+(`RUN="..."` names the run under the table), `make crossings` runs the
+shortest bench of each cell at the crossings of the ranges on the
+schematics, two simulations at a time, and `make sine` runs one period of
+a 4 kHz sine at -3 dBFS (1024 cycles, about four times the CPU of the dc
+run at the typical corner; `CORNER=ff_hot make sine` at another corner).
 
 ## Layout of the tree
 
