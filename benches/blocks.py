@@ -161,6 +161,8 @@ def read_columns(path, columns):
 
 # Amplifiers
 
+FOLD_BACK_V = 150e-6
+
 def dc_curve(folder, name):
     """Input that holds each differential output, rising with it, from rest."""
     halves = [read_columns(pathlib.Path(folder) / f"{name}_{half}.txt", 3)
@@ -175,7 +177,11 @@ def dc_curve(folder, name):
     needed = gate - np.interp(0.0, output, gate)
     if needed[-1] < needed[0]:
         needed = -needed
-    if np.any(np.diff(needed) < -1e-6):
+    # The input is the difference of two nodes near 1.5 V, which the DC sweep
+    # holds only to about reltol times 1.5 V (150 uV), so steps back below
+    # that are solver noise. A larger step back means the sweep lost its
+    # operating point or the amplifier folds back.
+    if np.any(np.diff(needed) < -FOLD_BACK_V):
         raise BlockError(f"{name}: output does not follow the input monotonically")
     return output, np.maximum.accumulate(needed)
 

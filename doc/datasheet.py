@@ -197,7 +197,7 @@ def plot_sndr(spec, out):
     from model import modulator
     loop = modulator.constants()
     figure, axes = plt.subplots(figsize=(6, 3.6))
-    levels = np.arange(-60, 0, 3)
+    levels = list(range(-60, -6, 3)) + list(modulator.LEVELS_DBFS)
     for corner in ("tt", "ss_cold", "ff_hot"):
         parameters = model_parameters(spec, corner)
         sweep = modulator.sndr_sweep(parameters, loop, levels=levels)

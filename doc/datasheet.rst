@@ -192,8 +192,10 @@ The integrators stay in reset until cycle 10, and valid rises at cycle 12.
      - 1
 
 valid therefore rises 14 to 15 clk periods (3.4 to 3.7 us) after en. The
-bias, vcm and both common-mode loops settle within 1% in about 1.5 us, so
-the integrators always leave reset settled. When en falls or rst_n is
+bias currents, vcm, both output common modes and both CMFB control nodes
+settle within 1% of their running values well before rst is released
+(wake-up time in the table below), so the integrators always leave reset
+settled, and the release of rst moves no node past that band. When en falls or rst_n is
 asserted, pd and rst rise and valid falls at once, without a clock edge,
 and the gated clock stops. Use dout only while valid is high, and discard
 the first output samples of the decimation filter that span the release

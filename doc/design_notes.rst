@@ -760,3 +760,13 @@ SNDR at ff, 85 C and 3.0 V
    74.5 dB at 0.8 V per side and gives a peak SNDR of 92.8 dB at -2 dBFS.
    Distortion alone is 139 dB, and the estimate of thermal noise (92.7 dB)
    sets the figure.
+
+OTA2 curve read as folding back in a mismatch sample
+   In the first CI run of the dc command, mismatch sample 3 at tt stopped
+   before its transistor run, because the OTA2 gain sweep stepped back by
+   78 uV of input at rest and the model's reader refused any step back
+   over 1 uV. The input is the difference of two nodes near 1.5 V, which
+   the DC sweep holds only to about reltol times 1.5 V (150 uV), so the
+   reader now refuses only steps back larger than that, which a lost
+   operating point or a real fold-back would give. The sweep of that
+   sample is kept as a test case.

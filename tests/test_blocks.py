@@ -158,3 +158,20 @@ def test_project_root_is_filled_in(signoff_env, tmp_path):
     text = blocks.compose(deck)
     assert ".subckt libcell y a" in text
     assert f'simulation="{ROOT}/build/seq.so"' in text
+
+
+def test_solver_noise_at_rest_is_accepted():
+    output, needed = blocks.dc_curve(CASES, "ota2_noisy_rest")
+    assert np.all(np.diff(needed) >= 0)
+    assert output[0] < -1.7 and output[-1] > 1.7
+
+
+def test_fold_back_past_solver_noise_fails(tmp_path):
+    for half in ("rising", "falling"):
+        data = blocks.read_columns(CASES / f"ota2_noisy_rest_{half}.txt", 3)
+        if half == "rising":
+            # the input needed steps back by 0.5 mV past 1 V of output
+            data[data[:, 1] > 1.0, 2] += 0.5e-3
+        np.savetxt(tmp_path / f"ota2_gain_{half}.txt", data)
+    with pytest.raises(blocks.BlockError, match="monotonically"):
+        blocks.dc_curve(tmp_path, "ota2_gain")
