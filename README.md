@@ -48,42 +48,51 @@ below the table.
 
 | Row | Limit | Worst figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| DC error, +0.15 V, 256 cycles | at most 0.5 %FS | -0.078 %FS (147 ones) | tt, ss_cold, ff_hot | extracted | L |
-| DC error with mismatch, four samples | at most 0.5 %FS | -0.078 %FS in each | tt | extracted | L |
-| Wake-up from en, through the release of rst | at most 2 us | 1.46 us (1.22 at ff_hot), 27% margin | tt, ss_cold | extracted | L |
-| Wake-up at the crossings of the ranges | at most 2 us | 1.46 us at every crossing | all six | extracted | M |
-| Power-down current | at most 2 uA | 0.056 uA | ff_hot, 85 C | extracted | L |
-| Power-down current with dvdd at 0 V | at most 2 uA | 0.0080 uA | ff, 85 C, bcs | extracted | M |
-| Active power | at most 3.3 mW | 1.99 mW | tt | extracted | L |
-| Bias current after a supply ramp | at least 5 uA | 15.7 uA | ss_cold | schematic | L |
-| OTA1 settling, 0.1% of 1 V | at most 100 ns | 80.7 ns | ss_cold | extracted | L |
-| OTA1 phase margin, lower phase | at least 55 deg | 84.2 deg | ff_hot | extracted | L |
-| OTA1 CM phase margin | at least 45 deg | 75.5 deg | tt | extracted | L |
-| OTA2 phase margin, lower phase | at least 55 deg | 79.3 deg | ff_hot | schematic | L |
-| OTA2 CM phase margin | at least 45 deg | 60.9 deg | ss_cold | schematic | L |
-| OTA1 input noise at 8 kHz (.noise estimate) | at most 40 nV/rtHz | 33.6 nV/rtHz | ff_hot | extracted | L |
-| OTA1 gain at rest (budget) | at least 74 dB | 80.0 dB | ff_hot | extracted | L |
-| OTA1 gain at 0.8 V per side (budget) | at least 68 dB | 75.7 dB | ff_hot | extracted | L |
+| DC error of sdm from power-down, +0.15 V, 256 cycles | at most 0.5 %FS | -0.078 %FS (147 ones) | tt, ff_hot (ss_cold: see P) | extracted | P |
+| DC error with mismatch, four samples | at most 0.5 %FS | -0.078 %FS in samples 1, 2 and 4; sample 3 gave no value | tt | extracted | P |
+| rst and valid in the dc run | cycles 10 and 12 | 10 and 12 at every corner that finished | | extracted | P |
+| Model against transistors, sinc2 of the dc run | at most 0.5 %FS | 0.073 %FS (sample 1); 0.024 at tt, 0.031 at ff_hot | tt, ff_hot | model, extracted | P |
+| Wake-up of sdm from en, through the release of rst | at most 2 us (1 us stretch) | 0.73 us (0.48 at ff_hot) | tt, ss_cold | extracted | P |
+| Wake-up of sdm_core at the crossings of the ranges | at most 2 us | 1.46 us from pd at every crossing (before the top level) | all six | extracted | M |
+| Power-down current of sdm, clk running | at most 2 uA | 0.75 uA | ff_hot, 85 C | extracted, sequencer gate netlist | P |
+| Power-down current of sdm_core with dvdd at 0 V | at most 2 uA | 0.0080 uA | ff, 85 C, bcs | extracted | M |
+| Active power of sdm | at most 3.3 mW | 1.99 mW | tt | extracted | P |
+| Peak SNDR in 8 kHz, -6 to -1 dBFS | at least 80 dB (86 dB stretch) | 93.1 dB at -2 dBFS | ff_hot | model | P |
+| Peak SNDR at ff, 85 C and 3.0 V | recorded | 92.8 dB | ff_hot, 3.0 V | model | B |
+| Bias current after a supply ramp | at least 5 uA | 15.7 uA | ss_cold | schematic | P |
+| OTA1 settling, 0.1% of 1 V | at most 100 ns | 80.7 ns | ss_cold | extracted | P |
+| OTA1 phase margin, lower phase | at least 55 deg | 84.2 deg | ff_hot | extracted | P |
+| OTA1 CM phase margin | at least 45 deg | 75.5 deg | tt | extracted | P |
+| OTA2 phase margin, lower phase | at least 55 deg | 79.3 deg | ff_hot | schematic | P |
+| OTA2 CM phase margin | at least 45 deg | 60.9 deg | ss_cold | schematic | P |
+| OTA1 input noise at 8 kHz (.noise estimate) | at most 40 nV/rtHz | 33.6 nV/rtHz | ff_hot | extracted | P |
+| OTA1 gain at rest (budget) | at least 74 dB | 80.0 dB | ff_hot | extracted | P |
+| OTA1 gain at 0.8 V per side (budget) | at least 68 dB | 75.7 dB | ff_hot | extracted | P |
 | OTA1 offset, 3 sigma, 16 samples (budget) | at most 2.5 mV | 1.15 mV | tt | extracted | L |
 | Comparator offset, 3 sigma, 16 samples (budget) | at most 65 mV | 11.1 mV | tt | schematic | L |
-| Comparator decision at 1 mV (budget) | at most 9.8 ns | 1.27 ns | ss_cold | schematic | L |
-| Comparator hysteresis | at most 10 mV | 0.65 mV (the step of the ramp) | every corner | schematic | L |
-| Non-overlap gaps, lines loaded as in sdm_core | 3 to 10 ns | 5.00 and 5.03 ns; 3.70 ns at ff and -20 C | tt | schematic | L, H |
-| Up-shifter and down-shifter delay | at most 9.8 ns | 1.57 and 1.29 ns | ss_cold | schematic | L |
+| Comparator decision at 1 mV (budget) | at most 9.8 ns | 1.27 ns | ss_cold | schematic | P |
+| Comparator hysteresis | at most 10 mV | 0.65 mV (the step of the ramp) | every corner | schematic | P |
+| Non-overlap gaps, lines loaded as in sdm_core | 3 to 10 ns | 5.00 and 5.03 ns; 3.70 ns at ff and -20 C | tt | schematic | P, H |
+| Up-shifter and down-shifter delay | at most 9.8 ns | 1.57 and 1.29 ns | ss_cold | schematic | P |
 | pd shifter with dvdd at 0 V | at least 0.9 of avdd | 1.0 | every corner | schematic | L |
 | vcm shift under the sampling kicks | at most 1.5 mV | 0.018 mV | ss_cold | schematic | L |
-| Bias current change with output level | at most 1% | 0.25% | ss_cold | schematic | L |
+| Bias current change with output level | at most 1% | 0.25% | ss_cold | schematic | P |
 | int1_core DRC, LVS, area | clean | clean, 78,420 um2 | | layout | L |
 | One period of 4 kHz at -3 dBFS | recorded | 512 ones as the ideal loop, sinc2 difference 0.165 %FS rms (earlier circuit) | tt | schematic | D |
-| Sequencer testbench, failed checks | 0 | 0 on the RTL and the gate netlist | | logic | S |
-| Sequencer outputs unknown after reset | 0 | 0 | | logic | S |
-| Sequencer setup slack, 5% derate | at least 0 ns | 241.5 ns | slow Liberty, 1.08 V, 125 C | routed, RCX | F |
-| Sequencer hold slack, 5% derate | at least 0 ns | 0.106 ns | fast Liberty, 1.32 V, -40 C | routed, RCX | F |
-| Sequencer route violations | 0 | 0 | | routed | F |
-| Peak SNDR in 8 kHz, -6 to -1 dBFS (model) | at least 80 dB | 93.1 dB at -2 dBFS | ff_hot | extracted | B |
-| Peak SNDR at ff, 85 C and 3.0 V (model) | recorded | 92.8 dB | ff_hot, 3.0 V | extracted | B |
-| Model against transistors, sinc2 at +0.15 V | at most 0.5 %FS | 0.031 %FS | tt | extracted | A |
+| Sequencer testbench, failed checks | 0 | 0 on the RTL and the gate netlist | | logic | P |
+| Sequencer outputs unknown after reset | 0 | 0 | | logic | P |
+| Sequencer setup slack, 5% derate | at least 0 ns | 241.5 ns | slow Liberty, 1.08 V, 125 C | routed, RCX | P |
+| Sequencer hold slack, 5% derate | at least 0 ns | 0.106 ns | fast Liberty, 1.32 V, -40 C | routed, RCX | P |
+| Sequencer route violations | 0 | 0 | | routed | P |
 
+- P: `.ci/run` on a clean clone of commit 0f9c1be with an empty HOME, the
+  first CI run with the top level, the model and the sequencer. Its dc run
+  of mismatch sample 3 stopped in the model's reading of the OTA2 sweep
+  (mended in commit e20cbf4, see the design notes), so that run failed.
+  The dc runs took 6955 s (ff_hot) to 7775 s (tt and samples) of ngspice
+  analysis each, beside one another on 8 cores, and the whole run took
+  over two hours. The figures of ss_cold dc and the verdict of a CI run on
+  the final commit are not recorded here.
 - L: `.ci/run` on a clean clone of commit 5fff7dc with an empty HOME, which
   runs `signoff run` on signoff/int1_core.toml (SIGNOFF OPEN, drc, lvs,
   pex and the planted layout fault passed; OTA1 settling 80.7 ns worst on
@@ -91,36 +100,26 @@ below the table.
   and signoff/sdm.toml (SIGNOFF OPEN, every open row listed). It took
   4138 s of wall time on 8 cores, shared with other simulations, and
   447 CPU minutes, of which the seven dc runs took 3909 to 4077 CPU
-  seconds each. The later commits change documents and the pending list
-  only.
+  seconds each. The rows marked L come from cells that the later commits
+  leave unchanged.
 - M: `make crossings` on the same circuit, outside CI (Crossings of the
   ranges).
 - D: `make sine` on commit 785c1a9, before the wake-up and offset fixes,
   at reltol = 1e-4, 9548 CPU seconds. Not run on the final circuit.
 - H: `signoff sim signoff/sdm.toml clk_gap --at temp=-20,85` at ff_hot, on
   the schematic, outside CI.
-- S: `signoff sim signoff/sdm.toml seq_bench --corner tt -j 1`, which
-  simulates the RTL and the gate netlist of `make seq` in Icarus Verilog.
-- F: `signoff sim signoff/sdm.toml seq_flow --corner tt -j 1`, which runs
-  `benches/seq_flow.sh` (about one CPU minute).
 - B: `signoff sim signoff/sdm.toml budget --corner tt,ss_cold,ff_hot
   --samples 0`, and `--corner ff_hot --at vdd=3.0`, outside CI (94.0,
   94.6 and 93.1 dB). The figures and terms are in Model of errors and
   noise.
-- A: `signoff sim signoff/sdm.toml dc --corner tt --samples 0` with the dc
-  bench as a command, outside CI: 147 ones, -0.078 %FS, sinc2 error
-  0.032 %FS, agreement 0.031 %FS, 2949 CPU seconds of ngspice analysis
-  plus about a minute for the three block decks.
 
 The configuration runs at reltol = 1e-4 with gear integration, because at
 1e-3 runs stop with a collapsed time step when the MOS model returns NaN
-after a wild Newton iterate. The DC bench then takes 49 to 68 CPU minutes
-a run (49 at tt beside four other simulations, 65 to 68 in run L on a
-busier machine), against the 10-minute allocation of the CPU plan, so CI
-took 69 minutes on 8 cores instead of the 30 minutes that it aims at, and
-would pass 120 minutes on a 2-core machine. The design notes give both
-rounds of attempts, and the pending list keeps the item open. The
-crossings of the ranges have their own document, Crossings of the ranges.
+after a wild Newton iterate. With the co-simulated sequencer the dc bench
+takes about 116 to 130 CPU minutes a run (run P), against the 10-minute
+allocation of the CPU plan, so CI takes over two hours on 8 cores. The
+design notes give the three rounds of attempts, and the pending list keeps
+the item open. The crossings of the ranges have their own document, Crossings of the ranges.
 
 ## Ports
 
