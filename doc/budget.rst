@@ -25,8 +25,8 @@ Terms
 Term                      How it is computed
 ========================  ==========================================================
 quantization              65,536 cycles of the ideal loop equations with a 4.2 kHz
-                          tone (bin 67) at -3 dBFS, Hann window, in-band bins less
-                          the tone's lobe
+                          tone (bin 67) at -3 dBFS, coherent and without a window,
+                          every in-band bin but the tone's
 kT/C and switch noise     4kT/(Cs OSR), at the corner with the largest T/Cs
 OTA1 noise                white density sampled over the closed-loop noise
                           bandwidth and folded into fs/2, plus 1/f noise in band
@@ -72,8 +72,8 @@ results.
 Results
 -------
 
-``make budget`` on the committed inputs prints a total of 2.74e-10
-V\ :sup:`2`, 89.6 dB. These are figures of the budget equations, not of a
+``make budget`` on the committed inputs prints a total of 2.71e-10
+V\ :sup:`2`, 89.7 dB. These are figures of the budget equations, not of a
 simulation of the circuit. The model of errors and noise takes each term
 from the block simulations of a corner instead (Model of errors and noise).
 
@@ -109,6 +109,6 @@ Tests
 
 ``make unit`` runs the known-answer tests: kT/C of 0.9 pF at 85 C over
 OSR 256 is 8.6e-11 V\ :sup:`2`, the ideal loop's quantization at -3 dBFS is
-3.3e-11 V\ :sup:`2`, a synthetic tone in known white noise, the corner
+3.0e-11 V\ :sup:`2`, a synthetic tone in known white noise, the corner
 choice with unequal corners in both orders, and missing or garbled inputs
 and truncated records, which must fail.

@@ -8,7 +8,7 @@ import tomllib
 
 import numpy as np
 
-from model import loop
+from model import loop, spectrum
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -115,7 +115,7 @@ def tau_for(error, step, slew_rate, window):
 def _noise(amplitude, **options):
     x = loop.sine(amplitude)
     bits, v1, v2 = loop.run(x, **options)
-    return loop.inband(bits)[1], x, bits, v1, v2
+    return spectrum.inband(bits)[1], x, bits, v1, v2
 
 
 def derive(data):
