@@ -205,8 +205,8 @@ of rst.
 
    Wake-up at tt: en, rst and valid, with vcm, the OTA1 output common
    mode, its CMFB control node and the ib1 bias line. Transistor
-   simulation with the extracted OTA1 (the wakeup bench of the sign-off
-   run).
+   simulation with the extracted OTA1, the wakeup bench of run Q (named
+   under the table below).
 
 Electrical characteristics
 --------------------------
@@ -231,13 +231,14 @@ Signal to noise and distortion
 .. figure:: datasheet_spectrum.png
 
    Output spectrum at the input level of peak SNDR, 65,536 points, from
-   the model with the block parameters of the tt corner. The thermal part
-   is an estimate from .noise.
+   the model with the block parameters of the tt corner of run Q. The
+   thermal part is an estimate from .noise.
 
 .. figure:: datasheet_sndr.png
 
-   SNDR in 8 kHz against input level at each corner, from the model. The
-   thermal part is an estimate from .noise.
+   SNDR in 8 kHz against input level at each corner, from the model with
+   the block parameters of run Q. The thermal part is an estimate from
+   .noise.
 
 OTA1
 ----
@@ -245,7 +246,7 @@ OTA1
 .. figure:: datasheet_ota1_loop.png
 
    Loop gain of OTA1 in its integrator feedback in both switch states, at
-   tt, with the extracted OTA1 (the ota1_loop bench of the sign-off run).
+   tt, with the extracted OTA1 (the ota1_loop bench of run Q).
 
 .. figure:: int1_core_layout.png
 
@@ -260,4 +261,7 @@ from .noise. Only int1_core is drawn, so every other cell, the wiring
 between the cells and the sequencer are simulated from schematics with
 estimated wire loads. In the whole-modulator simulations the sequencer's
 flops run in Icarus Verilog through ngspice's co-simulation, and only its
-clock gate, its pd gate and its output drivers are transistors.
+clock gate, its pd gate and its output drivers are transistors, so the
+active power leaves out the switching of its nine flops (about 1 uW at
+4.096 MHz from the Liberty figure of 32 fJ a cycle). The power-down current
+includes them, because the pd bench simulates the sequencer's gate netlist.
