@@ -46,6 +46,10 @@ cvalid valid 0 50f
 .tran 5n {start+39*period}
 
 .control
+* ngspice cuts trtol to 1 once the deck holds XSPICE 'A' devices, which
+* doubles the time points of the analog core; the bridges and d_cosim keep
+* no analog state, so the core keeps the default trtol of 7
+set xtrtol=7
 save i(vavdd) i(vdvdd) i(vrefp) i(vrefn) avdd_s dvdd_s xdut.rst
 run
 

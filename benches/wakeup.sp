@@ -53,6 +53,10 @@ xdio_hi dio_hi dio_hi 0 0 sg13_hv_nmos w=10u l=4u ng=1 m=1
 .tran 5n {start+28*period}
 
 .control
+* ngspice cuts trtol to 1 once the deck holds XSPICE 'A' devices, which
+* doubles the time points of the analog core; the bridges and d_cosim keep
+* no analog state, so the core keeps the default trtol of 7
+set xtrtol=7
 save dio_lo dio_hi dvdd en valid xdut.gclk xdut.rst xdut.xcore.ib1 xdut.xcore.ib2 xdut.xcore.vcm
 + xdut.xcore.v1p xdut.xcore.v1n xdut.xcore.v2p xdut.xcore.v2n xdut.xcore.cmc1 xdut.xcore.cmc2
 run

@@ -693,6 +693,32 @@ Run time with the co-simulated sequencer
    dropped. This is the third round of attempts on the dc run time, and the
    whole dc run now takes about 1.55 times as long as on sdm_core.
 
+Cause of the doubled time points
+   ngspice prints "Reducing trtol to 1 for xspice 'A' devices" when it
+   loads a deck that holds any XSPICE instance, and integrates the whole
+   circuit with a truncation-error tolerance seven times tighter than
+   the default. A deck of two hv inverters and an RC load, driven by a
+   pulse, took 5493 accepted points over 10 us alone and 9324 with one
+   adc_bridge on its static supply; with ``set xtrtol=7`` in the control
+   section ngspice prints "Override trtol to 7" and the same deck took
+   5497. The bridges and the Icarus instance keep no analog state of
+   their own, so the dc, wakeup and power decks now set ``xtrtol`` to
+   the default of 7 and the analog core is integrated exactly as in the
+   sdm_core decks before the sequencer joined them. On a 40.5-cycle cut
+   of the dc deck (six simulations on 8 cores) tt took 572 CPU s against
+   the cut's share of the last CI run's 7162 s (about 1056 s), with
+   33,898 accepted points, ss_cold 582 s and ff_hot 547 s, and the first
+   20 bits, rst at cycle 10.005 and valid at 12.005 equal those of the
+   full CI runs at all three corners. The wakeup bench at tt (``signoff
+   sim signoff/sdm.toml wakeup --corner tt``) took 406 CPU s against
+   899 s, with 21,717 accepted points against 43,188 and the same
+   wake_us of 0.7274 us. On the same cut, reltol = 3e-4 took 379 s and
+   reltol = 1e-3 258 s with the same bits, but reltol stays at 1e-4 for
+   the reason given under Time step collapsing at avdd. This is the
+   fourth round of attempts on the dc run time; the run is back to the
+   cost of the sdm_core deck, about 60 CPU minutes, against the 10-minute
+   allocation.
+
 Model of errors and noise
 -------------------------
 
