@@ -86,8 +86,8 @@ test: netlist unit signoff
 dc: netlist seq layout
 	signoff sim signoff/sdm.toml dc --corner tt --samples 0
 
-# one period of a 4 kHz sine at -3 dBFS, 1024 cycles
-sine: netlist
+# one period of a 4 kHz sine at -3 dBFS, 1024 cycles, on sdm from power-down
+sine: netlist seq layout
 	signoff sim benches/long.toml sine --corner $(or $(CORNER),tt) --samples 0
 
 # shortest bench of each cell at the crossings of the ranges, outside CI

@@ -1,5 +1,7 @@
-sdm_core one period of 4 kHz at -3 dBFS
+sdm one period of 4 kHz at -3 dBFS
+.include spice/sdm.spice
 .include spice/sdm_core.spice
+.include spice/seq_cosim.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param period=244.140625n start=10n
@@ -19,51 +21,69 @@ vrefn refn_s 0 pwl(0 0 100n 0 600n 1.0)
 rrefn refn_s refn_l 20
 lrefn refn_l refn 5n
 
-* 4 kHz input through 1 kOhm a side, starting as reset ends
-vinp inp_s 0 sin(1.5 0.353553 4k {start+14*period+2n})
+* 4 kHz input through 1 kOhm a side, starting as reset ends: en 2 ns after
+* the clk edge at start+4*period, the gated clock from three periods later
+* and rst low at its cycle 10, so at start+17*period (checked below)
+vinp inp_s 0 sin(1.5 0.353553 4k {start+17*period+2n})
 rinp inp_s inp 1k
-vinn inn_s 0 sin(1.5 -0.353553 4k {start+14*period+2n})
+vinn inn_s 0 sin(1.5 -0.353553 4k {start+17*period+2n})
 rinn inn_s inn 1k
 
 * clock from the end of the supply ramp, control through 50 Ohm, 1 ns edges
 vclk clk_s 0 pulse(0 {dvdd} {start+3*period} 1n 1n {period/2-1n} {period})
 rclk clk_s clk 50
-vpd pd_s 0 pwl(0 0 100n {dvdd} {start+4*period+2n} {dvdd} {start+4*period+3n} 0)
-rpd pd_s pd 50
-vrst rst_s 0 pwl(0 0 100n {dvdd} {start+14*period+2n} {dvdd} {start+14*period+3n} 0)
-rrst rst_s rst 50
+vrstn rstn_s 0 pwl(0 0 100n 0 {start+2*period} 0 {start+2*period+1n} {dvdd})
+rrstn rstn_s rst_n 50
+ven en_s 0 pwl(0 0 {start+4*period+2n} 0 {start+4*period+3n} {dvdd})
+ren en_s en 50
 
-xdut inp inn refp refn clk pd rst dout avdd 0 dvdd 0 sdm_core
+xdut inp inn refp refn clk en rst_n dout valid avdd 0 dvdd 0 sdm
 cdout dout 0 50f
+cvalid valid 0 50f
 
 * KLU: Sparse 1.3 takes ten times longer to factor at -20 C
 .options klu
 
-.tran 5n {start+1039.5*period}
+.tran 5n {start+1042.5*period}
 
 .control
-save dout dvdd xdut.v1p xdut.v1n xdut.v2p xdut.v2n
+* ngspice cuts trtol to 1 once the deck holds XSPICE 'A' devices, which
+* doubles the time points of the analog core; the bridges and d_cosim keep
+* no analog state, so the core keeps the default trtol of 7
+set xtrtol=7
+save dout dvdd valid xdut.gclk xdut.rst xdut.xcore.v1p xdut.xcore.v1n xdut.xcore.v2p xdut.xcore.v2n
 run
 rusage all
 
-* sample dout at each rising edge after reset
+* rst must fall in the period where the sine starts, else no bits are
+* written and the run fails
+let period = 244.140625n
+let half = v(dvdd)
+let half = half[length(half) - 1] / 2
+meas tran rst_fall when v(xdut.rst)=$&half fall=1
+let rst_period = floor((rst_fall - 10n) / period)
+print rst_period
 shell rm -f bits.txt
-let k = 0
-while k < 1024
-  let ts = 10n + (15 + k) * 244.140625n
-  meas tran level find v(dout) at=$&ts
-  meas tran rail find v(dvdd) at=$&ts
-  let threshold = rail / 2
-  echo "$&level $&threshold" >> bits.txt
-  let k = k + 1
+if rst_period ne 17
+  echo "rst fell in period $&rst_period, not 17"
+else
+  let k = 0
+  while k < 1024
+    let ts = 10n + (18 + k) * period
+    meas tran level find v(dout) at=$&ts
+    meas tran rail find v(dvdd) at=$&ts
+    let threshold = rail / 2
+    echo "$&level $&threshold" >> bits.txt
+    let k = k + 1
+  end
 end
 
 * lowest and highest level of each integrator output
-meas tran v1p_low min v(xdut.v1p) from=4.5u
-meas tran v1n_low min v(xdut.v1n) from=4.5u
-meas tran v1p_high max v(xdut.v1p) from=4.5u
-meas tran v1n_high max v(xdut.v1n) from=4.5u
-meas tran v2p_low min v(xdut.v2p) from=4.5u
-meas tran v2n_low min v(xdut.v2n) from=4.5u
+meas tran v1p_low min v(xdut.xcore.v1p) from=4.5u
+meas tran v1n_low min v(xdut.xcore.v1n) from=4.5u
+meas tran v1p_high max v(xdut.xcore.v1p) from=4.5u
+meas tran v1n_high max v(xdut.xcore.v1n) from=4.5u
+meas tran v2p_low min v(xdut.xcore.v2p) from=4.5u
+meas tran v2n_low min v(xdut.xcore.v2n) from=4.5u
 .endc
 .end
