@@ -201,11 +201,14 @@ every half cycle, and `benches/seq_flow.sh` takes `seq` through the stock
 flow in `$FLOW_HOME` into `build/seq/flow`.
 
 In the whole-modulator benches the sequencer is simulated in two ways.
-The wakeup, power and dc decks include `spice/seq_cosim.spice`, in which
-the flops of `rtl/seq.sv` run in Icarus Verilog through ngspice's
-co-simulation (`rtl/seq_cosim.sv`, compiled by `make seq`), while the
-clock gate, the pd gate, the rst inverter and buffers on the flop outputs
-are the kit's transistor cells. The pd deck includes the gate netlist
+The wakeup, en_pulse, power and dc decks and the sine run include
+`spice/seq_cosim.spice`, in which the flops of `rtl/seq.sv` run in Icarus
+Verilog through ngspice's co-simulation (`rtl/seq_cosim.sv`, compiled by
+`make seq`), while the clock gate, the pd gate, the rst inverter and
+buffers on the flop outputs are the kit's transistor cells. Each of these
+decks sets `xtrtol=7`, because ngspice otherwise cuts the truncation-error
+tolerance of the whole circuit to 1 once a deck holds an XSPICE instance,
+which doubles the time points of the analog core. The pd deck includes the gate netlist
 `build/seq/seq.spice`, so that the synchronizer flops and the clock gate,
 which see clk in power-down, draw their real current. The gate netlist
 cannot run the whole modulator, because ngspice stops on a collapsed time
