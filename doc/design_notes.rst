@@ -719,6 +719,22 @@ Cause of the doubled time points
    cost of the sdm_core deck, about 60 CPU minutes, against the 10-minute
    allocation.
 
+Sine run stopped at a falling clk edge
+   ``make sine`` on sdm with the co-simulated sequencer, the extracted
+   OTA1 and ``xtrtol=7`` (commit df98bf4, tt, beside a CI run on the same
+   machine) stopped after 3233 s at 40.66 us, on the falling clk edge that
+   ends phase 1 of the 166th cycle, with "Timestep too small ... timestep
+   = 6.25e-21: cause unrecorded". 6.25e-21 is the minimum step of this
+   deck (1e-11 of the 5 ns output step) divided by eight, so Newton failed
+   at every step down to the minimum, as in the NaN failures under Time
+   step collapsing at avdd, and it happened at the edge where the gate
+   netlist of the sequencer also stopped. The seven 256-cycle dc runs,
+   the wakeup and power runs of run R (commit fae492c, the same decks and
+   options) and the en_pulse run at ss_cold finished. The run of 1024
+   cycles was not repeated within the session (about 2.7 CPU hours a try
+   with ``xtrtol=7``, twice that without), so the cause at that edge is
+   not found and the recorded sine figure stays that of commit 785c1a9.
+
 Model of errors and noise
 -------------------------
 

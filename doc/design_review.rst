@@ -266,7 +266,8 @@ and the faults were in what the benches showed and in the run time.
      - open: make sine was run again on commit 785c1a9 (512 ones, as the
        ideal loop, sinc2 difference 0.165 %FS rms and 0.39 %FS peak,
        9548 CPU s), before the CMFB, bias, input pair and shifter changes
-       of the wake-up and offset fixes
+       of the wake-up and offset fixes; the run on sdm with the sequencer
+       (commit df98bf4) stopped at cycle 166 on a collapsed time step
      - make sine, outside CI, on an earlier commit
    * - W7
      - No cell bench ran in CI.
@@ -318,8 +319,15 @@ were shown.
        width, where the synchronous release held pd high for at least two
        periods.
      - medium (gap in the tests)
-     - none in the logic if the circuit recovers
-     - open: the wakeup bench does not pulse en
+     - none in the logic, because the circuit recovers: the pulse resets
+       the sequencer at once, and the rise of en that ends it starts a
+       whole wake-up, with the bias, vcm and the CMFB nodes back in their
+       bands before rst is released again
+     - en_pulse at every corner (5 ns low pulse of en two cycles after
+       valid; row en_pulse_wake_us, at most 2 us from the rise of en that
+       ends the pulse, with rst at cycle 10 and valid at 12 of the
+       restarted clock); pulses at other instants or of other widths are
+       not run
    * - A3
      - The sdm_core wakeup bench clocked the core from the fall of pd, while
        in sdm the gated clock starts two to three periods later.
