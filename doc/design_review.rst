@@ -169,8 +169,9 @@ Budgets
      - the dc run is held to 10 CPU minutes at one corner, faults go on
        short benches
      - CI prints its wall time; the dc CPU time is in the design notes.
-       Open: the dc run takes about 44 CPU minutes, so CI takes about
-       46 minutes
+       Open: the dc run on sdm takes 79 to 83 CPU minutes with seven
+       side by side (CI run of commit fae492c), so CI takes 88 minutes on 8 cores and would
+       take about five hours on 2 cores
    * - R1
      - The high side of the output stack is sized only at 3.6 V. At ff,
        85 C and 3.0 V, a stack that needs 0.85 to 1.1 V leaves OTA1's
@@ -255,9 +256,11 @@ and the faults were in what the benches showed and in the run time.
        reference inductors, Newton limits) found no setting that keeps
        every run and reaches 15 minutes; a third round on the top level
        found that any XSPICE instance about doubles the time points, while
-       the sequencer's gate netlist stops with a collapsed time step, so
-       the co-simulated run takes about 1.55 times the 49 to 68 CPU
-       minutes of the sdm_core run
+       the sequencer's gate netlist stops with a collapsed time step; a
+       fourth round found the cause, ngspice cutting trtol to 1 for any
+       XSPICE instance, and the decks now keep the default of 7, so the
+       co-simulated run costs about as much as the sdm_core run did
+       (4725 to 4967 CPU s in the CI run of commit fae492c)
      - the analysis time of each dc run, printed by CI; the design notes
    * - W6
      - The recorded one-period sine came from an earlier state of the
