@@ -197,7 +197,14 @@ settle within 1% of their running values well before rst is released
 (wake-up time in the table below), so the integrators always leave reset
 settled, and the release of rst moves no node past that band. When en falls or rst_n is
 asserted, pd and rst rise and valid falls at once, without a clock edge,
-and the gated clock stops. Use dout only while valid is high, and discard
+and the gated clock stops. A low pulse of en as short as a few ns does the
+same: pd follows en, and the rise of en that ends the pulse starts a whole
+wake-up, with rst released at cycle 10 and valid raised at cycle 12 of the
+restarted clock. After a 5 ns pulse two cycles after valid, the bias
+currents, vcm, both output common modes and both CMFB nodes were back in
+their 1% bands at most 0.66 us after that rise (ss_cold; transistor simulation with the extracted
+OTA1, the en_pulse bench of run S). Other instants and widths of the pulse
+were not simulated. Use dout only while valid is high, and discard
 the first output samples of the decimation filter that span the release
 of rst.
 
@@ -205,7 +212,7 @@ of rst.
 
    Wake-up at tt: en, rst and valid, with vcm, the OTA1 output common
    mode, its CMFB control node and the ib1 bias line. Transistor
-   simulation with the extracted OTA1, the wakeup bench of run Q (named
+   simulation with the extracted OTA1, the wakeup bench of run S (named
    under the table below).
 
 Electrical characteristics
@@ -231,13 +238,13 @@ Signal to noise and distortion
 .. figure:: datasheet_spectrum.png
 
    Output spectrum at the input level of peak SNDR, 65,536 points, from
-   the model with the block parameters of the tt corner of run Q. The
+   the model with the block parameters of the tt corner of run S. The
    thermal part is an estimate from .noise.
 
 .. figure:: datasheet_sndr.png
 
    SNDR in 8 kHz against input level at each corner, from the model with
-   the block parameters of run Q. The thermal part is an estimate from
+   the block parameters of run S. The thermal part is an estimate from
    .noise.
 
 OTA1
@@ -246,7 +253,7 @@ OTA1
 .. figure:: datasheet_ota1_loop.png
 
    Loop gain of OTA1 in its integrator feedback in both switch states, at
-   tt, with the extracted OTA1 (the ota1_loop bench of run Q).
+   tt, with the extracted OTA1 (the ota1_loop bench of run S).
 
 .. figure:: int1_core_layout.png
 

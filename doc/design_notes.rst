@@ -716,8 +716,11 @@ Cause of the doubled time points
    reltol = 1e-3 258 s with the same bits, but reltol stays at 1e-4 for
    the reason given under Time step collapsing at avdd. This is the
    fourth round of attempts on the dc run time; the run is back to the
-   cost of the sdm_core deck, about 60 CPU minutes, against the 10-minute
-   allocation.
+   cost of the sdm_core deck. In the CI run of commit eec3ffb each dc run
+   took 4218 to 4473 CPU s with seven side by side on 8 cores (6727 to
+   7338 s in the run of commit e20cbf4), with the same 147 ones at every
+   corner and sample, and CI took 4824 s against 7615 s; the 10-minute
+   allocation is still missed.
 
 Sine run stopped at a falling clk edge
    ``make sine`` on sdm with the co-simulated sequencer, the extracted

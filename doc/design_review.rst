@@ -169,8 +169,9 @@ Budgets
      - the dc run is held to 10 CPU minutes at one corner, faults go on
        short benches
      - CI prints its wall time; the dc CPU time is in the design notes.
-       Open: the dc run on sdm takes 79 to 83 CPU minutes with seven
-       side by side (CI run of commit fae492c), so CI takes 88 minutes on 8 cores and would
+       Open: the dc run on sdm takes 70 to 75 CPU minutes with seven
+       side by side (CI run of commit eec3ffb), so CI takes 80 minutes on
+       8 cores and would
        take about five hours on 2 cores
    * - R1
      - The high side of the output stack is sized only at 3.6 V. At ff,
@@ -260,7 +261,7 @@ and the faults were in what the benches showed and in the run time.
        fourth round found the cause, ngspice cutting trtol to 1 for any
        XSPICE instance, and the decks now keep the default of 7, so the
        co-simulated run costs about as much as the sdm_core run did
-       (4725 to 4967 CPU s in the CI run of commit fae492c)
+       (4218 to 4473 CPU s in the CI run of commit eec3ffb)
      - the analysis time of each dc run, printed by CI; the design notes
    * - W6
      - The recorded one-period sine came from an earlier state of the

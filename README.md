@@ -48,44 +48,57 @@ below the table.
 
 | Row | Limit | Worst figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| DC error of sdm from power-down, +0.15 V, 256 cycles | at most 0.5 %FS | -0.078 %FS (147 ones) | tt, ss_cold, ff_hot | extracted | Q |
-| DC error with mismatch, four samples | at most 0.5 %FS | -0.078 %FS in each | tt | extracted | Q |
-| rst and valid in the dc run | cycles 10 and 12 | 10 and 12 in every run | | extracted | Q |
-| Model against transistors, sinc2 of the dc run | at most 0.5 %FS | 0.031 %FS (0.024 at tt) | ss_cold, ff_hot | model, extracted | Q |
-| Wake-up of sdm from en, through the release of rst | at most 2 us (1 us stretch) | 0.73 us (0.48 at ff_hot) | tt, ss_cold | extracted | Q |
+| DC error of sdm from power-down, +0.15 V, 256 cycles | at most 0.5 %FS | -0.078 %FS (147 ones) | tt, ss_cold, ff_hot | extracted | S |
+| DC error with mismatch, four samples | at most 0.5 %FS | -0.078 %FS in each | tt | extracted | S |
+| rst and valid in the dc run | cycles 10 and 12 | 10 and 12 in every run | | extracted | S |
+| Model against transistors, sinc2 of the dc run | at most 0.5 %FS | 0.031 %FS (0.024 at tt) | ss_cold, ff_hot | model, extracted | S |
+| Wake-up of sdm from en, through the release of rst | at most 2 us (1 us stretch) | 0.73 us (0.48 at ff_hot) | tt, ss_cold | extracted | S |
+| Wake-up of sdm after a 5 ns low pulse of en in conversion, from the rise of en that ends it | at most 2 us | 0.66 us (0.42 at tt and ff_hot), rst and valid at cycles 10 and 12 of the restarted clock | ss_cold | extracted | S |
 | Wake-up of sdm_core at the crossings of the ranges | at most 2 us | 1.46 us from pd at every crossing (before the top level) | all six | extracted | M |
-| Power-down current of sdm, clk running | at most 2 uA | 0.75 uA | ff_hot, 85 C | extracted, sequencer gate netlist | Q |
+| Power-down current of sdm, clk running | at most 2 uA | 0.75 uA | ff_hot, 85 C | extracted, sequencer gate netlist | S |
 | Power-down current of sdm_core with dvdd at 0 V | at most 2 uA | 0.0080 uA | ff, 85 C, bcs | extracted | M |
-| Active power of sdm | at most 3.3 mW | 1.99 mW | tt | extracted | Q |
-| Peak SNDR in 8 kHz, -6 to -1 dBFS | at least 80 dB (86 dB stretch) | 93.1 dB at -2 dBFS | ff_hot | model | Q |
+| Active power of sdm | at most 3.3 mW | 1.99 mW | tt | extracted | S |
+| Peak SNDR in 8 kHz, -6 to -1 dBFS | at least 80 dB (86 dB stretch) | 93.1 dB at -2 dBFS | ff_hot | model | S |
 | Peak SNDR at ff, 85 C and 3.0 V | recorded | 92.8 dB | ff_hot, 3.0 V | model | B |
-| Bias current after a supply ramp | at least 5 uA | 15.7 uA | ss_cold | schematic | Q |
-| OTA1 settling, 0.1% of 1 V | at most 100 ns | 80.7 ns | ss_cold | extracted | Q |
-| OTA1 phase margin, lower phase | at least 55 deg | 84.2 deg | ff_hot | extracted | Q |
-| OTA1 CM phase margin | at least 45 deg | 75.5 deg | tt | extracted | Q |
-| OTA2 phase margin, lower phase | at least 55 deg | 79.3 deg | ff_hot | schematic | Q |
-| OTA2 CM phase margin | at least 45 deg | 60.9 deg | ss_cold | schematic | Q |
-| OTA1 input noise at 8 kHz (.noise estimate) | at most 40 nV/rtHz | 33.6 nV/rtHz | ff_hot | extracted | Q |
-| OTA1 gain at rest (budget) | at least 74 dB | 80.0 dB | ff_hot | extracted | Q |
-| OTA1 gain at 0.8 V per side (budget) | at least 68 dB | 75.7 dB | ff_hot | extracted | Q |
+| Bias current after a supply ramp | at least 5 uA | 15.7 uA | ss_cold | schematic | S |
+| OTA1 settling, 0.1% of 1 V | at most 100 ns | 80.7 ns | ss_cold | extracted | S |
+| OTA1 phase margin, lower phase | at least 55 deg | 84.2 deg | ff_hot | extracted | S |
+| OTA1 CM phase margin | at least 45 deg | 75.5 deg | tt | extracted | S |
+| OTA2 phase margin, lower phase | at least 55 deg | 79.3 deg | ff_hot | schematic | S |
+| OTA2 CM phase margin | at least 45 deg | 60.9 deg | ss_cold | schematic | S |
+| OTA1 input noise at 8 kHz (.noise estimate) | at most 40 nV/rtHz | 33.6 nV/rtHz | ff_hot | extracted | S |
+| OTA1 gain at rest (budget) | at least 74 dB | 80.0 dB | ff_hot | extracted | S |
+| OTA1 gain at 0.8 V per side (budget) | at least 68 dB | 75.7 dB | ff_hot | extracted | S |
 | OTA1 offset, 3 sigma, 16 samples (budget) | at most 2.5 mV | 1.15 mV | tt | extracted | L |
 | Comparator offset, 3 sigma, 16 samples (budget) | at most 65 mV | 11.1 mV | tt | schematic | L |
-| Comparator decision at 1 mV (budget) | at most 9.8 ns | 1.27 ns | ss_cold | schematic | Q |
-| Comparator hysteresis | at most 10 mV | 0.65 mV (the step of the ramp) | every corner | schematic | Q |
-| Non-overlap gaps, lines loaded as in sdm_core | 3 to 10 ns | 5.00 and 5.03 ns; 3.70 ns at ff and -20 C | tt | schematic | Q, H |
-| Up-shifter and down-shifter delay | at most 9.8 ns | 1.57 and 1.29 ns | ss_cold | schematic | Q |
+| Comparator decision at 1 mV (budget) | at most 9.8 ns | 1.27 ns | ss_cold | schematic | S |
+| Comparator hysteresis | at most 10 mV | 0.65 mV (the step of the ramp) | every corner | schematic | S |
+| Non-overlap gaps, lines loaded as in sdm_core | 3 to 10 ns | 5.00 and 5.03 ns; 3.70 ns at ff and -20 C | tt | schematic | S, H |
+| Up-shifter and down-shifter delay | at most 9.8 ns | 1.57 and 1.29 ns | ss_cold | schematic | S |
 | pd shifter with dvdd at 0 V | at least 0.9 of avdd | 1.0 | every corner | schematic | L |
 | vcm shift under the sampling kicks | at most 1.5 mV | 0.018 mV | ss_cold | schematic | L |
-| Bias current change with output level | at most 1% | 0.25% | ss_cold | schematic | Q |
+| Bias current change with output level | at most 1% | 0.25% | ss_cold | schematic | S |
 | int1_core DRC, LVS, area | clean | clean, 78,420 um2 | | layout | L |
 | One period of 4 kHz at -3 dBFS | recorded | 512 ones as the ideal loop, sinc2 difference 0.165 %FS rms (earlier circuit) | tt | schematic | D |
-| Sequencer testbench, failed checks | 0 | 0 on the RTL and the gate netlist | | logic | Q |
-| Sequencer outputs unknown after reset | 0 | 0 | | logic | Q |
-| Sequencer setup slack, 5% derate | at least 0 ns | 241.5 ns | slow Liberty, 1.08 V, 125 C | routed, RCX | Q |
-| Sequencer hold slack, 5% derate | at least 0 ns | 0.106 ns | fast Liberty, 1.32 V, -40 C | routed, RCX | Q |
-| Sequencer route violations | 0 | 0 | | routed | Q |
+| Sequencer testbench, failed checks | 0 | 0 on the RTL and the gate netlist | | logic | S |
+| Sequencer outputs unknown after reset | 0 | 0 | | logic | S |
+| Sequencer setup slack, 5% derate | at least 0 ns | 241.5 ns | slow Liberty, 1.08 V, 125 C | routed, RCX | S |
+| Sequencer hold slack, 5% derate | at least 0 ns | 0.106 ns | fast Liberty, 1.32 V, -40 C | routed, RCX | S |
+| Sequencer route violations | 0 | 0 | | routed | S |
 
-- Q: `.ci/run` on a clean clone of commit e20cbf4 with an empty HOME:
+- S: `.ci/run` on a clean clone of commit eec3ffb with an empty HOME:
+  rc 0, signoff/int1_core.toml SIGNOFF OPEN (drc, lvs, pex and the layout
+  fault pass; OTA1 settling counted as schematic), signoff/sdm.toml
+  SIGNOFF PASS, 34 of 34 rows, with its three planted faults caught. It
+  took 4824 s of wall time on 8 cores and 608 CPU minutes, and each dc
+  run 4218 to 4473 CPU seconds of ngspice analysis. Every figure of run Q
+  came out the same, to the printed digits. The later commits change
+  documents, the pending list and the datasheet script, not the circuit
+  or a bench.
+- R: the same on commit fae492c, before the en_pulse bench: rc 0, 5259 s
+  with other simulations on the machine, the same figures.
+- Q: `.ci/run` on a clean clone of commit e20cbf4, before the decks kept
+  the default trtol, with an empty HOME:
   rc 0, signoff/int1_core.toml SIGNOFF OPEN (drc, lvs, pex and the layout
   fault pass; OTA1 settling counted as schematic), signoff/sdm.toml
   SIGNOFF PASS with its three planted faults caught. It took 7615 s of
