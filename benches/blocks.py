@@ -10,8 +10,11 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from model import modulator  # noqa: E402
+
+import gain  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|simulation\(s\) aborted|unknown subckt",
@@ -21,9 +24,6 @@ ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 TOTAL_TIME = "Total analysis time"
 
-# output against input, both halves of each OTA gain sweep
-GAIN_CURVE = ["set wr_singlescale", "setplot dc1", "wrdata {name}_rising.txt out gate",
-              "setplot dc2", "wrdata {name}_falling.txt out gate"]
 SETTLE_WAVE = ["set wr_singlescale", "wrdata {name}_wave.txt vd"]
 
 
@@ -161,39 +161,20 @@ def read_columns(path, columns):
 
 # Amplifiers
 
-FOLD_BACK_V = 150e-6
-
-def dc_curve(folder, name):
-    """Input that holds each differential output, rising with it, from rest."""
-    halves = [read_columns(pathlib.Path(folder) / f"{name}_{half}.txt", 3)
-              for half in ("rising", "falling")]
-    data = np.vstack(halves)
-    output, gate = data[:, 1], data[:, 2]
-    order = np.argsort(output)
-    output, index = np.unique(output[order], return_index=True)
-    gate = gate[order][index]
-    if not (np.all(np.isfinite(output)) and np.all(np.isfinite(gate))):
-        raise BlockError(f"{name}: DC curve holds non-finite values")
-    needed = gate - np.interp(0.0, output, gate)
-    if needed[-1] < needed[0]:
-        needed = -needed
-    # The input is the difference of two nodes near 1.5 V, which the DC sweep
-    # holds only to about reltol times 1.5 V (150 uV), so steps back below
-    # that are solver noise. A larger step back means the sweep lost its
-    # operating point or the amplifier folds back.
-    if np.any(np.diff(needed) < -FOLD_BACK_V):
-        raise BlockError(f"{name}: output does not follow the input monotonically")
-    return output, np.maximum.accumulate(needed)
-
-
 def amplifier(deck, name, folder):
-    figures, _ = run(deck, name, GAIN_CURVE, folder)
+    """Offset and the input that holds each output, from the AC points of a gain run."""
+    figures, log = run(deck, name, (), folder)
+    try:
+        gain.check_log(log)
+        output, _, small_signal = gain.read_curve(folder)
+        levels = gain.figures(output, small_signal)
+    except gain.GainError as error:
+        raise BlockError(f"{name}: {error}") from error
     prefix = name.split("_")[0]
     offset = figure(figures, f"{prefix}_offset_mv", deck) * 1e-3
-    output, needed = dc_curve(folder, name)
-    rest = figure(figures, "gain_rest_db", deck)
-    swing = (f"{figures['gain_08_db'][-1]:.1f} dB" if "gain_08_db" in figures
-             else "not reached")
+    needed = gain.needed_input(output, small_signal)
+    rest = levels["gain_rest_db"]
+    swing = f"{levels['gain_08_db']:.1f} dB" if "gain_08_db" in levels else "not reached"
     print(f"  {prefix}: gain at rest {rest:.1f} dB, at 0.8 V a side {swing}, "
           f"offset {offset * 1e3:.3f} mV, output {output[0]:.3f} to {output[-1]:.3f} V")
     return modulator.Amplifier(output, needed, rest, offset)

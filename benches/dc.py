@@ -18,14 +18,23 @@ def transistor_run(deck, folder):
     """Run the whole-modulator deck; return its single figures and the time line."""
     (folder / "run.sp").write_text(blocks.compose(deck))
     print(f"running {deck} as run.sp", flush=True)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    # run.log is where CI looks for the analysis time of each dc run
-    log = result.stdout
-    (folder / "run.log").write_text(log)
+    # run.log is where CI looks for the analysis time of each dc run; it is
+    # written as ngspice goes, and the sequencer's progress lines are echoed
+    lines = []
+    with open(folder / "run.log", "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+        for line in process.stdout:
+            lines.append(line)
+            log_file.write(line)
+            log_file.flush()
+            if line.startswith("progress:"):
+                print(line.rstrip(), flush=True)
+        returncode = process.wait()
+    log = "".join(lines)
     errors = [line.strip() for line in log.splitlines() if blocks.ERROR.search(line)]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit {result.returncode}"
+    if returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit {returncode}"
         raise blocks.BlockError(f"{deck}: ngspice failed ({detail}), see {folder / 'run.log'}")
 
     # names printed once are the deck's figures, those printed every cycle are not

@@ -43,7 +43,7 @@ cvalid valid 0 50f
 * KLU: Sparse 1.3 takes ten times longer to factor at -20 C
 .options klu
 
-.tran 5n {start+274.5*period}
+.tran 5n {start+265.5*period}
 
 .control
 * ngspice cuts trtol to 1 once the deck holds XSPICE 'A' devices, which
@@ -55,7 +55,7 @@ run
 rusage all
 
 * sequencer edges: cycle 0 is the first edge of the gated clock, rst
-* must fall at cycle 10 and valid rise at cycle 12
+* must fall at cycle 2 and valid rise at cycle 4
 let period = 244.140625n
 let half = v(dvdd)
 let half = half[length(half) - 1] / 2
@@ -70,7 +70,7 @@ print rst_cycle valid_cycle
 * sequencer off its count writes no bits, so the run fails
 shell rm -f bits.txt
 let first = floor((rst_fall - 10n) / period) + 1
-let count_ok = (abs(rst_cycle - 10) lt 0.5) * (abs(valid_cycle - 12) lt 0.5)
+let count_ok = (abs(rst_cycle - 2) lt 0.5) * (abs(valid_cycle - 4) lt 0.5)
 if count_ok lt 1
   echo "sequencer off its count: rst at cycle $&rst_cycle, valid at cycle $&valid_cycle"
 else
@@ -88,9 +88,9 @@ end
 * swing of both integrators per side
 let v1d = v(xdut.xcore.v1p) - v(xdut.xcore.v1n)
 let v2d = v(xdut.xcore.v2p) - v(xdut.xcore.v2n)
-meas tran v1_peak max v1d from=5.2u
-meas tran v1_trough min v1d from=5.2u
-meas tran v2_peak max v2d from=5.2u
-meas tran v2_trough min v2d from=5.2u
+meas tran v1_peak max v1d from=3.2u
+meas tran v1_trough min v1d from=3.2u
+meas tran v2_peak max v2d from=3.2u
+meas tran v2_trough min v2d from=3.2u
 .endc
 .end

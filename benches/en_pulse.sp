@@ -27,16 +27,21 @@ rinp inp_s inp 1k
 vinn inn_s 0 pwl(0 0 100n 0 600n 1.5)
 rinn inn_s inn 1k
 
-* rst_n high before the clock starts, en 2 ns after a clk edge; two
-* cycles after valid, 60 ns into phase 1, en drops for 5 ns between its
-* 1 ns edges, as a glitch on the enable line would
-.param t_low={start+21*period+60n} width=5n
+* rst_n high before the clock starts, en 3 ns before a clk edge, so
+* that the synchronizer takes its shortest path. Six cycles after valid,
+* 60 ns into phase 1, en drops for 5 ns between 1 ns edges, as a glitch on
+* the enable line would; five cycles after the next valid it drops for
+* 0.5 ns between 0.25 ns edges, a runt that the pd shifter only partly
+* passes.
+.param ready=4
+.param t_low={start+(ready+12)*period+60n} t_runt={start+(2*ready+20)*period+60n}
 vclk clk_s 0 pulse(0 {dvdd} {start+3*period} 1n 1n {period/2-1n} {period})
 rclk clk_s clk 50
 vrstn rstn_s 0 pwl(0 0 100n 0 {start+2*period} 0 {start+2*period+1n} {dvdd})
 rrstn rstn_s rst_n 50
-ven en_s 0 pwl(0 0 {start+4*period+2n} 0 {start+4*period+3n} {dvdd}
-+ {t_low} {dvdd} {t_low+1n} 0 {t_low+1n+width} 0 {t_low+2n+width} {dvdd})
+ven en_s 0 pwl(0 0 {start+4*period-4n} 0 {start+4*period-3n} {dvdd}
++ {t_low} {dvdd} {t_low+1n} 0 {t_low+6n} 0 {t_low+7n} {dvdd}
++ {t_runt} {dvdd} {t_runt+0.25n} 0 {t_runt+0.5n} 0 {t_runt+0.75n} {dvdd})
 ren en_s en 50
 
 xdut inp inn refp refn clk en rst_n dout valid avdd 0 dvdd 0 sdm
@@ -54,7 +59,7 @@ xdio_hi dio_hi dio_hi 0 0 sg13_hv_nmos w=10u l=4u ng=1 m=1
 * KLU: Sparse 1.3 takes ten times longer to factor at -20 C
 .options klu
 
-.tran 5n {start+48*period}
+.tran 5n {start+(2*ready+32)*period}
 
 .control
 * ngspice cuts trtol to 1 once the deck holds XSPICE 'A' devices, which
@@ -66,24 +71,33 @@ save dio_lo dio_hi dvdd en valid xdut.pd xdut.gclk xdut.rst xdut.xcore.ib1 xdut.
 run
 rusage all
 
-* edges of the pulse and of the sequencer; the script after the run
-* judges them
+* edges of the three rises of en, the two pulses and the sequencer; the
+* script after the run judges them
 let period = 244.140625n
 let half = v(dvdd)
 let half = half[length(half) - 1] / 2
-let t_low = 10n + 21 * period + 60n
-meas tran en_fall when v(en)=$&half fall=1 td=$&t_low
-meas tran en_rise when v(en)=$&half rise=1 td=$&t_low
-meas tran pd_peak max v(xdut.pd) from=$&t_low to=$&en_rise
-meas tran pd_fall when v(xdut.pd)=$&half fall=1 td=$&t_low
-meas tran rst_rise when v(xdut.rst)=$&half rise=1 td=$&t_low
-meas tran valid_fall when v(valid)=$&half fall=1 td=$&t_low
+shell rm -f edges.txt waves.txt
+echo "period $&period" >> edges.txt
+echo "half $&half" >> edges.txt
+meas tran en_first when v(en)=$&half rise=1
+meas tran gclk_first when v(xdut.gclk)=$&half rise=1
+meas tran rst_first when v(xdut.rst)=$&half fall=1
+meas tran valid_first when v(valid)=$&half rise=1
+echo "en_first $&en_first" >> edges.txt
+echo "gclk_first $&gclk_first" >> edges.txt
+echo "rst_first $&rst_first" >> edges.txt
+echo "valid_first $&valid_first" >> edges.txt
+
+* the 5 ns pulse
+meas tran en_fall when v(en)=$&half fall=1
+meas tran en_rise when v(en)=$&half rise=2
+meas tran pd_peak max v(xdut.pd) from=$&en_fall to=$&en_rise
+meas tran pd_fall when v(xdut.pd)=$&half fall=1 td=$&en_fall
+meas tran rst_rise when v(xdut.rst)=$&half rise=1 td=$&en_fall
+meas tran valid_fall when v(valid)=$&half fall=1 td=$&en_fall
 meas tran gclk_restart when v(xdut.gclk)=$&half rise=1 td=$&en_rise
 meas tran rst_fall when v(xdut.rst)=$&half fall=1 td=$&en_rise
 meas tran valid_rise when v(valid)=$&half rise=1 td=$&en_rise
-shell rm -f edges.txt samples.txt
-echo "period $&period" >> edges.txt
-echo "half $&half" >> edges.txt
 echo "en_fall $&en_fall" >> edges.txt
 echo "en_rise $&en_rise" >> edges.txt
 echo "pd_peak $&pd_peak" >> edges.txt
@@ -94,29 +108,33 @@ echo "gclk_restart $&gclk_restart" >> edges.txt
 echo "rst_fall $&rst_fall" >> edges.txt
 echo "valid_rise $&valid_rise" >> edges.txt
 
+* the 0.5 ns runt; the sequencer either starts a fresh wake-up or holds
+* valid, and the script judges each case
+meas tran runt_fall when v(en)=$&half fall=2
+meas tran runt_rise when v(en)=$&half rise=3
+let runt_end = runt_rise + 60n
+meas tran runt_pd_peak max v(xdut.pd) from=$&runt_fall to=$&runt_end
+meas tran runt_valid_min min v(valid) from=$&runt_fall to=$&runt_end
+echo "runt_fall $&runt_fall" >> edges.txt
+echo "runt_rise $&runt_rise" >> edges.txt
+echo "runt_pd_peak $&runt_pd_peak" >> edges.txt
+echo "runt_valid_min $&runt_valid_min" >> edges.txt
+if runt_valid_min lt half
+  meas tran runt_gclk when v(xdut.gclk)=$&half rise=1 td=$&runt_rise
+  meas tran runt_rst_fall when v(xdut.rst)=$&half fall=1 td=$&runt_rise
+  meas tran runt_valid_rise when v(valid)=$&half rise=1 td=$&runt_rise
+  echo "runt_gclk $&runt_gclk" >> edges.txt
+  echo "runt_rst_fall $&runt_rst_fall" >> edges.txt
+  echo "runt_valid_rise $&runt_valid_rise" >> edges.txt
+end
+
 * 1% of the bias current on the ib diodes, from the replica pair
 let band_ib = v(dio_hi) - v(dio_lo)
 let band_ib = band_ib[length(band_ib) - 1]
 echo "band_ib $&band_ib" >> edges.txt
 
-* each node at the end of phase 2, once a cycle, from the first cycle of
-* conversion to the end
-let k = 19
-while k < 48
-  let ts = 10n + k * period - 3n
-  meas tran ib1 find v(xdut.xcore.ib1) at=$&ts
-  meas tran ib2 find v(xdut.xcore.ib2) at=$&ts
-  meas tran vcm find v(xdut.xcore.vcm) at=$&ts
-  meas tran a find v(xdut.xcore.v1p) at=$&ts
-  meas tran b find v(xdut.xcore.v1n) at=$&ts
-  let cm1 = (a + b) / 2
-  meas tran a find v(xdut.xcore.v2p) at=$&ts
-  meas tran b find v(xdut.xcore.v2n) at=$&ts
-  let cm2 = (a + b) / 2
-  meas tran cmc1 find v(xdut.xcore.cmc1) at=$&ts
-  meas tran cmc2 find v(xdut.xcore.cmc2) at=$&ts
-  echo "$&ts $&ib1 $&ib2 $&vcm $&cm1 $&cm2 $&cmc1 $&cmc2" >> samples.txt
-  let k = k + 1
-end
+* judged nodes on the 5 ns grid
+linearize v(xdut.xcore.ib1) v(xdut.xcore.ib2) v(xdut.xcore.vcm) v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(xdut.xcore.v2p) v(xdut.xcore.v2n) v(xdut.xcore.cmc1) v(xdut.xcore.cmc2)
+wrdata waves.txt v(xdut.xcore.ib1) v(xdut.xcore.ib2) v(xdut.xcore.vcm) v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(xdut.xcore.v2p) v(xdut.xcore.v2n) v(xdut.xcore.cmc1) v(xdut.xcore.cmc2)
 .endc
 .end

@@ -23,7 +23,7 @@ vlo lo 0 0
 xsw inp inn refp refn vcm bpp bpn tpp tpn sump sumn outp outn lo hi lo hi hi lo hi lo hi lo lo hi lo hi vdda 0 int_sw
 xc bpp bpn tpp tpn sump sumn gatep gaten outp outn vcm ib lo hi hi lo lo hi lo hi vdda 0 cmc cmref int1_core
 
-vdrive drive 0 dc 0
+vdrive drive 0 dc 0 ac 1
 egp gatep sump drive 0 1
 egn gaten sumn drive 0 -1
 
@@ -58,27 +58,25 @@ end
 let ota1_offset_mv = (v(gatep) - v(gaten)) * 1e3
 print ota1_offset_mv
 
-* sweep the output out to 0.9 V per side, each half from rest, because a
-* sweep that starts away from rest can miss its first operating point
-dc vdrive 0 -0.9 -5m
-let out = v(outp) - v(outn)
-let gate = v(gatep) - v(gaten)
-let gain_db = db(abs(deriv(out) / deriv(gate)))
-meas dc a_rest find gain_db at=0
-meas dc a_high find gain_db when out=1.6
-let gain_rest_db = a_rest
-print gain_rest_db
-set high = $&a_high
-
-dc vdrive 0 0.9 5m
-let out = v(outp) - v(outn)
-let gate = v(gatep) - v(gaten)
-let gain_db = db(abs(deriv(out) / deriv(gate)))
-meas dc a_low find gain_db when out=-1.6
-let gain_08_db = $high
-if a_low lt gain_08_db
-  let gain_08_db = a_low
+* small-signal gain at each output level from an AC point at 1 Hz, where
+* the 1 GH inductors hold the loop open, at the DC operating point of that
+* level; the gate difference of a DC sweep moves by microvolts, below what
+* the solver resolves on 1.5 V nodes
+shell rm -f gain_levels.txt gain_points.txt
+setplot const
+let level = -18
+while level le 18
+  let drive = -level / 20
+  alter vdrive dc = $&drive
+  op
+  let out_dc = v(outp) - v(outn)
+  let gate_dc = v(gatep) - v(gaten)
+  echo "$&out_dc $&gate_dc" >> gain_levels.txt
+  ac lin 1 1 1
+  let gain = mag((v(outp) - v(outn)) / (v(gatep) - v(gaten)))
+  echo "$&gain" >> gain_points.txt
+  setplot const
+  let level = level + 1
 end
-print gain_08_db
 .endc
 .end

@@ -43,7 +43,7 @@ cvalid valid 0 50f
 * KLU: Sparse 1.3 takes ten times longer to factor at -20 C
 .options klu
 
-.tran 5n {start+39*period}
+.tran 5n {start+31*period}
 
 .control
 * ngspice cuts trtol to 1 once the deck holds XSPICE 'A' devices, which

@@ -8,10 +8,12 @@ module seq_tb;
   localparam realtime HALF = PERIOD / 2;
   localparam realtime QUARTER = PERIOD / 4;
 
-  // Rising edges of clk after the release for cycle 0, cycle 10 and cycle 12
+  // Rising edges of clk after the release for cycle 0, cycle 2 and cycle 4
   localparam int FIRST_EDGE = 3;
-  localparam int RELEASE_EDGE = FIRST_EDGE + 10;
-  localparam int READY_EDGE = FIRST_EDGE + 12;
+  localparam int RELEASE_CYCLE = 2;
+  localparam int READY_CYCLE = 4;
+  localparam int RELEASE_EDGE = FIRST_EDGE + RELEASE_CYCLE;
+  localparam int READY_EDGE = FIRST_EDGE + READY_CYCLE;
 
   logic clk = 1'b0;
   logic en = 1'b1;
@@ -167,9 +169,9 @@ module seq_tb;
   endtask
 
   // Hold an unreachable count across one gated edge, then let it run
-  logic [3:0] forced_count;
+  logic [2:0] forced_count;
 
-  task automatic force_count(input logic [3:0] value);
+  task automatic force_count(input logic [2:0] value);
     scenario = $sformatf("unreachable count %0d", value);
     $display("%0.1f ns: %s", $realtime, scenario);
     forced_count = value;
@@ -179,6 +181,23 @@ module seq_tb;
     forced = 1'b1;
     #(20) release dut.count;
     cycles(4);
+  endtask
+
+  // Hold an unreachable count across one gated edge, then put the count
+  // back in range; power-down must hold until en falls
+  task automatic upset_and_return(input logic [2:0] value, input logic [2:0] back);
+    scenario = $sformatf("unreachable count %0d, then count %0d", value, back);
+    $display("%0.1f ns: %s", $realtime, scenario);
+    forced_count = value;
+    at_rise(HALF + 20);
+    force dut.count = forced_count;
+    @(posedge clk);
+    forced = 1'b1;
+    #(20) forced_count = back;
+    force dut.count = forced_count;
+    @(posedge clk);
+    #(20) release dut.count;
+    cycles(READY_EDGE + 4);
   endtask
 
 `ifndef NETLIST
@@ -217,22 +236,22 @@ module seq_tb;
     sleep(HALF - 10);
 
     // Drop en during rst, between rst and valid, and for a short pulse
-    scenario = "en drops at cycle 5";
+    scenario = "en drops at cycle 1";
     $display("%0.1f ns: %s", $realtime, scenario);
     at_rise(10);
     en = 1'b1;
-    cycles(FIRST_EDGE + 5);
+    cycles(FIRST_EDGE + 1);
     #(30) en = 1'b0;
     check_at_once();
     cycles(2);
     wake(70, "en again after the drop");
 
-    scenario = "en drops at cycle 11";
+    scenario = "en drops at cycle 3";
     $display("%0.1f ns: %s", $realtime, scenario);
     en = 1'b0;
     at_rise(15);
     en = 1'b1;
-    cycles(FIRST_EDGE + 11);
+    cycles(FIRST_EDGE + 3);
     #(HALF + 20) en = 1'b0;
     check_at_once();
     cycles(2);
@@ -245,7 +264,7 @@ module seq_tb;
     cycles(READY_EDGE + 4);
 
     // Assert rst_n during rst and while valid
-    scenario = "rst_n at cycle 7";
+    scenario = "rst_n at cycle 1";
     $display("%0.1f ns: %s", $realtime, scenario);
     at_rise(25);
     rst_n = 1'b0;
@@ -253,7 +272,7 @@ module seq_tb;
     cycles(2);
     at_rise(HALF + 5);
     rst_n = 1'b1;
-    cycles(FIRST_EDGE + 7);
+    cycles(FIRST_EDGE + 1);
     #(50) rst_n = 1'b0;
     check_at_once();
     cycles(2);
@@ -270,11 +289,19 @@ module seq_tb;
     cycles(READY_EDGE + 4);
 
     // Every unreachable count must decode to power-down and stay there
-    for (int value = 13; value <= 15; value++) begin
-      force_count(value[3:0]);
+    for (int value = READY_CYCLE + 1; value <= 7; value++) begin
+      force_count(value[2:0]);
       sleep(HALF + 50);
       wake(20, "wake after the unreachable count");
     end
+    for (int value = READY_CYCLE + 1; value <= 7; value++) begin
+      upset_and_return(value[2:0], 3'd1);
+      sleep(HALF + 50);
+      wake(20, "wake after the upset count");
+    end
+    upset_and_return(3'd7, 3'(READY_CYCLE));
+    sleep(HALF + 50);
+    wake(20, "wake after the upset count");
     sleep(60);
 
     $display("failures = %0d", failures);

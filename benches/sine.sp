@@ -23,10 +23,10 @@ lrefn refn_l refn 5n
 
 * 4 kHz input through 1 kOhm a side, starting as reset ends: en 2 ns after
 * the clk edge at start+4*period, the gated clock from three periods later
-* and rst low at its cycle 10, so at start+17*period (checked below)
-vinp inp_s 0 sin(1.5 0.353553 4k {start+17*period+2n})
+* and rst low at its cycle 2, so at start+9*period (checked below)
+vinp inp_s 0 sin(1.5 0.353553 4k {start+9*period+2n})
 rinp inp_s inp 1k
-vinn inn_s 0 sin(1.5 -0.353553 4k {start+17*period+2n})
+vinn inn_s 0 sin(1.5 -0.353553 4k {start+9*period+2n})
 rinn inn_s inn 1k
 
 * clock from the end of the supply ramp, control through 50 Ohm, 1 ns edges
@@ -44,7 +44,7 @@ cvalid valid 0 50f
 * KLU: Sparse 1.3 takes ten times longer to factor at -20 C
 .options klu
 
-.tran 5n {start+1042.5*period}
+.tran 5n {start+1034.5*period}
 
 .control
 * ngspice cuts trtol to 1 once the deck holds XSPICE 'A' devices, which
@@ -64,12 +64,12 @@ meas tran rst_fall when v(xdut.rst)=$&half fall=1
 let rst_period = floor((rst_fall - 10n) / period)
 print rst_period
 shell rm -f bits.txt
-if rst_period ne 17
-  echo "rst fell in period $&rst_period, not 17"
+if rst_period ne 9
+  echo "rst fell in period $&rst_period, not 9"
 else
   let k = 0
   while k < 1024
-    let ts = 10n + (18 + k) * period
+    let ts = 10n + (10 + k) * period
     meas tran level find v(dout) at=$&ts
     meas tran rail find v(dvdd) at=$&ts
     let threshold = rail / 2
@@ -79,11 +79,11 @@ else
 end
 
 * lowest and highest level of each integrator output
-meas tran v1p_low min v(xdut.xcore.v1p) from=4.5u
-meas tran v1n_low min v(xdut.xcore.v1n) from=4.5u
-meas tran v1p_high max v(xdut.xcore.v1p) from=4.5u
-meas tran v1n_high max v(xdut.xcore.v1n) from=4.5u
-meas tran v2p_low min v(xdut.xcore.v2p) from=4.5u
-meas tran v2n_low min v(xdut.xcore.v2n) from=4.5u
+meas tran v1p_low min v(xdut.xcore.v1p) from=2.5u
+meas tran v1n_low min v(xdut.xcore.v1n) from=2.5u
+meas tran v1p_high max v(xdut.xcore.v1p) from=2.5u
+meas tran v1n_high max v(xdut.xcore.v1n) from=2.5u
+meas tran v2p_low min v(xdut.xcore.v2p) from=2.5u
+meas tran v2n_low min v(xdut.xcore.v2n) from=2.5u
 .endc
 .end

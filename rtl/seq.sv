@@ -11,12 +11,12 @@ module seq (
 );
 
   // Cycle of the gated clock at which rst falls and valid rises
-  localparam logic [3:0] RELEASE = 4'd10;
-  localparam logic [3:0] READY = 4'd12;
+  localparam logic [2:0] RELEASE = 3'd2;
+  localparam logic [2:0] READY = 3'd4;
 
   logic       awake;
   logic [1:0] sync;
-  logic [3:0] count;
+  logic [2:0] count;
   logic       unreachable;
   logic       fault;
   logic       released;
@@ -33,21 +33,23 @@ module seq (
   // Gate the clock
   sg13g2_lgcp_1 clock_gate (.GCLK(gclk), .CLK(clk), .GATE(sync[1]));
 
-  // Count gated cycles, saturating at READY
+  // Count gated cycles, saturating at READY. The fault flop holds until
+  // en or rst_n falls, so that an upset count that comes back into range
+  // can't release rst or raise valid without a fresh wake-up.
   assign unreachable = count > READY;
 
   always_ff @(posedge gclk or negedge awake)
     if (!awake) begin
-      count <= 4'd0;
+      count <= 3'd0;
       fault <= 1'b0;
       released <= 1'b0;
       valid <= 1'b0;
     end else begin
       if (count < READY)
-        count <= count + 4'd1;
-      fault <= unreachable;
-      released <= count >= RELEASE && !unreachable;
-      valid <= count == READY;
+        count <= count + 3'd1;
+      fault <= fault | unreachable;
+      released <= count >= RELEASE && !unreachable && !fault;
+      valid <= count == READY && !fault;
     end
 
   assign rst = ~released;

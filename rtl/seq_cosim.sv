@@ -23,6 +23,19 @@ module seq_cosim (
   assign fault = core.fault;
   assign ready = valid;
 
+  // Report progress every 16 gated cycles, because a whole-modulator run
+  // takes an hour and ngspice prints nothing until it ends. The flush
+  // matters because ngspice's output is a file or a pipe.
+  int cycles = 0;
+
+  always @(posedge gclk_in) begin
+    cycles++;
+    if (cycles % 16 == 0) begin
+      $display("progress: gated cycle %0d at %0.2f us", cycles, $realtime / 1000.0);
+      $fflush;
+    end
+  end
+
 endmodule
 
 // The clock gate runs in transistors, so its output comes back in

@@ -113,22 +113,6 @@ def test_check_figure_is_not_an_error():
 
 # Block figures
 
-def test_dc_curve_of_the_ota1_sweep():
-    output, needed = blocks.dc_curve(CASES, "ota1_gain")
-    assert output[0] < -1.7 and output[-1] > 1.7
-    assert np.all(np.diff(output) > 0)
-    assert np.all(np.diff(needed) >= 0)
-    assert np.interp(0.0, output, needed) == pytest.approx(0.0, abs=1e-12)
-    # about 80 dB at rest
-    slope = np.interp(0.1, output, needed) / 0.1
-    assert 20 * math.log10(1 / slope) == pytest.approx(80.3, abs=0.5)
-
-
-def test_missing_sweep_file_fails(tmp_path):
-    with pytest.raises(blocks.BlockError, match="wrote no"):
-        blocks.dc_curve(tmp_path, "ota2_gain")
-
-
 def test_slew_and_time_constant_of_a_known_step():
     data = blocks.read_columns(CASES / "settle_wave.txt", 2)
     slew, tau = blocks.slew_and_tau(data[:, 0], data[:, 1])
@@ -158,20 +142,3 @@ def test_project_root_is_filled_in(signoff_env, tmp_path):
     text = blocks.compose(deck)
     assert ".subckt libcell y a" in text
     assert f'simulation="{ROOT}/build/seq.so"' in text
-
-
-def test_solver_noise_at_rest_is_accepted():
-    output, needed = blocks.dc_curve(CASES, "ota2_noisy_rest")
-    assert np.all(np.diff(needed) >= 0)
-    assert output[0] < -1.7 and output[-1] > 1.7
-
-
-def test_fold_back_past_solver_noise_fails(tmp_path):
-    for half in ("rising", "falling"):
-        data = blocks.read_columns(CASES / f"ota2_noisy_rest_{half}.txt", 3)
-        if half == "rising":
-            # the input needed steps back by 0.5 mV past 1 V of output
-            data[data[:, 1] > 1.0, 2] += 0.5e-3
-        np.savetxt(tmp_path / f"ota2_gain_{half}.txt", data)
-    with pytest.raises(blocks.BlockError, match="monotonically"):
-        blocks.dc_curve(tmp_path, "ota2_gain")

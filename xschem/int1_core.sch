@@ -365,8 +365,8 @@ C {lab_pin.sym} 2050 4830 0 0 {name=l_CIn7_c1 lab=outn}
 C {sg13g2_pr/cap_cmim.sym} 2150 4800 0 0 {name=CIn8 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 2150 4770 0 0 {name=l_CIn8_c0 lab=sumn}
 C {lab_pin.sym} 2150 4830 0 0 {name=l_CIn8_c1 lab=outn}
-T {Ib 10 uA in, 0.80 < 0.88 < 0.95 V at ib} -600 400 0 0 0.25 0.25 {}
-T {Bias nodes over corners, lowest < tt < highest, 10 uA into ib} -600 460 0 0 0.25 0.25 {}
+T {Ib 20 uA in, 0.80 < 0.88 < 0.95 V at ib} -600 400 0 0 0.25 0.25 {}
+T {Bias nodes over corners, lowest < tt < highest, 20 uA into ib} -600 460 0 0 0.25 0.25 {}
 T {vbp: 2.00 < 2.39 < 2.79 V} -600 500 0 0 0.2 0.2 {}
 T {vcasp: 1.86 < 2.23 < 2.61 V} -600 530 0 0 0.2 0.2 {}
 T {vcasn: 1.13 < 1.18 < 1.22 V} -600 560 0 0 0.2 0.2 {}
