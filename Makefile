@@ -39,22 +39,28 @@ build/seq/seq.v build/seq/seq.json &: rtl/seq.sv rtl/seq_synth.tcl
 build/seq/seq.spice: build/seq/seq.json rtl/seq_spice.py
 	$(PYTHON) rtl/seq_spice.py $< $@
 
-# int1_core drawn by its own script with the kit's device generators
+# int1_core and int_sw drawn by their own scripts with the kit's device generators
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
+LAYOUTS := int1_core int_sw
 
-layout: build/layout/int1_core.mag
+layout: $(LAYOUTS:%=build/layout/%.mag)
 
-build/layout/int1_core.mag: layout/int1_core.tcl
+# Both cells share build/layout, where the generators write their devices
+$(LAYOUTS:%=build/layout/%.mag) &: $(LAYOUTS:%=layout/%.tcl)
 	@rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/int1_core.tcl > magic.log 2>&1 \
-	  || { tail -20 magic.log; exit 1; }
-	@grep "^int1_core:" build/layout/magic.log
-	@test -s $@ || { echo "magic wrote no layout"; exit 1; }
+	@for cell in $(LAYOUTS); do \
+	  echo "magic layout/$$cell.tcl"; \
+	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$$cell.tcl > $$cell.log 2>&1) \
+	    || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	  grep "^$$cell:" build/layout/$$cell.log; \
+	  test -s build/layout/$$cell.mag || { echo "magic wrote no layout for $$cell"; exit 1; }; \
+	done
 
-# picture of the layout for the documents
-layout_png: build/layout/int1_core.mag
+# pictures of the layouts for the documents
+layout_png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/int1_core.gds doc/int1_core_layout.png 1000
+	$(PYTHON_EXE) layout/render.py build/layout/int_sw.gds doc/int_sw_layout.png 400
 
 # noise budget
 budget:
