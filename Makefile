@@ -60,7 +60,7 @@ $(LAYOUTS:%=build/layout/%.mag) &: $(LAYOUTS:%=layout/%.tcl)
 # pictures of the layouts for the documents
 layout_png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/int1_core.gds doc/int1_core_layout.png 1000
-	$(PYTHON_EXE) layout/render.py build/layout/int_sw.gds doc/int_sw_layout.png 400
+	$(PYTHON_EXE) layout/render.py build/layout/int_sw.gds doc/int_sw_layout.png 700
 
 # noise budget
 budget:

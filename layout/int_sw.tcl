@@ -16,9 +16,13 @@ set strip_tracks {
     {{tpp tpn} {vcm}}
     {{tpp tpn} {sump sumn}}
     {{bpp bpn} {refp refn}}
-    {{bpp bpn} {refp} {refn}}
+    {{bpp bpn} {cross refp refn}}
     {{sump sumn} {outp outn}}
 }
+
+# In S5 refp and refn cross at the axis, each passing one half on the lower
+# track and taking the strips of the other half on the upper one, so that
+# both halves see the same neighbours
 
 # Ports in the order of the subcircuit
 set ports {inp inn refp refn vcm bpp bpn tpp tpn sump sumn outp outn p1 p1b p1d p1db
@@ -104,6 +108,34 @@ proc track {net y xs} {
     lappend tracks [list $net [r5 $y] [r5 $lo] [r5 $hi]]
 }
 
+# Cross two nets at the axis: Metal3 halves, a Metal4 jog for the P net and a Metal2 jog for the N net
+proc cross {pnet nnet ya cols} {
+    global tracks axis width pitch
+    set yb [expr {$ya + $pitch}]
+    set xs_p {}
+    set xs_n {}
+    foreach col $cols {
+        lassign $col cell cx nets
+        foreach k {0 1} {
+            set x [expr {$cx + ($k - 0.5) * 0.83}]
+            if {[lindex $nets $k] eq $pnet} {lappend xs_p $x}
+            if {[lindex $nets $k] eq $nnet} {lappend xs_n $x}
+        }
+    }
+    set xl [expr {$axis - 0.5}]
+    set xr [expr {$axis + 0.5}]
+    lappend tracks [list $pnet [r5 $ya] 0.0 [r5 [expr {$xl + 0.3}]]] \
+        [list $nnet [r5 $ya] [r5 [expr {$xr - 0.3}]] [r5 $width]] \
+        [list $pnet [r5 $yb] [r5 [expr {$xr - 0.3}]] [r5 [expr {[tcl::mathfunc::max {*}$xs_p] + 0.3}]] jog] \
+        [list $nnet [r5 $yb] [r5 [expr {[tcl::mathfunc::min {*}$xs_n] - 0.3}]] [r5 [expr {$xl + 0.3}]] jog]
+    via via3 $xl $ya
+    rect metal4 [expr {$xl-0.3}] [expr {$ya-0.3}] [expr {$xr+0.3}] [expr {$yb+0.3}]
+    via via3 $xr $yb
+    via via2 $xr $ya
+    rect metal2 [expr {$xl-0.15}] [expr {$ya-0.15}] [expr {$xr+0.15}] [expr {$yb+0.15}]
+    via via2 $xl $yb
+}
+
 # Record which half each net leaves the cell on
 set side {}
 foreach net {inp refp bpp tpp sump outp} {dict set side $net p}
@@ -134,6 +166,13 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
     set oy [expr {$t + ([llength [lindex $strip_tracks $r]] - 1) * $pitch + 1.4 + $hrow / 2.0}]
     set ys {}
     foreach group [lindex $strip_tracks $r] {
+        if {[lindex $group 0] eq "cross"} {
+            cross {*}[lrange $group 1 2] $t $cols
+            dict set ys [lindex $group 1] [expr {$t + $pitch}]
+            dict set ys [lindex $group 2] [expr {$t + $pitch}]
+            set t [expr {$t + 2 * $pitch}]
+            continue
+        }
         foreach net $group {
             set xs {}
             foreach col $cols {
@@ -204,9 +243,9 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
 # Draw the Metal3 tracks and join the tracks of each net on a Metal4 spine
 set span {}
 foreach tr $tracks {
-    lassign $tr net ty lo hi
+    lassign $tr net ty lo hi jog
     rect metal3 $lo [expr {$ty-0.2}] $hi [expr {$ty+0.2}]
-    dict lappend span $net $ty
+    if {$jog eq ""} {dict lappend span $net $ty}
 }
 dict for {net sx} $spinex {
     set ys [dict get $span $net]
