@@ -215,6 +215,73 @@ Extracted OTA1 in the modulator configuration
    schematic. The phase margin was 86.2 degrees and the noise
    36.5 nV/rtHz on the schematic with wire estimates.
 
+Switch layout
+-------------
+
+The integrator switches (int_sw) are drawn by ``layout/int_sw.tcl`` with
+the same device generators and wiring scheme as int1_core, and
+``make layout`` writes ``build/layout/int_sw.mag`` beside
+``int1_core.mag``. The 24 devices stand in six rows, one for each
+function: input sampling (S1) at the bottom, then top plate to vcm (S2),
+top plate to the summing node (S3), the two DAC switches (S4 and S5) and
+the reset across Ci (S6). In each row the transmission gate of the P path
+lies left of the axis and that of the N path right of it, as mirror
+images, with the PMOS (8/0.45 um) on the outside and the NMOS
+(4/0.45 um) beside it. Each PMOS column has its own ntap ring on avdd,
+the two NMOS columns share a ptap ring on avss, and a Metal3 strap along
+the top joins the two avdd rings, with one along the bottom for avss.
+
+Strips run down on Metal2 to Metal3 tracks under their row and gates run
+up to tracks over it. Nets of the P path leave the cell on the left edge
+and nets of the N path on the right, while vcm and the clock lines cross
+the full width. Every port is labelled on its track at the edge. bpp,
+tpp, sump and refp meet on Metal4 spines left of the rings, and bpn, tpn,
+sumn and refn on the right. p2d and p2db carry no device in the
+schematic, so each is only a short labelled stub. The cell measures
+45.12 by 94.64 um, 4,270 um2 as signoff reports it, and the extraction
+gives 13.8 fF on each summing node and 12.5 fF on each top plate, the
+same on both sides. The schematic carries no wire estimates, so it is
+unchanged.
+
+With int_sw extracted, OTA1 settling moves by at most 0.1 ns.
+
+=========  =======================  ===================
+Corner     int_sw from schematic    int_sw extracted
+=========  =======================  ===================
+tt         76.65 ns                 76.73 ns
+ss_cold    80.72 ns                 80.82 ns
+ff_hot     70.76 ns                 70.80 ns
+=========  =======================  ===================
+
+int1_core is extracted in both columns. The extracted figures come from
+``signoff sim signoff/int1_core.toml ota1_settle --corner CORNER
+--samples 0`` on commit 6348302, the others from ``signoff sim
+signoff/sdm.toml ota1_settle --corner tt,ss_cold,ff_hot --samples 0`` on
+the same commit, before signoff/sdm.toml listed the int_sw layout.
+
+In the wakeup bench at tt (``signoff sim signoff/sdm.toml wakeup --corner
+tt --samples 0``), wake_us reads 0.727 us with int_sw from its schematic
+and with both copies extracted (commit 692b569). The largest move of the
+OTA1 output common mode after the release of rst grows from 2.4 to
+4.2 mV, inside the 15 mV band. ngspice took 287.0 and 266.7 s of
+analysis for the two runs, with 21,717 and 21,793 accepted time points,
+so the extraction adds no measurable run time.
+
+Reference lines not symmetric
+   In the first cut, the S5 row took refp on a track that ran from its
+   spine on the left across the whole P half to the strips of the N path,
+   and refn on the track above it from the right. bpp then had 6.10 fF to
+   refp and 1.20 fF to refn, and bpn 4.65 fF to refn and 2.21 fF to refp.
+   The two lines now cross at the axis, refp with a Metal4 jog and refn
+   with a Metal2 jog. Each line passes its own half on the lower track and
+   takes the strips of the other half on the upper one, which gives
+   6.08 and 1.11 fF on bpp and 6.11 and 1.08 fF on bpn.
+
+Via2 at the corners of the Metal2 jog
+   The Metal2 jog of the crossing ended flush with its Via2 at two
+   corners, which failed V2.c1 (Metal2 endcap over Via2). The jog now
+   extends 0.05 um past each via.
+
 Wake-up through the release of rst
 ----------------------------------
 
