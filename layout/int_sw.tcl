@@ -11,6 +11,9 @@ set rows {
 }
 
 # Strip tracks below each row, nets sharing a track in P and N halves
+# In S5 refp and refn cross at the axis. Each passes one half on the lower
+# track and takes the strips of the other half on the upper one, so that
+# both paths see the same neighbours.
 set strip_tracks {
     {{bpp bpn} {inp inn}}
     {{tpp tpn} {vcm}}
@@ -20,10 +23,6 @@ set strip_tracks {
     {{sump sumn} {outp outn}}
 }
 
-# In S5 refp and refn cross at the axis, each passing one half on the lower
-# track and taking the strips of the other half on the upper one, so that
-# both halves see the same neighbours
-
 # Ports in the order of the subcircuit
 set ports {inp inn refp refn vcm bpp bpn tpp tpn sump sumn outp outn p1 p1b p1d p1db
     p2 p2b p2d p2db dp dpb dn dnb rst rstb avdd avss}
@@ -32,8 +31,8 @@ set ports {inp inn refp refn vcm bpp bpn tpp tpn sump sumn outp outn p1 p1b p1d 
 set spines_p {refp bpp tpp sump}
 set spines_n {refn bpn tpn sumn}
 
-set nw 4
-set pw 8
+set nmos_width 4
+set pmos_width 8
 set length 0.45
 
 # Draw in microns on the 5 nm grid
@@ -59,9 +58,9 @@ proc device {m w} {
     delete
     return [list $name {*}$bb]
 }
-lassign [device sg13_hv_nmos $nw] nname
-lassign [device sg13_hv_pmos $pw] pname nx1 ny1 nx2 ny2
-set hrow [expr {$ny2 - $ny1}]
+lassign [device sg13_hv_nmos $nmos_width] nname
+lassign [device sg13_hv_pmos $pmos_width] pname px1 py1 px2 py2
+set row_height [expr {$py2 - $py1}]
 
 # Set the columns: spines, N-well ring, PMOS, P-tap ring, two NMOS, N-well ring, PMOS, spines
 set half_diff 0.565
@@ -96,10 +95,10 @@ proc columns {pnets nnets} {
         [list $pname [mirror $xpmos_p] [list $nb $na] p]]
 }
 
-# Add one track; P-half nets run to the left edge, N-half nets to the right
+# Add a track, reaching the left edge for a P-half net and the right edge for an N-half net
 set tracks {}
 proc track {net y xs} {
-    global tracks width spinex spines_p spines_n
+    global tracks width
     set lo [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
     set hi [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
     set where [dict get $::side $net]
@@ -108,7 +107,7 @@ proc track {net y xs} {
     lappend tracks [list $net [r5 $y] [r5 $lo] [r5 $hi]]
 }
 
-# Cross two nets at the axis: Metal3 halves, a Metal4 jog for the P net and a Metal2 jog for the N net
+# Cross two nets at the axis, the P net jogging on Metal4 and the N net on Metal2
 proc cross {pnet nnet ya cols} {
     global tracks axis width pitch
     set yb [expr {$ya + $pitch}]
@@ -147,7 +146,6 @@ foreach row $rows {
 
 set pitch 0.9
 set y 1.5
-set rings_top 0
 set placed {}
 set lower {}
 for {set r 0} {$r < [llength $rows]} {incr r} {
@@ -163,7 +161,7 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
     if {$lower ne ""} {set t [expr {$t + 0.6}]}
 
     # Place the strip tracks of this row and drop each strip to its track
-    set oy [expr {$t + ([llength [lindex $strip_tracks $r]] - 1) * $pitch + 1.4 + $hrow / 2.0}]
+    set oy [expr {$t + ([llength [lindex $strip_tracks $r]] - 1) * $pitch + 1.4 + $row_height / 2.0}]
     set ys {}
     foreach group [lindex $strip_tracks $r] {
         if {[lindex $group 0] eq "cross"} {
@@ -191,7 +189,7 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
     set glist {}
     foreach col $cols {
         lassign $col cell cx nets type
-        set w [expr {$type eq "n" ? $nw : $pw}]
+        set w [expr {$type eq "n" ? $nmos_width : $pmos_width}]
         box 0 0 0 0
         getcell $cell child 0 0 parent [r5 $cx]um [r5 $oy]um
         lappend placed $cell
@@ -213,7 +211,7 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
         lappend gate_leads $net $leads
     }
     set pending_leads($r) $gate_leads
-    set y [expr {$oy + $hrow / 2.0}]
+    set y [expr {$oy + $row_height / 2.0}]
 }
 
 # Place the gate tracks of the top row, then the unused p2d and p2db stubs
@@ -253,7 +251,7 @@ dict for {net sx} $spinex {
     foreach ty $ys {via via3 $sx $ty}
 }
 
-# Draw the guard rings: N-well rings on avdd at both PMOS columns, a P-tap ring on avss around the NMOS
+# Draw an N-well ring on avdd around each PMOS column and a P-tap ring on avss around the NMOS
 set rings [list \
     [list hvnsd hvnsc avdd $xring_p [expr {$xpmos_p + $half_diff + $ring_in}]] \
     [list hvpsd hvpsc avss $xring_c [mirror $xring_c]] \
