@@ -73,5 +73,8 @@ meas tran iavg avg i(vdd) from=250n to=470n
 let idd_ua = -iavg*1e6
 echo "step $&step V, final $&vfin V, tail after 110 ns $&tail_mv mV, supply current $&idd_ua uA"
 print settle_ns
+
+* both outputs for the single-ended slew, read after the run
+wrdata settle_sides.txt v(outp) v(outn)
 .endc
 .end
