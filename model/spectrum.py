@@ -14,6 +14,13 @@ TONE_BIN = 67            # about 4.2 kHz, as in the budget
 LEAKAGE_LIMIT = 1e-6
 NEIGHBOURS = 3
 
+# The Hann window holds a coherent tone in its own bin and one bin either
+# side, and DC in bins 0 and 1. Every power below is divided by the
+# window's noise bandwidth, so a sum over named bins is a true power.
+SIGNAL_SPREAD = 1
+DC_BINS = (0, 1)
+NOISE_BANDWIDTH_BINS = 1.5
+
 
 class SpectrumError(ValueError):
     pass
@@ -36,7 +43,7 @@ def check_record(record):
 def check_tone_bin(bin_number):
     if int(bin_number) != bin_number or bin_number % 2 != 1:
         raise SpectrumError(f"tone bin {bin_number} is not odd, so the tone is not coherent")
-    if not 0 < bin_number <= BAND_EDGE_BIN:
+    if not DC_BINS[-1] + SIGNAL_SPREAD < bin_number <= BAND_EDGE_BIN - SIGNAL_SPREAD:
         raise SpectrumError(f"tone bin {bin_number} lies outside the band")
     return int(bin_number)
 
@@ -51,11 +58,37 @@ def power(record):
     return bins
 
 
+def window(points=RECORD):
+    """Periodic Hann window, which vanishes with its slope at both ends of the record."""
+    return 0.5 - 0.5 * np.cos(2.0 * math.pi * np.arange(points) / points)
+
+
+def windowed_transform(record):
+    record = check_record(record)
+    weights = window(len(record))
+    return np.fft.rfft(record * weights), float(np.sum(weights))
+
+
+def windowed_power(record):
+    """Power of each bin through the Hann window, over its noise bandwidth."""
+    transform, gain = windowed_transform(record)
+    bins = 2.0 * np.abs(transform) ** 2 / gain ** 2 / NOISE_BANDWIDTH_BINS
+    bins[0] /= 2.0
+    bins[-1] /= 2.0
+    return bins
+
+
+def signal_bins(tone_bin=TONE_BIN):
+    return list(range(tone_bin - SIGNAL_SPREAD, tone_bin + SIGNAL_SPREAD + 1))
+
+
 def noise_bins(tone_bin=TONE_BIN, band_edge=BAND_EDGE_BIN):
-    return [k for k in range(1, band_edge + 1) if k != tone_bin]
+    signal = signal_bins(tone_bin)
+    return [k for k in range(DC_BINS[-1] + 1, band_edge + 1) if k not in signal]
 
 
 def check_coherent(bins, tone_bin):
+    """Refuse a tone off its bin, read on the spectrum without a window."""
     signal = bins[tone_bin]
     if signal <= 0:
         raise SpectrumError(f"no tone at bin {tone_bin}")
@@ -72,9 +105,10 @@ def check_coherent(bins, tone_bin):
 def inband(record, tone_bin=TONE_BIN, band_edge=BAND_EDGE_BIN):
     """Tone power and in-band noise and distortion power."""
     tone_bin = check_tone_bin(tone_bin)
-    bins = power(record)
-    check_coherent(bins, tone_bin)
-    return float(bins[tone_bin]), float(np.sum(bins[noise_bins(tone_bin, band_edge)]))
+    check_coherent(power(record), tone_bin)
+    bins = windowed_power(record)
+    return (float(np.sum(bins[signal_bins(tone_bin)])),
+            float(np.sum(bins[noise_bins(tone_bin, band_edge)])))
 
 
 def sndr_db(record, tone_bin=TONE_BIN, band_edge=BAND_EDGE_BIN):
@@ -84,8 +118,19 @@ def sndr_db(record, tone_bin=TONE_BIN, band_edge=BAND_EDGE_BIN):
 
 def inband_power(sequence, tone_bin=TONE_BIN, band_edge=BAND_EDGE_BIN):
     """In-band power of an error sequence, less its DC and tone bins."""
-    bins = power(sequence)
+    bins = windowed_power(sequence)
     return float(np.sum(bins[noise_bins(tone_bin, band_edge)]))
+
+
+def dc_power(record):
+    """Power in the DC bins, the square of a constant in the record."""
+    return float(np.sum(windowed_power(record)[list(DC_BINS)]))
+
+
+def dc_level(record):
+    """Signed DC of the record, read off bin 0 of the windowed transform."""
+    transform, gain = windowed_transform(record)
+    return float(transform[0].real / gain)
 
 
 def harmonic_bin(tone_bin, order, points=RECORD):

@@ -108,6 +108,36 @@ def test_first_decision_follows_the_comparator_offset(offset, first):
     assert bits[0] == first
 
 
+OTA1_OFFSETS = [1e-4, -1e-4, 1e-3, -1e-3]
+
+
+def offset_bits(offset):
+    parameters = ideal()
+    parameters.ota1 = modulator.Amplifier.flat(200.0, offset_v=offset)
+    return modulator.run(spectrum.tone(MINUS_3_DBFS), parameters, LOOP)[0]
+
+
+@pytest.fixture(scope="module")
+def offset_free_sndr():
+    return spectrum.sndr_db(offset_bits(0.0))
+
+
+@pytest.mark.parametrize("offset", OTA1_OFFSETS)
+def test_ota1_offset_is_not_read_as_noise(offset, offset_free_sndr):
+    # an offset moves the quantization pattern, so the figure may rise a few dB
+    sndr = spectrum.sndr_db(offset_bits(offset))
+    print(f"OTA1 offset {offset * 1e3:+.1f} mV: {sndr:.2f} dB, "
+          f"offset-free {offset_free_sndr:.2f} dB")
+    assert offset_free_sndr - 1.0 < sndr < offset_free_sndr + 6.0
+
+
+@pytest.mark.parametrize("offset", OTA1_OFFSETS)
+def test_ota1_offset_lands_in_the_dc_bins(offset):
+    bits = offset_bits(offset)
+    assert spectrum.dc_level(bits) == pytest.approx(offset, rel=1e-3)
+    assert spectrum.dc_power(bits) == pytest.approx(offset ** 2, rel=2e-3)
+
+
 def test_hysteresis_keeps_the_last_decision_inside_its_band():
     band = 0.3
     x = spectrum.tone(0.5)[:4096]
