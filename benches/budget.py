@@ -23,17 +23,21 @@ def main():
         modulator.dump(parameters, path)
         print(f"block parameters in {path}", flush=True)
         parameters = modulator.load(path, need_noise=True)
-        result = modulator.evaluate(parameters, loop)
+        offsets = budget.offset_allocations(budget.load())
+        result = modulator.evaluate(parameters, loop, offsets=offsets)
     except (blocks.BlockError, modulator.ParameterError, budget.BudgetError,
             spectrum.SpectrumError) as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1
     modulator.report(result)
 
-    # figures, each term as the SNR it would allow alone
+    # figures, the worst peak with the offsets that gave it, then each term alone
     signal = 0.25
     print(f"sndr_db = {result['sndr_db']:.2f}")
     print(f"peak_level_dbfs = {result['peak_level_dbfs']}")
+    print(f"sndr_worst_ota1_mv = {result['worst_ota1_v'] * 1e3:.3f}")
+    print(f"sndr_worst_comparator_mv = {result['worst_comparator_v'] * 1e3:.3f}")
+    print(f"sndr_offset_free_db = {result['offset_free_db']:.2f}")
     print(f"note: {modulator.THERMAL_NOTE}")
     names = {"quantization": "quantization_snr_db", "settling": "settling_snr_db",
              "thermal": "thermal_estimate_snr_db", "distortion": "distortion_snr_db"}

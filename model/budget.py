@@ -25,6 +25,7 @@ REQUIRED = {
     "dc": ["bench_input_v", "window_pct_fs", "offset_share", "injection_share"],
     "comparator": ["decision_share"],
     "ota2": ["noise_share"],
+    "sndr": ["ota1_offset_mv"],
 }
 SIGNED = {("modulator", "signal_dbfs")}
 
@@ -96,6 +97,11 @@ def settling_error(tau, step, slew_rate, window):
     return knee / step * math.exp(-(window - slewing) / tau)
 
 
+def slew_rate_for(step, share, window):
+    """Differential slew rate that covers the step in its share of the window."""
+    return step / (share * window)
+
+
 def tau_for(error, step, slew_rate, window):
     """Longest time constant whose residue stays within error (bisection)."""
     low, high = 1e-12, window
@@ -148,7 +154,7 @@ def derive(data):
     difference = x - bits
     residue = math.sqrt(allocation["settling"] * oversampling / np.mean(difference ** 2))
     step = gain * np.max(np.abs(difference)) * modulator["reference_v"]
-    slew_rate = step / (timing["slew_share"] * window)
+    slew_rate = slew_rate_for(step, timing["slew_share"], window)
     tau = tau_for(residue, step, slew_rate, window)
     tau_row = tau_for(1e-3, 1.0, slew_rate, 100e-9)
     tau = min(tau, tau_row)
@@ -207,8 +213,10 @@ def derive(data):
     # they are shaped by (1 - 1/z) and scaled by 1 / gain
     shaping = edge ** 2 / 3 / gain ** 2
     residue2 = min(0.1, residue / math.sqrt(shaping))
+
+    # OTA2 slews its largest phase-2 step, gain (v1 - y), in the same share
     step2 = gain * np.max(np.abs(v1 - bits)) * modulator["reference_v"]
-    slew_rate2 = step2 / (timing["slew_share"] * window)
+    slew_rate2 = slew_rate_for(step2, timing["slew_share"], window)
     tau2 = tau_for(residue2, step2, slew_rate2, window)
     crossover2 = 1 / (2 * math.pi * tau2)
     targets["OTA2 slew rate per side (V/us)"] = slew_rate2 / 2 / 1e6
@@ -251,6 +259,18 @@ def derive(data):
         "design_sndr_db": modulator["design_sndr_db"],
         "ktc_corner": corner["name"],
     }
+
+
+def offset_allocations(data):
+    """3-sigma OTA1 and comparator offsets that the peak SNDR must hold, in volts.
+
+    The OTA1 figure is the larger of the input and the target that the DC
+    window derives, because a circuit that meets the OTA1 offset row may
+    carry the larger one.
+    """
+    targets = derive(data)["targets"]
+    ota1_mv = max(data["sndr"]["ota1_offset_mv"], targets["OTA1 offset, 3 sigma (mV)"])
+    return ota1_mv * 1e-3, targets["comparator offset, 3 sigma (mV)"] * 1e-3
 
 
 def report(result, stream=None):

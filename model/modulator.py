@@ -371,10 +371,50 @@ def term_powers(parameters, loop, level=-3.0):
     return powers
 
 
-def evaluate(parameters, loop, stream=sys.stdout):
-    """Peak SNDR over the sweep and the terms at -3 dBFS."""
-    print(f"model at {parameters.corner}: {spectrum.RECORD}-point coherent FFT, "
-          f"tone at bin {spectrum.TONE_BIN}, band to bin {spectrum.BAND_EDGE_BIN}", file=stream)
+def offset_cases(ota1_v, comparator_v):
+    """Offsets to add to the corner's own: each alone and both together, of both signs."""
+    return [(sign1 * ota1_v, sign2 * comparator_v)
+            for sign1 in (-1, 0, 1) for sign2 in (-1, 0, 1) if sign1 or sign2]
+
+
+def with_offsets(parameters, ota1_v, comparator_v):
+    ota1 = dataclasses.replace(parameters.ota1, offset_v=parameters.ota1.offset_v + ota1_v)
+    return dataclasses.replace(parameters, ota1=ota1,
+                               comparator_offset_v=parameters.comparator_offset_v + comparator_v)
+
+
+def offset_peaks(parameters, loop, ota1_v, comparator_v, levels=LEVELS_DBFS,
+                 stream=sys.stdout):
+    """Peak SNDR of the sweep with each case of offsets added."""
+    noise = input_noise(parameters, loop) if parameters.has_noise() else None
+    cases = []
+    for ota1, comparator in offset_cases(ota1_v, comparator_v):
+        sweep = sndr_sweep(with_offsets(parameters, ota1, comparator), loop, levels, noise=noise)
+        level, peak = spectrum.best(levels, sweep)
+        print(f"  OTA1 {ota1 * 1e3:+7.3f} mV, comparator {comparator * 1e3:+8.3f} mV: "
+              f"peak SNDR {peak:.2f} dB at {level:+d} dBFS", file=stream, flush=True)
+        cases.append({"ota1_v": ota1, "comparator_v": comparator, "sndr_db": peak,
+                      "peak_level_dbfs": level})
+    return cases
+
+
+def worst(cases):
+    """The case with the lowest peak SNDR, the first of equals."""
+    if not cases:
+        raise ValueError("no cases to pick from")
+    return min(cases, key=lambda case: case["sndr_db"])
+
+
+def evaluate(parameters, loop, stream=sys.stdout, offsets=None):
+    """Peak SNDR over the sweep and the terms at -3 dBFS.
+
+    offsets, the 3-sigma OTA1 and comparator offsets in volts, adds a sweep
+    for each case of offset_cases(), and the result then carries the worst.
+    """
+    print(f"model at {parameters.corner}: {spectrum.RECORD}-point coherent FFT through a "
+          f"Hann window, tone at bin {spectrum.TONE_BIN}, band to bin "
+          f"{spectrum.BAND_EDGE_BIN}, DC in bins {spectrum.DC_BINS[0]} and "
+          f"{spectrum.DC_BINS[-1]}", file=stream)
     if parameters.has_noise():
         print(f"note: {THERMAL_NOTE}", file=stream)
     sweep = sndr_sweep(parameters, loop)
@@ -382,7 +422,23 @@ def evaluate(parameters, loop, stream=sys.stdout):
         print(f"  {level:+d} dBFS: SNDR {value:.2f} dB", file=stream)
     peak_level, peak = spectrum.best(LEVELS_DBFS, sweep)
     powers = term_powers(parameters, loop)
-    return {"sndr_db": peak, "peak_level_dbfs": peak_level, "sweep": sweep, "terms": powers}
+    result = {"sndr_db": peak, "peak_level_dbfs": peak_level, "sweep": sweep, "terms": powers,
+              "offset_free_db": peak, "offset_free_level_dbfs": peak_level,
+              "worst_ota1_v": 0.0, "worst_comparator_v": 0.0, "offset_cases": []}
+    if offsets is None:
+        return result
+
+    # add the 3-sigma offsets to the corner's own
+    ota1_v, comparator_v = offsets
+    print(f"peak SNDR with OTA1 offsets of {ota1_v * 1e3:.3f} mV and comparator offsets of "
+          f"{comparator_v * 1e3:.3f} mV added", file=stream, flush=True)
+    cases = offset_peaks(parameters, loop, ota1_v, comparator_v, stream=stream)
+    free = {"ota1_v": 0.0, "comparator_v": 0.0, "sndr_db": peak, "peak_level_dbfs": peak_level}
+    chosen = worst([free] + cases)
+    result.update(sndr_db=chosen["sndr_db"], peak_level_dbfs=chosen["peak_level_dbfs"],
+                  worst_ota1_v=chosen["ota1_v"], worst_comparator_v=chosen["comparator_v"],
+                  offset_cases=cases)
+    return result
 
 
 def report(result, stream=sys.stdout):
@@ -394,7 +450,12 @@ def report(result, stream=sys.stdout):
     total = sum(result["terms"].values())
     print(f"  {'sum':<13} {total:10.3e} V^2  SNR {10 * math.log10(signal / total):6.1f} dB",
           file=stream)
-    print(f"peak at {result['peak_level_dbfs']} dBFS", file=stream)
+    print(f"offset-free peak {result['offset_free_db']:.2f} dB at "
+          f"{result['offset_free_level_dbfs']} dBFS", file=stream)
+    if result["offset_cases"]:
+        print(f"worst peak {result['sndr_db']:.2f} dB at {result['peak_level_dbfs']} dBFS, "
+              f"OTA1 {result['worst_ota1_v'] * 1e3:+.3f} mV and comparator "
+              f"{result['worst_comparator_v'] * 1e3:+.3f} mV added", file=stream)
 
 
 def dc_sinc2(parameters, loop, input_v, cycles=bitstream.CYCLES):
@@ -410,6 +471,8 @@ def main(argv=None):
                         help="parameter file written by the budget bench; the ideal loop without")
     parser.add_argument("--ota2-gain-db", type=float,
                         help="flat OTA2 gain in place of the file's or the ideal one")
+    parser.add_argument("--offsets", action="store_true",
+                        help="also run the budget's 3-sigma OTA1 and comparator offsets")
     args = parser.parse_args(argv)
     try:
         loop = constants()
@@ -417,7 +480,8 @@ def main(argv=None):
         if args.ota2_gain_db is not None:
             parameters.ota2 = Amplifier.flat(args.ota2_gain_db,
                                              offset_v=parameters.ota2.offset_v)
-        result = evaluate(parameters, loop)
+        offsets = budget.offset_allocations(budget.load()) if args.offsets else None
+        result = evaluate(parameters, loop, offsets=offsets)
     except (ParameterError, budget.BudgetError, spectrum.SpectrumError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -254,6 +254,55 @@ def test_evaluate_picks_the_peak_of_the_sweep(monkeypatch, corner):
         assert result["peak_level_dbfs"] == modulator.LEVELS_DBFS[sweep.index(90.0)]
 
 
+def test_offset_cases_cover_each_offset_alone_and_both_of_both_signs():
+    cases = modulator.offset_cases(2e-3, 0.05)
+    assert len(cases) == 8 and len(set(cases)) == 8
+    assert (0.0, 0.0) not in cases
+    for case in [(2e-3, 0.0), (-2e-3, 0.0), (0.0, 0.05), (0.0, -0.05), (2e-3, -0.05),
+                 (-2e-3, 0.05)]:
+        assert case in cases
+
+
+def test_offsets_add_to_the_corner_own(corner):
+    moved = modulator.with_offsets(corner, -2.5e-3, 0.065)
+    assert moved.ota1.offset_v == pytest.approx(corner.ota1.offset_v - 2.5e-3, rel=1e-12)
+    assert moved.comparator_offset_v == pytest.approx(corner.comparator_offset_v + 0.065)
+    assert moved.ota2.offset_v == corner.ota2.offset_v
+    assert corner.ota1.offset_v == pytest.approx(-2.76954e-11)
+
+
+def fake_offset_sweep(table):
+    """A sweep that depends on the signs of the OTA1 and comparator offsets."""
+    def sweep(parameters, loop, levels=modulator.LEVELS_DBFS, terms=None, noise=None):
+        key = (int(np.sign(parameters.ota1.offset_v)),
+               int(np.sign(parameters.comparator_offset_v)))
+        return [table.get(key, 95.0) - abs(level + 3) for level in levels]
+    return sweep
+
+
+@pytest.mark.parametrize("table, ota1_v, comparator_v, expected", [
+    ({(-1, 1): 84.0, (1, -1): 86.0}, -2e-3, 0.05, 84.0),
+    ({(-1, 1): 86.0, (1, -1): 84.0}, 2e-3, -0.05, 84.0),
+    ({(0, 0): 90.0}, 0.0, 0.0, 90.0),
+])
+def test_evaluate_carries_the_worst_offset_case(monkeypatch, table, ota1_v, comparator_v,
+                                                expected):
+    monkeypatch.setattr(modulator, "sndr_sweep", fake_offset_sweep(table))
+    monkeypatch.setattr(modulator, "term_powers", lambda *args, **kw: {})
+    result = modulator.evaluate(ideal(), LOOP, offsets=(2e-3, 0.05))
+    assert result["sndr_db"] == expected
+    assert result["peak_level_dbfs"] == -3
+    assert result["worst_ota1_v"] == ota1_v
+    assert result["worst_comparator_v"] == comparator_v
+    assert result["offset_free_db"] == table.get((0, 0), 95.0)
+    assert len(result["offset_cases"]) == 8
+
+
+def test_worst_of_no_cases_fails():
+    with pytest.raises(ValueError, match="no cases"):
+        modulator.worst([])
+
+
 # Parameter files
 
 def test_parameter_file_round_trip(tmp_path, corner):
