@@ -16,6 +16,7 @@ KELVIN = 273.15
 SEED = 20260
 LEVELS_DBFS = (-6, -5, -4, -3, -2, -1)
 TERMS = ("quantization", "settling", "thermal", "distortion")
+STUCK_SNDR_DB = 0.0
 THERMAL_NOTE = ("thermal noise is an estimate from .noise: ngspice has no periodic noise "
                 "analysis and its devices are silent in transient")
 
@@ -352,6 +353,12 @@ def sndr_sweep(parameters, loop, levels=LEVELS_DBFS, terms=None, noise=None):
     for level in levels:
         amplitude = 10 ** (level / 20) * loop["reference_v"]
         bits = run(spectrum.tone(amplitude), parameters, loop, terms, noise)[0]
+
+        # A comparator offset beyond the OTA2 swing stops the loop on one decision.
+        # The output then carries none of the tone, so the whole tone is error.
+        if np.all(bits == bits[0]):
+            results.append(STUCK_SNDR_DB)
+            continue
         results.append(spectrum.sndr_db(bits))
     return results
 

@@ -298,6 +298,15 @@ def test_evaluate_carries_the_worst_offset_case(monkeypatch, table, ota1_v, comp
     assert len(result["offset_cases"]) == 8
 
 
+def test_loop_stuck_on_one_decision_reads_0_db():
+    # a comparator offset beyond a collapsed OTA2 swing, as under the planted OTA2 fault
+    parameters = ideal(comparator_offset_v=0.065)
+    parameters.ota2 = modulator.Amplifier.flat(-10.9, swing_v=0.032)
+    assert modulator.sndr_sweep(parameters, LOOP, levels=[-3, -1]) == [0.0, 0.0]
+    parameters.comparator_offset_v = 0.0
+    assert modulator.sndr_sweep(parameters, LOOP, levels=[-3])[0] > 40.0
+
+
 def test_worst_of_no_cases_fails():
     with pytest.raises(ValueError, match="no cases"):
         modulator.worst([])
