@@ -25,8 +25,9 @@ Terms
 Term                      How it is computed
 ========================  ==========================================================
 quantization              65,536 cycles of the ideal loop equations with a 4.2 kHz
-                          tone (bin 67) at -3 dBFS, coherent and without a window,
-                          every in-band bin but the tone's
+                          tone (bin 67) at -3 dBFS, coherent, read through the
+                          Hann window of the model (Model of errors and noise),
+                          every in-band bin but the tone's and the DC bins
 kT/C and switch noise     4kT/(Cs OSR), at the corner with the largest T/Cs
 OTA1 noise                white density sampled over the closed-loop noise
                           bandwidth and folded into fs/2, plus 1/f noise in band
@@ -34,7 +35,7 @@ incomplete settling       residue of each charge transfer, taken as white
 harmonic distortion       third harmonic of the OTA1 gain fall with output level
 ========================  ==========================================================
 
-The quantization term of the ideal loop is 3.3e-11 V\ :sup:`2`, inside its
+The quantization term of the ideal loop is 3.1e-11 V\ :sup:`2`, inside its
 4e-11 allocation. The rest of that allocation is shared between finite DC
 gain (the integrator leakage moves both noise-transfer zeros off z = 1) and
 comparator hysteresis.
@@ -48,8 +49,10 @@ results.
 1. The sampling capacitor follows from the kT/C allocation at 85 C with the
    capacitor 10% low.
 2. The slew rate lets the largest output step of the loop slew within a
-   fifth of the 110 ns transfer window. The loop crossover then follows
-   from the settling residue that the allocation allows, with a
+   fifth of the 110 ns transfer window. At -3 dBFS OTA1 steps by
+   0.5 (x - y), at most 0.5 (1 + 0.708) = 0.854 V differential, which
+   needs 38.8 V/us in 22 ns, 19.4 V/us per side. The loop crossover then
+   follows from the settling residue that the allocation allows, with a
    slew-then-linear step response, or from the OTA1 settling row of the
    specification (0.1% of a 1 V step in 100 ns), whichever is tighter.
 3. The phase margin keeps the envelope of a two-pole response decaying at
@@ -61,19 +64,28 @@ results.
    must hold the distortion term. The gain is allowed to fall by 6 dB at
    0.8 V per side, which sets the gain at rest.
 6. OTA2 errors reach the input through the first integrator, so they are
-   shaped by (1 - 1/z) and divided by its gain. Its crossover, slew rate
-   and noise follow from that shaping.
+   shaped by (1 - 1/z) and divided by its gain. Its crossover and noise
+   follow from that shaping. Its slew rate follows the rule of step 2 on
+   its own step, 0.5 (v1 - y), which reaches 0.867 V differential in the
+   -3 dBFS record of the ideal loop. That needs 39.4 V/us in 22 ns,
+   19.7 V/us per side.
 7. Offsets of OTA2 and the comparator move v1 and v2 and use up swing. The
    OTA1 offset and the charge-injection mismatch share the window that the
    DC bench leaves after the ideal loop's own error at +0.15 V.
 8. The switch on-resistance keeps the pole of a switch in series with Cs
    above three times the loop crossover.
 
+The macro has no trim, so the model checks the SNDR row with 3-sigma
+offsets added (Model of errors and noise). The comparator takes its target
+of step 7. OTA1 takes the larger of its step 7 target and the input
+``ota1_offset_mv`` (2.5 mV), because a circuit that meets the
+specification's OTA1 offset row may carry 2.5 mV.
+
 Results
 -------
 
-``make budget`` on the committed inputs prints a total of 2.71e-10
-V\ :sup:`2`, 89.7 dB. These are figures of the budget equations, not of a
+``make budget`` on the committed inputs prints a total of 2.72e-10
+V\ :sup:`2`, 89.65 dB. These are figures of the budget equations, not of a
 simulation of the circuit. The model of errors and noise takes each term
 from the block simulations of a corner instead (Model of errors and noise).
 
@@ -92,6 +104,7 @@ OTA1 offset, 3 sigma                        2.1 mV
 switch charge-injection mismatch            0.84 mV
 switch on-resistance                        1.8 kOhm
 OTA2 loop crossover in phase 2              8.0 MHz
+OTA2 slew rate per side                     19.7 V/us
 OTA2 input noise at 8 kHz                   600 nV/rtHz
 OTA2 offset, 3 sigma                        40 mV
 comparator decision at 1 mV                 9.8 ns
@@ -109,6 +122,9 @@ Tests
 
 ``make unit`` runs the known-answer tests: kT/C of 0.9 pF at 85 C over
 OSR 256 is 8.6e-11 V\ :sup:`2`, the ideal loop's quantization at -3 dBFS is
-3.0e-11 V\ :sup:`2`, a synthetic tone in known white noise, the corner
-choice with unequal corners in both orders, and missing or garbled inputs
-and truncated records, which must fail.
+3.1e-11 V\ :sup:`2`, the slew rates per side are 19.4 V/us for OTA1 and
+19.7 V/us for OTA2, the offsets for the SNDR row are 2.5 mV for OTA1 and
+65.3 mV for the comparator (with the OTA1 input above and below its
+target), a synthetic tone in known white noise, the corner choice with
+unequal corners in both orders, and missing or garbled inputs and
+truncated records, which must fail.

@@ -60,10 +60,31 @@ SNDR and terms
 --------------
 
 Every record is 65,536 points long, with the tone at bin 67 (4.19 kHz).
-An odd bin is coprime with the record, so the tone is coherent and the FFT
-needs no window. SNDR is the tone bin against every other bin up to bin 128
-(8 kHz), DC left out. The peak SNDR is the best of -6 to -1 dBFS in 1 dB
-steps.
+An odd bin is coprime with the record, so the tone is coherent. The record
+is still read through a periodic Hann window, because the loop starts from
+reset and an integrator offset leaves v1 at the end of the record unlike its
+start. The quantization pattern is then not periodic in the record, and
+without a window its large noise near fs/2 leaks into the band as a flat
+floor. A settled start would not cure that, because the end of the record
+stays wherever the loop leaves it. The window's sidelobes fall fast enough
+to keep that noise out of the band, at the cost of the bins listed below.
+
+============================  ================================================
+Bins                          Contents
+============================  ================================================
+0 and 1                       DC, where an offset reads at its own size
+66 to 68                      the tone
+2 to 128, less 66 to 68       in-band noise and distortion (125 Hz to 8 kHz)
+============================  ================================================
+
+Each bin is divided by the window's noise bandwidth (1.5 bins), so a sum
+over bins is the power of the record. SNDR is the tone's three bins against
+the noise bins. Bin 1 (62.5 to 125 Hz) leaves the band with the DC. It holds
+next to no shaped quantization noise, and its share of the flicker noise is
+within the spread of one seeded noise record. The check that the tone is
+coherent reads the spectrum without a window, where a tone off its bin by
+0.01 bin shows most clearly. The peak SNDR is the best of -6 to -1 dBFS in
+1 dB steps.
 
 Each budget term comes from a run with that term alone at -3 dBFS:
 
@@ -85,6 +106,30 @@ bin 41 (2.56 kHz) puts its third harmonic in band, and there the ideal loop
 alone shows 1.5e-10 V\ :sup:`2` of third harmonic at -3 dBFS and
 4.3e-9 V\ :sup:`2` at -1 dBFS, which the budget does not carry.
 
+Untrimmed offsets
+-----------------
+
+The macro has no trim, so the SNDR row must hold with the offsets that the
+cells may carry. The budget bench adds 3-sigma offsets to the corner's own
+figures and runs the whole sweep again for each case:
+
+=====================  ========================================================
+Offset                 3-sigma value
+=====================  ========================================================
+OTA1                   2.5 mV, the specification's OTA1 offset row, which is
+                       above the 2.1 mV that the DC window derives
+comparator             65.3 mV, the target of the noise budget
+=====================  ========================================================
+
+Each offset runs alone and both run together, of both signs, which makes
+eight sweeps beside the offset-free one. Each case keeps its own peak over
+the six levels, and ``sndr_db`` is the lowest of the nine peaks. On the
+ideal loop at -3 dBFS the reading moves by an offset only through the
+quantization pattern (99.0 dB without offset, 100.0 and 103.1 dB with
++0.1 and +1 mV on OTA1), and the offset appears in bins 0 and 1 at its own
+size. A comparator offset beyond the OTA2 swing stops the loop on one
+decision, and that case reads 0 dB.
+
 Running it
 ----------
 
@@ -94,14 +139,28 @@ model::
 
     signoff sim signoff/sdm.toml budget --corner tt --samples 0
 
-It prints ``sndr_db``, the level of the peak, and each term as the SNR it
-would allow alone (``quantization_snr_db``, ``settling_snr_db``,
-``thermal_estimate_snr_db``, ``distortion_snr_db``). A run takes about
-1.3 CPU minutes a corner. Any ngspice error or missing figure stops the
-bench with exit 1.
+It prints these figures:
+
+============================  ================================================
+Figure                        Meaning
+============================  ================================================
+sndr_db                       lowest peak SNDR of the offset-free sweep and
+                              the eight offset cases
+peak_level_dbfs               level of that peak
+sndr_worst_ota1_mv            OTA1 offset added in that case (0 when the
+                              offset-free sweep is the lowest)
+sndr_worst_comparator_mv      comparator offset added in that case
+sndr_offset_free_db           peak SNDR without added offsets
+quantization_snr_db and so    each term at -3 dBFS as the SNR that it would
+on                            allow alone, without added offsets
+============================  ================================================
+
+A run takes about 1.5 CPU minutes a corner, of which the offset cases take
+about 35 s. Any ngspice error or missing figure stops the bench with exit 1.
 
 ``make model`` runs the ideal loop, and ``python3 -m model.modulator
-FILE`` runs the model on a parameter file that a bench wrote.
+FILE`` runs the model on a parameter file that a bench wrote. Add
+``--offsets`` to run the offset cases too.
 
 The ``dc`` bench runs the whole-modulator deck through the same composer,
 prints the DC figures of the bitstream, and prints ``agreement_pct_fs``.
@@ -118,29 +177,42 @@ model's DC transfer over plus and minus 0.3 V with the corners of the
 Results
 -------
 
-Every figure below comes from the budget bench, with int1_core extracted
-and the other cells from their schematics.
+Every figure below comes from the model, fed by the budget bench with
+int1_core extracted and the other cells from their schematics
+(``signoff sim signoff/sdm.toml budget --corner CORNER --samples 0 -j 1``,
+and ``--corner ff_hot --at vdd=3.0`` for the last column). The last column
+was run on commit 1522864 and the others on commit fcd8478, which differs
+only in the reading of a loop stuck on one decision, a case that none of
+these runs met.
 
-==================================  ========  ========  ========  ===============
-Figure                              tt        ss_cold   ff_hot    ff, 85 C, 3.0 V
-==================================  ========  ========  ========  ===============
-peak SNDR (dB)                      94.0      94.6      93.1      92.8
-level of the peak (dBFS)            -3        -2        -2        -2
-quantization alone (dB)             99.9      100.3     100.0     100.9
-settling alone (dB)                 196       188       201       203
-thermal alone, estimate (dB)        94.2      95.4      92.7      92.7
-distortion alone (dB)               141       142       140       139
-OTA1 gain at rest (dB)              80.3      80.7      80.0      79.0
-OTA1 gain at 0.8 V a side (dB)      77.0      77.4      75.7      74.5
-OTA2 gain at rest (dB)              76.8      76.7      76.9      76.2
-OTA1 time constant (ns)             9.92      10.89     9.43      9.29
-OTA1 white noise (nV/rtHz)          13.1      11.2      15.6      15.8
-OTA1 1/f corner (kHz)               24.5      26.7      29.0      27.0
-==================================  ========  ========  ========  ===============
+=======================================  ===========  ===========  ===========  ===============
+Figure                                   tt           ss_cold      ff_hot       ff, 85 C, 3.0 V
+=======================================  ===========  ===========  ===========  ===============
+peak SNDR, worst case (dB)               93.9         94.6         93.0         92.7
+level of that peak (dBFS)                -2           -2           -2           -1
+OTA1 and comparator offsets added (mV)   -2.5 and 0   +2.5 and     -2.5 and     0 and +65.3
+                                                      -65.3        -65.3
+peak SNDR without added offsets (dB)     94.5         95.4         94.0         93.7
+level of that peak (dBFS)                -3           -3           -2           -2
+quantization alone (dB)                  99.7         100.4        100.2        101.2
+settling alone (dB)                      196          188          202          204
+thermal alone, estimate (dB)             94.7         95.9         93.2         93.2
+distortion alone (dB)                    144          141          141          139
+OTA1 gain at rest (dB)                   80.3         80.7         80.0         79.0
+OTA1 gain at 0.8 V a side (dB)           77.0         77.4         75.7         74.5
+OTA2 gain at rest (dB)                   76.8         76.7         76.9         76.2
+OTA1 time constant (ns)                  9.92         10.89        9.43         9.29
+OTA1 white noise (nV/rtHz)               13.1         11.2         15.6         15.8
+OTA1 1/f corner (kHz)                    24.5         26.7         29.0         27.0
+=======================================  ===========  ===========  ===========  ===============
 
-The thermal term sets the SNDR at every corner. The comparator reads
-0.30 mV of offset and 0.65 mV of hysteresis at every corner, which is the
-resolution of the cmp_hyst ramp.
+The thermal term sets the SNDR at every corner. The added offsets lower the
+peak by 0.6 to 1.0 dB. They act through the quantization pattern, which
+moves the SNDR of one level by about 1 dB either way without any offset,
+so the worst case is the lowest of nine such readings rather than a trend
+with the size or sign of the offsets. The comparator reads 0.30 mV of
+offset and 0.65 mV of hysteresis at every corner, which is the resolution
+of the cmp_hyst ramp.
 
 The model's sinc2 value at +0.15 V is 0.150024 V at every corner. Against
 the bits of the last CI run it agrees within 0.031 %FS at tt, 0.024 %FS at
@@ -154,9 +226,14 @@ Tests
 -----
 
 ``make unit`` runs the known-answer tests of the model: a coherent tone in
-white noise of known density within 0.2 dB, a harmonic on its bin with its
-level, the ideal loop's quantization term, the pole at 1 - 0.5/A, the
-settling residue, offsets of both signs, hysteresis, clipping, the noise
-densities, the peak of the sweep in both orders, and the failures of a
-record that is not 65,536 points long, a tone that is not coherent, and a
-garbled or missing parameter file. The inputs are in ``tests/cases``.
+white noise of known density within 0.2 dB (averaged over 16 records), a
+tone in its three bins and a DC level in its two, a strong tone beyond the
+band and off its bin that must stay out of the band, a harmonic on its bin
+with its level, the ideal loop's quantization term, the pole at 1 - 0.5/A,
+the settling residue, offsets of both signs, OTA1 offsets of 0.1 and 1 mV
+of both signs within 1 dB of the offset-free SNDR and at their size in the
+DC bins, hysteresis, clipping, the noise densities, the peak of the sweep
+and the worst offset case in both orders, a loop stuck on one decision, and
+the failures of a record that is not 65,536 points long, a tone that is not
+coherent or whose bins leave the band, and a garbled or missing parameter
+file. The inputs are in ``tests/cases``.
