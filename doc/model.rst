@@ -80,8 +80,9 @@ Bins                          Contents
 Each bin is divided by the window's noise bandwidth (1.5 bins), so a sum
 over bins is the power of the record. SNDR is the tone's three bins against
 the noise bins. Bin 1 (62.5 to 125 Hz) leaves the band with the DC. It holds
-next to no shaped quantization noise, and its share of the flicker noise is
-within the spread of one seeded noise record. The check that the tone is
+next to no shaped quantization noise, and its expected share of the thermal
+estimate is about 4% at tt (0.2 dB, all of it flicker noise), within the
+spread of one seeded noise record. The check that the tone is
 coherent reads the spectrum without a window, where a tone off its bin by
 0.01 bin shows most clearly. The peak SNDR is the best of -6 to -1 dBFS in
 1 dB steps.
