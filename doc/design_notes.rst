@@ -846,5 +846,6 @@ Comparator offset beyond a collapsed OTA2
    stopped with exit 1 on "no tone at bin 67", so the row had no figure. A
    loop stuck on one decision now reads 0 dB, because its output carries
    none of the tone. On a patched copy (commit 1522864) the fault reads
-   0 dB at tt, 77.9 dB without added offsets and 77.8 and 78.0 dB with the
-   OTA1 offsets alone, all under the 80 dB row.
+   0 dB at tt, ss_cold and ff_hot. Without added offsets it reads 77.9,
+   78.1 and 77.6 dB, and with the OTA1 offsets alone 77.8 and 78.0 dB at
+   tt, all under the 80 dB row.
