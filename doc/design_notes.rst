@@ -817,27 +817,27 @@ OTA2 curve read as folding back in a mismatch sample
    sample is kept as a test case.
 
 Offset read as noise
-   The model read its records without a window. The loop starts from
-   reset, and an integrator offset leaves v1 at the end of the record
-   unlike its start, so the quantization pattern is not periodic in the
-   record and its noise near fs/2 leaked into the band as a flat floor. On
-   the ideal loop at -3 dBFS, OTA1 offsets of +0.1 and +1 mV read 63.1 and
-   72.9 dB against 99.1 dB without offset (``tests/test_model.py`` run
-   against the earlier spectrum code). The budget bench fed only the
-   corners' nominal offsets (about 3e-11 V), so ``sndr_db`` never held the
-   untrimmed offsets, and at the 1.15 mV 3-sigma OTA1 offset of the last
-   CI run it would have read about 73 dB. The records are now read through
-   a periodic Hann window, with DC in bins 0 and 1 and the tone in bins 66
-   to 68, which gives 100.0 and 103.1 dB for the same offsets and 99.0 dB
-   without. The budget bench now adds 3-sigma offsets of OTA1 (2.5 mV) and
-   the comparator (65.3 mV), alone and together and of both signs, and
-   prints the worst peak: 93.9, 94.6 and 93.0 dB at tt, ss_cold and ff_hot,
-   against 94.5, 95.4 and 94.0 dB without added offsets (commit fcd8478).
-   The window alone raised the offset-free peaks by 0.5 to 0.9 dB, mostly
-   through the thermal estimate, because the windowed and the plain
-   periodogram of one seeded noise record differ by about 0.5 dB (94.2 to
-   94.7 dB alone at tt). The offset cases add about 34 CPU seconds a
-   corner (56 to 90 s at tt with ``-j 1``).
+   The model read its records without a window. The loop starts from reset,
+   and an integrator offset leaves v1 at the end of the record unlike its
+   start, so the quantization pattern is not periodic in the record and its
+   noise near fs/2 leaked into the band as a flat floor. On the ideal loop
+   at -3 dBFS, OTA1 offsets of +0.1 and +1 mV read 63.1 and 72.9 dB against
+   99.1 dB without offset (``tests/test_model.py`` run against the earlier
+   spectrum code). The budget bench fed only the corners' nominal offsets
+   (about 3e-11 V), so ``sndr_db`` never held the untrimmed offsets. With
+   the 1.15 mV 3-sigma OTA1 offset of the last CI run added to the tt block
+   figures, the peak read 75.2 dB, and it now reads 95.0 dB. The records
+   are now read through a periodic Hann window, with DC in bins 0 and 1 and
+   the tone in bins 66 to 68, which gives 100.0 and 103.1 dB for the same
+   offsets and 99.0 dB without. The budget bench now adds 3-sigma offsets
+   of OTA1 (2.5 mV) and the comparator (65.3 mV), alone and together and of
+   both signs, and prints the worst peak: 93.9, 94.6 and 93.0 dB at tt,
+   ss_cold and ff_hot, against 94.5, 95.4 and 94.0 dB without added offsets
+   (commit fcd8478). The window alone raised the offset-free peaks by 0.5
+   to 0.9 dB, mostly through the thermal estimate, because the windowed and
+   the plain periodogram of one seeded noise record differ by about 0.5 dB
+   (94.2 to 94.7 dB alone at tt). The offset cases add about 34 CPU seconds
+   a corner (56 to 90 s at tt with ``-j 1``).
 
 Comparator offset beyond a collapsed OTA2
    Under the planted OTA2 fault the OTA2 output spans only plus and minus
