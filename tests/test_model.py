@@ -108,6 +108,36 @@ def test_first_decision_follows_the_comparator_offset(offset, first):
     assert bits[0] == first
 
 
+OTA1_OFFSETS = [1e-4, -1e-4, 1e-3, -1e-3]
+
+
+def offset_bits(offset):
+    parameters = ideal()
+    parameters.ota1 = modulator.Amplifier.flat(200.0, offset_v=offset)
+    return modulator.run(spectrum.tone(MINUS_3_DBFS), parameters, LOOP)[0]
+
+
+@pytest.fixture(scope="module")
+def offset_free_sndr():
+    return spectrum.sndr_db(offset_bits(0.0))
+
+
+@pytest.mark.parametrize("offset", OTA1_OFFSETS)
+def test_ota1_offset_is_not_read_as_noise(offset, offset_free_sndr):
+    # an offset moves the quantization pattern, so the figure may rise a few dB
+    sndr = spectrum.sndr_db(offset_bits(offset))
+    print(f"OTA1 offset {offset * 1e3:+.1f} mV: {sndr:.2f} dB, "
+          f"offset-free {offset_free_sndr:.2f} dB")
+    assert offset_free_sndr - 1.0 < sndr < offset_free_sndr + 6.0
+
+
+@pytest.mark.parametrize("offset", OTA1_OFFSETS)
+def test_ota1_offset_lands_in_the_dc_bins(offset):
+    bits = offset_bits(offset)
+    assert spectrum.dc_level(bits) == pytest.approx(offset, rel=1e-3)
+    assert spectrum.dc_power(bits) == pytest.approx(offset ** 2, rel=2e-3)
+
+
 def test_hysteresis_keeps_the_last_decision_inside_its_band():
     band = 0.3
     x = spectrum.tone(0.5)[:4096]
@@ -222,6 +252,64 @@ def test_evaluate_picks_the_peak_of_the_sweep(monkeypatch, corner):
         result = modulator.evaluate(corner, LOOP)
         assert result["sndr_db"] == 90.0
         assert result["peak_level_dbfs"] == modulator.LEVELS_DBFS[sweep.index(90.0)]
+
+
+def test_offset_cases_cover_each_offset_alone_and_both_of_both_signs():
+    cases = modulator.offset_cases(2e-3, 0.05)
+    assert len(cases) == 8 and len(set(cases)) == 8
+    assert (0.0, 0.0) not in cases
+    for case in [(2e-3, 0.0), (-2e-3, 0.0), (0.0, 0.05), (0.0, -0.05), (2e-3, -0.05),
+                 (-2e-3, 0.05)]:
+        assert case in cases
+
+
+def test_offsets_add_to_the_corner_own(corner):
+    moved = modulator.with_offsets(corner, -2.5e-3, 0.065)
+    assert moved.ota1.offset_v == pytest.approx(corner.ota1.offset_v - 2.5e-3, rel=1e-12)
+    assert moved.comparator_offset_v == pytest.approx(corner.comparator_offset_v + 0.065)
+    assert moved.ota2.offset_v == corner.ota2.offset_v
+    assert corner.ota1.offset_v == pytest.approx(-2.76954e-11)
+
+
+def fake_offset_sweep(table):
+    """A sweep that depends on the signs of the OTA1 and comparator offsets."""
+    def sweep(parameters, loop, levels=modulator.LEVELS_DBFS, terms=None, noise=None):
+        key = (int(np.sign(parameters.ota1.offset_v)),
+               int(np.sign(parameters.comparator_offset_v)))
+        return [table.get(key, 95.0) - abs(level + 3) for level in levels]
+    return sweep
+
+
+@pytest.mark.parametrize("table, ota1_v, comparator_v, expected", [
+    ({(-1, 1): 84.0, (1, -1): 86.0}, -2e-3, 0.05, 84.0),
+    ({(-1, 1): 86.0, (1, -1): 84.0}, 2e-3, -0.05, 84.0),
+    ({(0, 0): 90.0}, 0.0, 0.0, 90.0),
+])
+def test_evaluate_carries_the_worst_offset_case(monkeypatch, table, ota1_v, comparator_v,
+                                                expected):
+    monkeypatch.setattr(modulator, "sndr_sweep", fake_offset_sweep(table))
+    monkeypatch.setattr(modulator, "term_powers", lambda *args, **kw: {})
+    result = modulator.evaluate(ideal(), LOOP, offsets=(2e-3, 0.05))
+    assert result["sndr_db"] == expected
+    assert result["peak_level_dbfs"] == -3
+    assert result["worst_ota1_v"] == ota1_v
+    assert result["worst_comparator_v"] == comparator_v
+    assert result["offset_free_db"] == table.get((0, 0), 95.0)
+    assert len(result["offset_cases"]) == 8
+
+
+def test_loop_stuck_on_one_decision_reads_0_db():
+    # a comparator offset beyond a collapsed OTA2 swing, as under the planted OTA2 fault
+    parameters = ideal(comparator_offset_v=0.065)
+    parameters.ota2 = modulator.Amplifier.flat(-10.9, swing_v=0.032)
+    assert modulator.sndr_sweep(parameters, LOOP, levels=[-3, -1]) == [0.0, 0.0]
+    parameters.comparator_offset_v = 0.0
+    assert modulator.sndr_sweep(parameters, LOOP, levels=[-3])[0] > 40.0
+
+
+def test_worst_of_no_cases_fails():
+    with pytest.raises(ValueError, match="no cases"):
+        modulator.worst([])
 
 
 # Parameter files
