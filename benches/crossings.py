@@ -12,7 +12,7 @@ OUT = pathlib.Path("build/crossings")
 
 RANGES = ["ss_cold_3v6", "ss_hot_3v6", "ff_cold_3v0", "ff_hot_3v0", "ff_hot_wcs", "ss_cold_bcs"]
 SHORTEST = ["startup", "vcm_kick", "ota1_settle", "ota2_loop", "cmp_delay", "cmp_hyst",
-            "clk_gap", "lvl_up", "lvl_dn", "pd", "wakeup"]
+            "clk_gap", "lvl_up", "lvl_dn", "pd", "wakeup", "en_pulse"]
 NO_DVDD = [("pd", "ff_hot_nodvdd"), ("pd", "ss_cold_nodvdd"),
            ("startup", "ff_hot_nodvdd"), ("startup", "ss_cold_nodvdd")]
 
