@@ -88,13 +88,21 @@ signoff: netlist seq layout
 
 test: netlist unit signoff
 
-# DC conversion at the typical corner
+# DC conversion at the typical corner; signoff prints only at the end, so
+# the sequencer's progress lines are followed in the bench's own log
 dc: netlist seq layout
-	signoff sim signoff/sdm.toml dc --corner tt --samples 0
+	@rm -rf build/dc
+	@signoff sim signoff/sdm.toml dc --corner tt --samples 0 --out build/dc & sim=$$!; \
+	  tail --pid=$$sim -n +1 -F build/dc/spec/dc/tt/run.log 2>/dev/null | grep --line-buffered '^progress:'; \
+	  wait $$sim
 
 # one period of a 4 kHz sine at -3 dBFS, 1024 cycles, on sdm from power-down
 sine: netlist seq layout
-	signoff sim benches/long.toml sine --corner $(or $(CORNER),tt) --samples 0
+	@rm -rf build/sine
+	@corner=$(or $(CORNER),tt); \
+	  signoff sim benches/long.toml sine --corner $$corner --samples 0 --out build/sine & sim=$$!; \
+	  tail --pid=$$sim -n +1 -F build/sine/spec/sine/$$corner/run.log 2>/dev/null | grep --line-buffered '^progress:'; \
+	  wait $$sim
 
 # shortest bench of each cell at the crossings of the ranges, outside CI
 crossings: netlist layout

@@ -177,7 +177,7 @@ def plot_spectrum(spec, out):
     level, peak = spectrum.best(modulator.LEVELS_DBFS, sweep)
     amplitude = 10 ** (level / 20) * loop["reference_v"]
     bits = modulator.run(spectrum.tone(amplitude), parameters, loop)[0]
-    bins = spectrum.power(bits)
+    bins = spectrum.windowed_power(bits)
     frequency = np.arange(len(bins)) * spectrum.SAMPLE_RATE_HZ / spectrum.RECORD
     full_scale = loop["reference_v"] ** 2 / 2
     figure, axes = plt.subplots(figsize=(6, 3.6))

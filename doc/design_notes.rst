@@ -53,6 +53,20 @@ OTA1 noise 40 nV/rtHz
    and their mirror were lengthened from 2 to 4 um, which gives
    29.9 nV/rtHz at tt.
 
+Slew of the starved side
+   With the pair fully steered, one folding node gets the whole tail
+   (160 uA in OTA1) against a 120 uA sink, so its cascode turns off and
+   the rising output is pulled up by the cascode branch alone. The settle
+   benches now print the single-ended slew of each output, the steepest
+   5 ns slope after the charge-sharing kick of the closing switches
+   (``benches/slew.py``), against the budget's 19.4 V/us per side for
+   OTA1 and 19.7 V/us for OTA2 (``signoff sim signoff/sdm.toml
+   ota1_settle`` and ``ota2_settle``, commit ad1e061). OTA1 rises at
+   20.6, 20.9 and 21.8 V/us at ss_cold, tt and ff_hot and falls at 21.9,
+   24.6 and 27.4 V/us. OTA2 rises at 21.4 and 22.5 V/us at ss_cold and tt.
+   Every direction meets its target, so the sinks keep their sizes. The
+   rising side of OTA1 has 6% of margin at ss_cold.
+
 False phase margin in the loop benches
    A first loop deck read 35 degrees in phase 2 because the copies of the
    integrator in one deck shared the reference, vcm, bias and supply
@@ -73,6 +87,19 @@ Comparator memory
 Comparator offset
    An 8/1 um input pair gave about 14.5 mV at 3 sigma over eight samples.
    A 12/1 um pair with a larger latch gives about 10.8 mV over ten.
+
+Hysteresis read to one ramp step
+   The hysteresis bench ramped the input by 0.625 mV a decision, so it
+   printed 0.648 mV of hysteresis and 0.302 mV of offset at every corner,
+   one step and half a step, and a missed decision left a stale -25 mV.
+   The bench now finds each trip point by twelve bisection steps over
+   plus or minus 25 mV, 12.2 uV apiece, each a short run whose first
+   cycle takes an input 50 mV past the trip so that the decision under
+   test follows a known one. It prints the largest hysteresis that the
+   decisions allow, and fails where a decision is not within 20% of avdd
+   of a rail
+   or the comparator does not decide both ways inside the range. At tt
+   the hysteresis is 0 within that step and the offset 0.
 
 Non-overlap gap too short at the corners
    Four delay stages gave 3.6 ns at every corner. The ss_cold and ff_hot
@@ -456,6 +483,76 @@ Power-down with dvdd absent at -20 C
    shifter and the 9 fF wire load on clk_h alone. No fault of the shifter
    was found, and the stop belongs with the collapse described under Time
    step collapsing at avdd.
+
+Release of rst and valid
+------------------------
+
+rst was released at cycle 10 of the gated clock and valid raised at
+cycle 12, so valid came 3.66 us after en while every node had settled
+within 0.73 us. The counts are now set from the settling S, measured from
+the rise of en: bias currents, vcm, both output common modes and both
+CMFB control nodes, each within its band of its running value (1% of the
+bias current, 15 mV on the others). rst must not be released before
+1.25 S with en on either side of a clk edge, and valid rises two cycles
+after the release.
+
+Settling read once a cycle
+   The wakeup bench sampled each node at the end of phase 2 only, so
+   wake_us could read only 0.24, 0.49 or 0.73 us after en and did not move
+   with the real settling. A first finer reading, eight points a cycle
+   against the running value at the same phase, found the reset state
+   itself unsettled up to the release: 15 ns after each clk edge the
+   switching kick on the ib lines and the output common modes in reset
+   differs in shape from the kick in conversion, by up to 6.6 bands on
+   ib2 at ss_cold and 40 mV on cm1. The reader (``benches/wake.py``) now
+   samples every 15 ns until the first gated edge, while the core is not
+   switching, and at the end of each phase, 3 ns before the clk edge,
+   from then on, each point against the running value at the end of the
+   same phase and cycle parity.
+
+Settling against the en phase
+   With rst held for 10 cycles (circuit of commit 696d5dc, the wakeup
+   bench and reader of commit 719c8b2, ``signoff sim`` of the wakeup bench
+   with ``--at en_delay=-3n`` for en 3 ns before a clk edge), S was:
+
+   ==============  ===============  ================
+   Corner          en 2 ns after    en 3 ns before
+   ==============  ===============  ================
+   tt              0.540 us         0.611 us
+   ss_cold         0.645 us         0.733 us
+   ff_hot          0.450 us         0.450 us
+   ss_cold_3v6     0.555 us         0.611 us
+   ss_hot_3v6      0.510 us         0.611 us
+   ff_cold_3v0     0.570 us         0.611 us
+   ff_hot_3v0      0.525 us         0.611 us
+   ff_hot_wcs      0.525 us         0.611 us
+   ss_cold_bcs     0.540 us         0.611 us
+   ==============  ===============  ================
+
+   With en just before an edge the core's clock starts 0.49 us after en,
+   so most of these figures are the first end-of-phase point. The worst,
+   0.733 us at ss_cold, asks for the release at 0.92 us or later. Cycle 2
+   comes 4 to 5 clk periods after en (0.98 to 1.22 us), which holds
+   1.34 times S there, so rst is now released at cycle 2 and valid raised
+   at cycle 4, 1.47 to 1.71 us after en. Cycle 1 would give 0.73 us and
+   fail. The counter is three bits wide and saturates at 4.
+
+Release step at ff, 85 C and 3.0 V
+   At the ff_hot_3v0 crossing the release of rst at cycle 10 stepped the
+   OTA1 output common mode 15.5 mV from its running value at the end of
+   phase 2 one cycle later, against the 15 mV band, so wake_us read
+   3.54 us (3.30 us with en before the edge). With rst released at cycle 2
+   and both int_sw copies extracted (circuit of commit 40a90f6) the step
+   is 13.6 mV and wake_us 0.525 us. The margin at that crossing is 1.4 mV.
+
+Fault flop cleared by the counter
+   The fault flop was loaded with the unreachable decode at each edge, so
+   a count pushed back into range by an upset cleared it after one cycle
+   and let rst and valid follow the counter with no fresh reset. The flop
+   now holds until en or rst_n falls, and it also holds rst and valid at
+   power-down. seq_tb forces each unreachable count for one gated edge and
+   then a reachable one, and failed on the old RTL at its first check
+   (pd low where the reference holds it high).
 
 DC bench run time, second round
 -------------------------------
@@ -881,7 +978,26 @@ OTA2 curve read as folding back in a mismatch sample
    the DC sweep holds only to about reltol times 1.5 V (150 uV), so the
    reader now refuses only steps back larger than that, which a lost
    operating point or a real fold-back would give. The sweep of that
-   sample is kept as a test case.
+   sample was kept as a test case until the gain benches left the sweep
+   (next entry).
+
+Gain read from solver noise
+   The gain benches took the gain from the derivative of a 5 mV-step DC
+   sweep, where the gate difference moves by about 1 uV a step at 80 dB,
+   below what reltol = 1e-4 resolves on 1.5 V nodes. One mismatch sample
+   of a CI run read OTA1 at 65.3 dB at rest against 79.7 to 81.0 dB in
+   the others, and one dc sample gave the model OTA2 at 38.7 dB. Both
+   gain decks now set 37 output levels from -1.8 to 1.8 V with the drive
+   source, and at the operating point of each run an AC point at 1 Hz,
+   where the 1 GH inductors hold the loop open. The gain is the ratio of
+   the AC output to the AC gate difference, which the linear solve gives
+   to full precision, and the model's transfer curve is the integral of
+   its inverse from rest (``benches/gain.py``). Every operating point
+   needs dynamic gmin stepping, because of the inductors, and a run in
+   which any point needed ngspice's transient fallback fails. At tt
+   (``signoff sim signoff/sdm.toml ota1_gain --corner tt --samples 0``,
+   extracted OTA1) OTA1 reads 80.3 dB at rest and 77.0 dB at 0.8 V per
+   side, and OTA2 76.8 and 73.7 dB.
 
 Offset read as noise
    The model read its records without a window. The loop starts from reset,
