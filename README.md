@@ -11,7 +11,8 @@ microseconds.
 
 This tree holds every analog cell as a transistor-level xschem schematic,
 the modulator core (`sdm_core`) and the top level (`sdm`) in SPICE, OTA1
-with its CMFB and integrator capacitors (`int1_core`) drawn in Magic, the
+with its CMFB and integrator capacitors (`int1_core`) and the integrator
+switches (`int_sw`) drawn in Magic, the
 wake-up sequencer (`seq`) in SystemVerilog with its testbench and its run
 through the stock OpenROAD flow, a bench for every transistor row of the
 specification and for every cell target of the noise budget, the budget,
@@ -130,11 +131,12 @@ below the table.
 
 The configuration runs at reltol = 1e-4 with gear integration, because at
 1e-3 runs stop with a collapsed time step when the MOS model returns NaN
-after a wild Newton iterate. With the co-simulated sequencer the dc bench
-takes about 112 to 122 CPU minutes a run (run Q), against the 10-minute
-allocation of the CPU plan, so CI takes about 127 minutes on 8 cores, past its 120-minute limit. The
-design notes give the three rounds of attempts, and the pending list keeps
-the item open. The crossings of the ranges have their own document, Crossings of the ranges.
+after a wild Newton iterate. With the co-simulated sequencer and the
+decks' own trtol the dc bench takes 70 to 75 CPU minutes a run with seven
+side by side on 8 cores (run S), against the 10-minute allocation of the
+CPU plan, and CI about 80 minutes on 8 cores. The design notes give the
+four rounds of attempts, and the pending list keeps the item open. The
+crossings of the ranges have their own document, Crossings of the ranges.
 
 ## Ports
 
@@ -149,7 +151,7 @@ pd, rst and clk driven by the sequencer.
 | refp, refn | avdd | in | 2.0 V and 1.0 V reference |
 | clk | dvdd | in | 4.096 MHz, 50% duty cycle, running in power-down |
 | pd | dvdd | in | power-down, high opens every branch (from the sequencer in `sdm`) |
-| rst | dvdd | in | integrator and CMFB reset, released at cycle 10 of the sequencer, 12 to 13 cycles after pd falls (from the sequencer in `sdm`) |
+| rst | dvdd | in | integrator and CMFB reset, released at cycle 2 of the sequencer, 4 to 5 cycles after pd falls (from the sequencer in `sdm`) |
 | dout | dvdd | out | bitstream, launched on the falling edge of clk, sampled on the rising edge |
 | en | dvdd | in | `sdm` only: 1 runs the channel. en must stay low until both avdd and dvdd are in range, so that the full reset sequence runs before valid rises |
 | rst_n | dvdd | in | `sdm` only: asynchronous reset of the sequencer, low at power-on |
@@ -166,21 +168,29 @@ clock gate (sg13g2_lgcp_1) see it then.
 While rst_n or en is low, every flop is held in reset. pd is released as
 soon as en and rst_n are both high. en then passes the two-flop
 synchronizer and opens the clock gate, so the first rising edge of gclk
-(cycle 0) comes 2 to 3 clk periods after en. A 4-bit counter on gclk
+(cycle 0) comes 2 to 3 clk periods after en. A 3-bit counter on gclk
 times the rest.
 
 | Cycle of gclk | pd | rst | valid |
 |---|---|---|---|
 | reset, or en low | 1 | 1 | 0 |
 | before cycle 0 (en and rst_n high) | 0 | 1 | 0 |
-| 0 to 9 | 0 | 1 | 0 |
-| 10 to 11 (from 2.44 us after cycle 0) | 0 | 0 | 0 |
-| 12 and later | 0 | 0 | 1 |
+| 0 and 1 | 0 | 1 | 0 |
+| 2 and 3 (from 0.49 us after cycle 0) | 0 | 0 | 0 |
+| 4 and later | 0 | 0 | 1 |
+
+valid therefore rises 6 to 7 clk periods (1.47 to 1.71 us) after en. The
+release at cycle 2 comes 0.98 to 1.22 us after en, at least 1.25 times the
+settling of the bias, vcm, both output common modes and both CMFB control
+nodes measured from en at every corner and crossing (0.733 us worst, at
+ss_cold with en just before a clk edge; design notes, Release of rst and
+valid).
 
 When en or rst_n falls, pd and rst rise and valid falls at once, without a
-clock edge. The counter saturates at 12. Counts 13 to 15 cannot be reached,
+clock edge. The counter saturates at 4. Counts 5 to 7 cannot be reached,
 and if one is entered, the next edge of gclk sets a fault flop that holds
-pd, rst and valid in power-down until en or rst_n falls.
+pd, rst and valid in power-down until en or rst_n falls, even if the count
+returns into range.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -195,7 +205,7 @@ pd, rst and valid in power-down until en or rst_n falls.
 | Register | Bits | Clock | Contents |
 |---|---|---|---|
 | sync | 2 | clk | synchronized en |
-| count | 4 | gclk | cycles since cycle 0, saturating at 12 |
+| count | 3 | gclk | cycles since cycle 0, saturating at 4 |
 | released | 1 | gclk | rst released (rst is its inverse) |
 | valid | 1 | gclk | valid |
 | fault | 1 | gclk | the counter held an unreachable count |
@@ -208,7 +218,7 @@ and the fault flop.
 `make seq` synthesises `seq` with Yosys at the typical Liberty and writes
 `build/seq/seq.v` and `build/seq/seq.spice`, the subcircuit
 `seq clk en rst_n pd rst valid gclk dvdd dvss` with the kit's cells:
-27 cells and 420 transistors. The testbench (`benches/seq_tb.sv`, run by
+25 cells and 366 transistors. The testbench (`benches/seq_tb.sv`, run by
 `benches/seq_bench.py`) checks both netlists against a reference model
 every half cycle, and `benches/seq_flow.sh` takes `seq` through the stock
 flow in `$FLOW_HOME` into `build/seq/flow`.
@@ -245,7 +255,8 @@ The project needs these tools on PATH, with the IHP SG13G2 kit under
 
 Run the main job, the DC conversion of `sdm` from power-down through the
 sequencer at the typical corner, with the model's reading of the same
-input:
+input. It takes about an hour and prints the simulated time every 16
+gated clock cycles while it runs, and the figures at the end:
 
     make dc
 
@@ -258,8 +269,9 @@ Other targets: `make budget` prints the noise budget, `make model` runs
 the model on the ideal loop, `make netlist` writes the leaf netlists from
 the schematics into `build/xschem`, `make seq` writes the gate and SPICE
 netlists of the sequencer and its co-simulation image into `build/seq`,
-`make layout` draws int1_core into `build/layout` (Magic, a second),
-`make layout_png` renders `doc/int1_core_layout.png` with KLayout's Python
+`make layout` draws int1_core and int_sw into `build/layout` (Magic, a
+second each), `make layout_png` renders `doc/int1_core_layout.png` and
+`doc/int_sw_layout.png` with KLayout's Python
 module (`PYTHON_EXE`), `make datasheet` writes the datasheet's table and
 curves from the last sign-off run in `build/signoff` and the model
 (`RUN="..."` names the run under the table), `make crossings` runs the
@@ -267,6 +279,7 @@ shortest bench of each cell at the crossings of the ranges on the
 schematics, two simulations at a time, and `make sine` runs one period of
 a 4 kHz sine at -3 dBFS (1024 cycles, about four times the CPU of the dc
 run at the typical corner; `CORNER=ff_hot make sine` at another corner).
+Both `make dc` and `make sine` print their progress as they run.
 
 ## Layout of the tree
 
@@ -274,7 +287,7 @@ run at the typical corner; `CORNER=ff_hot make sine` at another corner).
 |---|---|
 | `xschem/` | leaf cell schematics |
 | `rtl/` | the sequencer in SystemVerilog, its synthesis script and SPICE writer |
-| `layout/` | the Magic script that draws int1_core, and its renderer |
+| `layout/` | the Magic scripts that draw int1_core and int_sw, and their renderer |
 | `spice/` | the top level `sdm`, the modulator core `sdm_core` and the co-simulation view of the sequencer |
 | `benches/` | ngspice decks and their post-processing, the block and model benches, the sequencer testbench and flow |
 | `model/` | noise budget, loop equations, model of errors and noise, coherent FFT, bitstream figures |
