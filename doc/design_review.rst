@@ -357,3 +357,112 @@ were shown.
      - pd falls with en, rst rises 12 to 13 periods and valid 14 to 15
        periods after en, as the datasheet gives them
      - seq_bench checks the counts at five phases of en against clk
+
+Review of the drawn core, the model and the sequencer
+-----------------------------------------------------
+
+The landed macro, with int1_core drawn and extracted, the model, seq, sdm
+at the top and the datasheet, was read as a design review by one reviewer
+who had no part in it: the whole-modulator and cell decks, the int1_core,
+int2_core, bias, vcmgen, lvlup and int_sw netlists, the layout script, seq
+with its bench, and the model's spectrum and budget code, with two runs of
+the bias cell under pd pulses at tt. The circuit, the common-centroid pair
+and sinks, and the sequencer's reset were found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The model read its records without a window from reset, so an
+       integrator offset leaves v1 at the end unlike its start and spreads
+       a flat floor over the band. On the ideal loop at -3 dBFS, 0.1 and
+       1 mV of OTA1 offset read 63.1 and 72.9 dB against 99.1 dB without,
+       and the budget bench fed only the nominal offsets.
+     - the main figure is wrong for every real die
+     - a periodic Hann window with DC in bins 0 and 1 and the tone in bins
+       66 to 68; the budget bench also runs OTA1 at plus and minus 2.5 mV
+       and the comparator at plus and minus 65.3 mV, alone and together,
+       and sndr_db is the worst of the nine peaks
+     - tests with 0.1 and 1 mV of both signs, within 1 dB of the
+       offset-free figure and at their size in the DC bins, which fail on
+       the old code; sndr_db at every corner
+   * - V2
+     - valid rose 3.66 us after en, rst being held to cycle 10 for a
+       settling that ends within 0.73 us, and wake_us was read once a
+       cycle, so it could not show the real settling.
+     - a radio that budgets the datasheet's 2 us loses 1.7 us of every
+       burst
+     - rst released at cycle 2 and valid at cycle 4 (1.47 to 1.71 us after
+       en), from the settling measured at every corner and crossing with
+       en on both sides of a clk edge (0.733 us worst); wake-up sampled
+       every 15 ns before the core's clock starts and at the end of each
+       phase after it
+     - rows valid_us, valid_us_before_edge, release_margin and
+       release_margin_before_edge (at least 1.25) at every corner; the
+       wakeup and en_pulse decks at the crossings (Crossings of the ranges)
+   * - V3
+     - Long decks with the sequencer can stop with a collapsed time step
+       at a falling clk edge, as make sine did at cycle 166 and a dc run
+       at another input did at 32.7 us.
+     - any small change can turn CI red, and the recorded sine is stale
+     - see the design notes, Time step at the clk edges
+     - see the design notes
+   * - V4
+     - Both OTAs' folding sinks carry less than the tail, so fully steered
+       the rising output is pulled up by the cascode branch alone, and no
+       bench printed a single-ended slew.
+     - margin, and a figure that no bench printed
+     - the settle benches of both OTAs print the single-ended slew of the
+       rising and the falling output; every direction meets the budget's
+       per-side target, so the sinks keep their sizes
+     - rows ota1_slew_rise_v_us and ota1_slew_fall_v_us (19.4 V/us) and
+       the OTA2 pair (19.7 V/us, new ota2_settle bench) at every corner
+   * - V5
+     - int1_core signed off only as open, because its settle bench also
+       holds int_sw, which was not drawn.
+     - the drawn cell cannot be released
+     - int_sw drawn by ``layout/int_sw.tcl``, listed with its layout in
+       both configurations
+     - drc, lvs and ota1_settle_ns on drawn cells alone in
+       signoff/int1_core.toml; both copies extracted in every
+       whole-modulator bench
+   * - V6
+     - A 0.4 to 0.6 ns pd runt drops ib1 by 22% for 0.3 us without firing
+       the start-up, and en_pulse covered only 5 ns; the fault flop
+       cleared itself when the count came back into range; stale comments
+       and a README paragraph.
+     - low
+     - a 0.5 ns runt of en in the en_pulse deck, judged as a fresh wake-up
+       or as valid held with every node in its band; the fault flop holds
+       until en or rst_n falls; comments and README corrected
+     - rows en_runt_wake_us and en_runt_valid_us at every corner (the runt
+       resets the sequencer at every corner run); seq_bench forces an
+       unreachable count and then a reachable one
+   * - V7
+     - The gain benches read the gain from micro-volt differences of a DC
+       sweep, so one mismatch sample printed 65.3 dB against 80.2 dB from
+       an AC point, and the model once took OTA2 at 38.7 dB.
+     - the gain rows and the distortion term rest on solver noise
+     - the gain at 37 output levels from an AC point at 1 Hz at each
+       operating point, the model's curve integrated from it, and a run
+       whose operating point needed the transient fallback fails
+     - ota1_gain_rest_db and ota1_gain_swing_db at every corner, the 16
+       mismatch samples of ota1_offset_mv, the dc and budget benches
+   * - V8
+     - The comparator bench read hysteresis and offset to one 0.625 mV
+       step of its ramp, and a missed decision read -25 mV rather than
+       failing.
+     - low
+     - each trip point found by twelve bisection steps (12.2 uV) after a
+       known decision, and a missed or unclear decision fails the run
+     - cmp_hyst_mv and cmp_offset_mv (16 samples) at every corner
+
+The lock's three dc_error rows held only a maximum on a signed figure, so
+an error of -0.86 %FS would have passed. The rows now hold a minimum of
+-0.5 %FS as well.
