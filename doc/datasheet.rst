@@ -6,7 +6,8 @@ sdm is the microphone channel of a push-to-talk radio SoC: a second-order,
 SG13G2. It samples a differential input at 4.096 MHz and delivers a
 bitstream for an 8 kHz band (oversampling ratio 256), which a decimation
 filter outside the macro turns into audio samples. Its wake-up sequencer
-powers the analog core down between bursts and wakes it in under 2 us.
+powers the analog core down between bursts and wakes it in under 2 us,
+with valid high at most 1.71 us after en.
 
 The loop follows Boser and Wooley. Both integrators are delaying, with
 gains of 0.5 (Cs = 1 pF, Ci = 2 pF per side), and the DAC shares the
@@ -161,7 +162,7 @@ sequence runs before valid rises.
 When en rises with rst_n high, the sequencer releases pd at once. en then
 passes a two-flop synchronizer on clk and opens the clock gate, so the
 first edge of the gated clock (cycle 0) comes 2 to 3 clk periods after en.
-The integrators stay in reset until cycle 10, and valid rises at cycle 12.
+The integrators stay in reset until cycle 2, and valid rises at cycle 4.
 
 .. list-table::
    :header-rows: 1
@@ -178,35 +179,38 @@ The integrators stay in reset until cycle 10, and valid rises at cycle 12.
      - 0
      - 1
      - 0
-   * - cycles 0 to 9
+   * - cycles 0 and 1
      - 0
      - 1
      - 0
-   * - cycles 10 and 11
+   * - cycles 2 and 3
      - 0
      - 0
      - 0
-   * - cycle 12 and later
+   * - cycle 4 and later
      - 0
      - 0
      - 1
 
-valid therefore rises 14 to 15 clk periods (3.4 to 3.7 us) after en. The
-bias currents, vcm, both output common modes and both CMFB control nodes
-settle within 1% of their running values well before rst is released
-(wake-up time in the table below), so the integrators always leave reset
-settled, and the release of rst moves no node past that band. When en falls or rst_n is
+valid therefore rises 6 to 7 clk periods (1.47 to 1.71 us) after en, 7
+periods when en rises just after a clk edge and 6 when it rises just
+before one. The bias currents, vcm, both output common modes and both CMFB
+control nodes settle within 1% of their running values at most 0.73 us
+after en at every corner and crossing that was simulated, and rst is
+released 0.98 to 1.22 us after en, so the integrators always leave reset
+settled. The wake-up time in the table below also counts any move of those
+nodes past their bands after the release. When en falls or rst_n is
 asserted, pd and rst rise and valid falls at once, without a clock edge,
-and the gated clock stops. A low pulse of en as short as a few ns does the
-same: pd follows en, and the rise of en that ends the pulse starts a whole
-wake-up, with rst released at cycle 10 and valid raised at cycle 12 of the
-restarted clock. After a 5 ns pulse two cycles after valid, the bias
-currents, vcm, both output common modes and both CMFB nodes were back in
-their 1% bands at most 0.66 us after that rise (ss_cold; transistor simulation with the extracted
-OTA1, the en_pulse bench of run S). Other instants and widths of the pulse
-were not simulated. Use dout only while valid is high, and discard
-the first output samples of the decimation filter that span the release
-of rst.
+and the gated clock stops. A low pulse of en does the same: pd follows en,
+and the rise of en that ends the pulse starts a whole wake-up, with rst
+released at cycle 2 and valid raised at cycle 4 of the restarted clock.
+This was simulated for a 5 ns pulse and a 0.5 ns pulse in conversion at
+every corner (the en_pulse bench). The 0.5 ns pulse still reaches the
+sequencer's reset, so it too starts a fresh wake-up, and valid stays low
+until the bias and the CMFB nodes are back in their bands. Other instants
+and widths of the pulse were not simulated. Use dout only while valid is
+high, and discard the first output samples of the decimation filter that
+span the release of rst.
 
 .. figure:: datasheet_wakeup.png
 
@@ -223,9 +227,9 @@ cell rows over the three corners (tt: typical MOS, 3.3 V, 27 C; ss_cold:
 slow MOS, resistors and capacitors, 3.0 V, -20 C; ff_hot: fast, 3.6 V,
 85 C), and over four mismatch samples at tt where a row takes them. The
 typical column is tt. "extracted" means that OTA1 with its CMFB and
-integrator capacitors is simulated from its extracted layout
-(capacitance only) and every other cell from its schematic with estimated
-wire loads. "model" means the Python model of errors and noise fed by
+integrator capacitors, or the integrator switches, are simulated from
+their extracted layouts (capacitance only) and every other cell from its
+schematic with estimated wire loads. "model" means the Python model of errors and noise fed by
 block simulations at the same corner. The thermal part of every model
 figure is an estimate from .noise, because ngspice has no periodic noise
 analysis and its devices are silent in transient.
@@ -260,13 +264,18 @@ OTA1
    Layout of int1_core: OTA1 with its switched-capacitor CMFB and the
    first integrator's capacitors.
 
+.. figure:: int_sw_layout.png
+
+   Layout of int_sw, the switches of one integrator (45.1 by 94.6 um),
+   with the P path left of the axis and the N path right of it.
+
 Limitations
 -----------
 
 No periodic noise analysis was run, so every noise figure is an estimate
-from .noise. Only int1_core is drawn, so every other cell, the wiring
-between the cells and the sequencer are simulated from schematics with
-estimated wire loads. In the whole-modulator simulations the sequencer's
+from .noise. Only int1_core and int_sw are drawn, so every other cell,
+the wiring between the cells and the sequencer are simulated from
+schematics with estimated wire loads. In the whole-modulator simulations the sequencer's
 flops run in Icarus Verilog through ngspice's co-simulation, and only its
 clock gate, its pd gate and its output drivers are transistors, so the
 active power leaves out the switching of its nine flops (about 1 uW at
