@@ -99,25 +99,42 @@ ff_hot_wcs it flips before dvdd reaches 0 V, which reads as 0.
 
 Whole core:
 
-===============  =======  ========================  ========================
-Crossing         wake_us  Release step, cm1, cm2    Common mode at phase 1
-===============  =======  ========================  ========================
-ss_cold_3v6      1.46 us  10.2, 11.2 mV             +5.0, +4.8 mV
-ss_hot_3v6       1.46 us  3.5, 2.5 mV               -2.7, -0.9 mV
-ff_cold_3v0      1.46 us  2.2, 3.0 mV               -2.7, +4.0 mV
-ff_hot_3v0       1.46 us  14.5, 10.2 mV             -10.8, -2.3 mV
-ff_hot_wcs       1.46 us  2.0, 3.0 mV               -1.7, +4.8 mV
-ss_cold_bcs      1.46 us  3.9, 2.6 mV               -3.4, -0.6 mV
-===============  =======  ========================  ========================
+The wake-up rows come from the wakeup and en_pulse benches alone, run on
+the circuit of commit 40a90f6 (rst released at cycle 2, valid at cycle 4,
+both int_sw copies extracted) with ``signoff sim benches/crossings.toml
+BENCH --corner CROSSING --samples 0``, and not from the run of ``make
+crossings`` above. The wakeup bench raises en 2 ns after a clk edge, the
+first wake-up of en_pulse 3 ns before one. S is the settling from en,
+the margin is the release of rst over S, and the step is the largest
+move of any common mode or CMFB node from its running value after the
+release, against 15 mV.
 
-wake_us is against at most 2 us, and 1.46 us keeps 27% margin. The release
-step is the largest deviation of each output common mode from its running
-value after the release of rst, against 15 mV. The last column is each
-output common mode against vcm at the end of phase 1, where the CMFB
-samples it. At ff_hot_3v0 the OTA1 step keeps only 0.5 mV of margin,
-because the cmref diode sits furthest from the level that the running
-CMFB needs at the low supply there (design notes, Release step at fast
-MOS, 85 C and 3.0 V).
+===============  ===========  ===========  ======  ======  ========  =======
+Crossing         S after      S before     Margin  Margin  wake_us   Step
+===============  ===========  ===========  ======  ======  ========  =======
+ss_cold_3v6      0.555 us     0.612 us     2.20    1.61    0.555 us  11.3 mV
+ss_hot_3v6       0.510 us     0.612 us     2.39    1.61    0.510 us  6.3 mV
+ff_cold_3v0      0.570 us     0.612 us     2.14    1.61    0.570 us  3.0 mV
+ff_hot_3v0       0.525 us     0.612 us     2.32    1.61    0.525 us  14.2 mV
+ff_hot_wcs       0.525 us     0.612 us     2.32    1.61    0.525 us  3.5 mV
+ss_cold_bcs      0.540 us     0.612 us     2.26    1.61    0.540 us  5.7 mV
+===============  ===========  ===========  ======  ======  ========  =======
+
+The first margin is for en after the edge, the second for en before it,
+each against at least 1.25. valid rises 1.709 and 1.471 us after en at
+every crossing. The 5 ns pulse of en_pulse recovers within 0.36 to 0.48 us
+of its end and raises valid 1.645 us after it. The 0.5 ns runt resets the
+sequencer at every crossing and raises valid 1.651 us after its end. The
+bias and the CMFB nodes are back in their bands within 0.47 us.
+
+At ss_cold_3v6 the wakeup run stopped at 2.33 us, the first falling clk
+edge after the release, with the time step collapsed (design notes, Time
+step at the clk edges). The row of that crossing comes from the same deck
+with ``.options cshunt=1e-18``, which then finished. At ff_hot_3v0 the
+step of 14.2 mV (en before the edge, 13.6 mV after it) keeps 0.8 mV of
+margin, because the cmref diode sits furthest from the level that the
+running CMFB needs at the low supply there (design notes, Release step at
+fast MOS, 85 C and 3.0 V).
 
 The pd row with dvdd up is met at every crossing. The pd bench sets its own
 temperatures (-20 C and 85 C), so the cold and hot crossings of one supply

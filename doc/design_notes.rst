@@ -543,7 +543,8 @@ Release step at ff, 85 C and 3.0 V
    phase 2 one cycle later, against the 15 mV band, so wake_us read
    3.54 us (3.30 us with en before the edge). With rst released at cycle 2
    and both int_sw copies extracted (circuit of commit 40a90f6) the step
-   is 13.6 mV and wake_us 0.525 us. The margin at that crossing is 1.4 mV.
+   is 13.6 mV and wake_us 0.525 us, and 14.2 mV with en before the edge.
+   The margin at that crossing is 0.8 mV.
 
 Fault flop cleared by the counter
    The fault flop was loaded with the unreachable decode at each edge, so
