@@ -39,6 +39,7 @@ C {lab_pin.sym} -20 0 0 1 {name=l_S1Pn_G lab=p1d}
 C {lab_pin.sym} 20 30 0 0 {name=l_S1Pn_S lab=inp}
 C {lab_pin.sym} 20 0 0 0 {name=l_S1Pn_B lab=avss}
 T {input sampling, delayed phase 1} 40 40 0 0 0.2 0.2 {}
+T {Every gate: NMOS 4/0.45 um beside PMOS 8/0.45 um. Minimum hv length for the least channel charge, widths set against the budget's 1 kOhm over 1.0 to 2.0 V at ss_cold, PMOS twice as wide for its lower mobility so that the gate's resistance stays flat across the range} -600 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=S1Pp l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l_S1Pp_D lab=bpp}
 C {lab_pin.sym} 380 0 0 1 {name=l_S1Pp_G lab=p1db}
