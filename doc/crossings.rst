@@ -128,8 +128,8 @@ sequencer at every crossing and raises valid 1.651 us after its end. The
 bias and the CMFB nodes are back in their bands within 0.47 us.
 
 At ss_cold_3v6 the wakeup run stopped at 2.33 us, the first falling clk
-edge after the release, with the time step collapsed (design notes, Time
-step at the clk edges). The row of that crossing comes from the same deck
+edge after the release, with the time step collapsed (design notes, NaN
+at a falling clk edge). The row of that crossing comes from the same deck
 with ``.options cshunt=1e-18``, which then finished. At ff_hot_3v0 the
 step of 14.2 mV (en before the edge, 13.6 mV after it) keeps 0.8 mV of
 margin, because the cmref diode sits furthest from the level that the

@@ -411,8 +411,13 @@ and sinks, and the sequencer's reset were found sound.
        at a falling clk edge, as make sine did at cycle 166 and a dc run
        at another input did at 32.7 us.
      - any small change can turn CI red, and the recorded sine is stale
-     - see the design notes, Time step at the clk edges
-     - see the design notes
+     - open: the stop is a NaN out of the PSP model after a wild Newton
+       iterate on the floating inner nodes of the kit's stacked logic
+       cells at a clk edge (design notes, NaN at a falling clk edge); 1 aF
+       on every node moved the stop of one gate-netlist deck rather than
+       removing it, so it was not adopted
+     - the CI decks at their corners and inputs; the wakeup deck at
+       ss_cold_3v6 stopped at 2.33 us (Crossings of the ranges)
    * - V4
      - Both OTAs' folding sinks carry less than the tail, so fully steered
        the rising output is pulled up by the cascode branch alone, and no
