@@ -735,8 +735,80 @@ Sine run stopped at a falling clk edge
    the wakeup and power runs of run R (commit fae492c, the same decks and
    options) and the en_pulse run at ss_cold finished. The run of 1024
    cycles was not repeated within the session (about 2.7 CPU hours a try
-   with ``xtrtol=7``, twice that without), so the cause at that edge is
-   not found and the recorded sine figure stays that of commit 785c1a9.
+   with ``xtrtol=7``, twice that without), so the recorded sine figure
+   stays that of commit 785c1a9. The cause and the cure follow.
+
+Floating inner nodes of the logic cells at a clk edge
+   The stop repeats exactly on a cut of the sine deck. With ``.tran 5n 42u
+   40.3u`` and every node saved from 40.3 us, the deck stopped at
+   40.6598 us at tt after 1939 CPU s of analysis, with the same message.
+   The falling clk ramp starts at 40.6594 us, a breakpoint of the clk
+   source. From there the step doubled from 12 ps to 192 ps while clk fell
+   to 0.75 V, and the next step, which takes clk through the switching
+   point of the clock gate in seq (sg13g2_lgcp_1), failed at every length
+   down to the minimum. Before the edge two stack nodes of the clock gate
+   sat between transistors that were both off (``net4`` at 0.58 V and
+   ``net6`` at 0.21 V). The kit's netlist gives such nodes no capacitance
+   of their own, so only leakage holds them.
+
+   A trap on invalid floating-point operations (a small library preloaded
+   into ngspice that unmasks the invalid-operation exception and prints a
+   backtrace) first stopped inside the PSP 103 model on the failing step,
+   and then in every retry, in PSP and in the r3_cmc resistors, until the
+   run stopped. PSP and r3_cmc are loaded as OSDI models, which evaluate
+   at the last Newton iterate of the rejected step instead of the last
+   accepted point, so once an iterate returns NaN no shorter step
+   recovers. The singular matrix at the internal node of the r3_cmc
+   instance in vcmgen (the thermal node of rppd) is a symptom of the same
+   NaN, not its cause.
+
+   The dc deck with the gate netlist in place of ``spice/seq_cosim.spice``
+   shows the same failure in under a minute. At tt it stopped at 1.841 us
+   (38 CPU s), at the first falling clk edge after the clock gate opens,
+   with the same trap inside PSP. At ss_cold it stopped at 1.231 us
+   (28 s), 0.5 ns into a rising clk edge, where the synchronizer flops
+   switch.
+   That deck holds no XSPICE instance and runs at the default trtol, so
+   neither the bridge thresholds nor ``xtrtol=7`` causes the stop. With
+   1 aF on the ten inner nodes of the clock gate alone, the tt deck passed
+   1.841 us and stopped at the next falling edge (2.086 us) in another
+   cell. The hazard is therefore in every kit logic cell with stacked
+   transistors, and the co-simulated sequencer only makes it rarer.
+
+   Every deck that holds the sequencer (dc, wakeup, power, pd, en_pulse
+   and sine) now sets ``.options cshunt=1e-18``. ngspice then adds 1 aF
+   from each node of the netlist to ground (271 in the dc and sine decks).
+   The charge of 1 aF is more than three decades below chgtol, so the
+   truncation error of these capacitors never limits the step. The runs
+   below were made on commit 696d5dc without the option and feca97a with
+   it (the gate-netlist decks with the option line added by hand), with
+   the composed decks that signoff writes, at the same time as three to
+   five other simulations on the 8 cores.
+
+   ===============================================  =======  ======  ===================  =======
+   Run                                              Corner   cshunt  Result               CPU s
+   ===============================================  =======  ======  ===================  =======
+   sine cut to 42 us                                tt       no      stopped at 40.660 us 1939
+   sine cut to 42 us                                tt       1 aF    finished             2155
+   dc deck with the gate netlist, 3 us              tt       no      stopped at 1.841 us  38
+   dc deck with the gate netlist, 3 us              tt       1 aF    finished             146
+   dc deck with the gate netlist, 3 us              ss_cold  no      stopped at 1.231 us  28
+   dc deck with the gate netlist, 3 us              ss_cold  1 aF    finished             159
+   dc, +0.15 V (``signoff sim ... dc``)             tt       no      147 ones             3377
+   dc, +0.15 V (``signoff sim ... dc``)             tt       1 aF    147 ones             3408
+   ===============================================  =======  ======  ===================  =======
+
+   The sine cut took 3844 accepted points a microsecond without the
+   option and 3847 with it, and the dc run 262,991 and 263,052 points and
+   1,338,995 and 1,340,362 Newton iterations, so the 0.9% more CPU time
+   of the dc run is within the spread of a shared machine. The dc run
+   with the option gave the same 256 bits, rst at cycle 10.005, valid at
+   12.005, -0.078125 %FS, a sinc2 error of 0.025635 %FS and an agreement
+   of 0.0244 %FS. The integrator extremes moved, because each is the
+   largest sample over the time points at a switching instant and the
+   time points moved: v1 from 0.98082 and -0.7686 V to 0.98067 and
+   -0.76869 V, and v2 from 0.75925 and -0.76796 V to 0.75944 and
+   -0.77044 V, at the same instants to within 20 ps.
 
 Model of errors and noise
 -------------------------
