@@ -810,6 +810,12 @@ Floating inner nodes of the logic cells at a clk edge
    -0.76869 V, and v2 from 0.75925 and -0.76796 V to 0.75944 and
    -0.77044 V, at the same instants to within 20 ps.
 
+   The pd deck, which holds the gate netlist in power-down with clk
+   running, gave 0.19410 and 0.28391 uA at tt, -20 and 85 C, without the
+   option and 0.19391 and 0.28394 uA with it (``signoff sim
+   signoff/sdm.toml pd --corner tt``, and its composed decks with the
+   option line removed).
+
 Model of errors and noise
 -------------------------
 
