@@ -43,10 +43,6 @@ cvalid valid 0 50f
 
 * KLU: Sparse 1.3 takes ten times longer to factor at -20 C
 .options klu
-* 1 aF on every node: the stacked inner nodes of the kit's logic cells have
-* no capacitance, so at a clk edge Newton throws them far enough for the
-* MOS model to return NaN, and no shorter step recovers
-.options cshunt=1e-18
 
 .tran 5n {start+24*period}
 

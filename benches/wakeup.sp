@@ -49,10 +49,6 @@ xdio_hi dio_hi dio_hi 0 0 sg13_hv_nmos w=10u l=4u ng=1 m=1
 
 * KLU: Sparse 1.3 takes ten times longer to factor at -20 C
 .options klu
-* 1 aF on every node: the stacked inner nodes of the kit's logic cells have
-* no capacitance, so at a clk edge Newton throws them far enough for the
-* MOS model to return NaN, and no shorter step recovers
-.options cshunt=1e-18
 
 .tran 5n {start+28*period}
 
