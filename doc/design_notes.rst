@@ -736,9 +736,9 @@ Sine run stopped at a falling clk edge
    options) and the en_pulse run at ss_cold finished. The run of 1024
    cycles was not repeated within the session (about 2.7 CPU hours a try
    with ``xtrtol=7``, twice that without), so the recorded sine figure
-   stays that of commit 785c1a9. The cause and the cure follow.
+   stays that of commit 785c1a9. The cause follows.
 
-Floating inner nodes of the logic cells at a clk edge
+NaN at a falling clk edge
    The stop repeats exactly on a cut of the sine deck. With ``.tran 5n 42u
    40.3u`` and every node saved from 40.3 us, the deck stopped at
    40.6598 us at tt after 1939 CPU s of analysis, with the same message.
@@ -748,8 +748,8 @@ Floating inner nodes of the logic cells at a clk edge
    point of the clock gate in seq (sg13g2_lgcp_1), failed at every length
    down to the minimum. Before the edge two stack nodes of the clock gate
    sat between transistors that were both off (``net4`` at 0.58 V and
-   ``net6`` at 0.21 V). The kit's netlist gives such nodes no capacitance
-   of their own, so only leakage holds them.
+   ``net6`` at 0.21 V), held only by leakage, because the kit's netlist
+   gives them no capacitance of their own.
 
    A trap on invalid floating-point operations (a small library preloaded
    into ngspice that unmasks the invalid-operation exception and prints a
@@ -758,63 +758,58 @@ Floating inner nodes of the logic cells at a clk edge
    run stopped. PSP and r3_cmc are loaded as OSDI models, which evaluate
    at the last Newton iterate of the rejected step instead of the last
    accepted point, so once an iterate returns NaN no shorter step
-   recovers. The singular matrix at the internal node of the r3_cmc
-   instance in vcmgen (the thermal node of rppd) is a symptom of the same
-   NaN, not its cause.
+   recovers. The singular matrix once reported at an internal node of the
+   r3_cmc instance in vcmgen fits the same picture, because the trap met
+   r3_cmc only after PSP had returned NaN. That dc run was not repeated.
 
    The dc deck with the gate netlist in place of ``spice/seq_cosim.spice``
    shows the same failure in under a minute. At tt it stopped at 1.841 us
    (38 CPU s), at the first falling clk edge after the clock gate opens,
    with the same trap inside PSP. At ss_cold it stopped at 1.231 us
    (28 s), 0.5 ns into a rising clk edge, where the synchronizer flops
-   switch.
-   That deck holds no XSPICE instance and runs at the default trtol, so
-   neither the bridge thresholds nor ``xtrtol=7`` causes the stop. With
-   1 aF on the ten inner nodes of the clock gate alone, the tt deck passed
-   1.841 us and stopped at the next falling edge (2.086 us) in another
-   cell. The hazard is therefore in every kit logic cell with stacked
-   transistors, and the co-simulated sequencer only makes it rarer.
+   switch. That deck holds no XSPICE instance and runs at the default
+   trtol, so neither the bridge thresholds nor ``xtrtol=7`` causes the
+   stop.
 
-   Every deck that holds the sequencer (dc, wakeup, power, pd, en_pulse
-   and sine) now sets ``.options cshunt=1e-18``. ngspice then adds 1 aF
-   from each node of the netlist to ground (271 in the dc and sine decks).
-   The charge of 1 aF is more than three decades below chgtol, so the
-   truncation error of these capacitors never limits the step. The runs
-   below were made on commit 696d5dc without the option and feca97a with
-   it (the gate-netlist decks with the option line added by hand), with
-   the composed decks that signoff writes, at the same time as three to
-   five other simulations on the 8 cores.
+   ``.options cshunt`` (a capacitor from each node of the netlist to
+   ground, 271 nodes in the dc and sine decks) was tried as a cure and
+   rejected. With 1 aF the sine cut and both gate-netlist decks above
+   finished, and the dc run kept its 256 bits at 0.9% more CPU time. The
+   gate-netlist deck with en 20 ns after a clk edge, however, stopped at
+   2.330 us with 1 aF against 2.818 us without it, and with 10 aF and
+   100 aF it stopped at 1.841 and 1.231 us. Any small change of the
+   circuit moves the time points, and with them the edge at which a step
+   happens to take Newton to NaN. A cure must therefore keep Newton from
+   the wild iterate itself (a shorter step through the clk ramps, or
+   limiting inside the MOS model), and none was found. The runs were made
+   on commit 696d5dc, and with the option line in the decks of commit
+   feca97a (reverted since), through the composed decks that signoff
+   writes, beside three to five other simulations on the 8 cores.
 
    ===============================================  =======  ======  ===================  =======
    Run                                              Corner   cshunt  Result               CPU s
    ===============================================  =======  ======  ===================  =======
-   sine cut to 42 us                                tt       no      stopped at 40.660 us 1939
+   sine cut to 42 us                                tt       none    stopped at 40.660 us 1939
    sine cut to 42 us                                tt       1 aF    finished             2155
-   dc deck with the gate netlist, 3 us              tt       no      stopped at 1.841 us  38
-   dc deck with the gate netlist, 3 us              tt       1 aF    finished             146
-   dc deck with the gate netlist, 3 us              ss_cold  no      stopped at 1.231 us  28
-   dc deck with the gate netlist, 3 us              ss_cold  1 aF    finished             159
-   dc, +0.15 V (``signoff sim ... dc``)             tt       no      147 ones             3377
+   gate netlist, en 2 ns after clk, 3 us            tt       none    stopped at 1.841 us  38
+   gate netlist, en 2 ns after clk, 3 us            tt       1 aF    finished             146
+   gate netlist, en 2 ns after clk, 3 us            ss_cold  none    stopped at 1.231 us  28
+   gate netlist, en 2 ns after clk, 3 us            ss_cold  1 aF    finished             159
+   gate netlist, en 20 ns after clk, 3.5 us         tt       none    stopped at 2.818 us  154
+   gate netlist, en 20 ns after clk, 3.5 us         tt       1 aF    stopped at 2.330 us  84
+   gate netlist, en 20 ns after clk, 3.5 us         tt       10 aF   stopped at 1.841 us  43
+   gate netlist, en 20 ns after clk, 3.5 us         tt       100 aF  stopped at 1.231 us  30
+   dc, +0.15 V (``signoff sim ... dc``)             tt       none    147 ones             3377
    dc, +0.15 V (``signoff sim ... dc``)             tt       1 aF    147 ones             3408
    ===============================================  =======  ======  ===================  =======
 
-   The sine cut took 3844 accepted points a microsecond without the
-   option and 3847 with it, and the dc run 262,991 and 263,052 points and
-   1,338,995 and 1,340,362 Newton iterations, so the 0.9% more CPU time
-   of the dc run is within the spread of a shared machine. The dc run
-   with the option gave the same 256 bits, rst at cycle 10.005, valid at
-   12.005, -0.078125 %FS, a sinc2 error of 0.025635 %FS and an agreement
-   of 0.0244 %FS. The integrator extremes moved, because each is the
-   largest sample over the time points at a switching instant and the
-   time points moved: v1 from 0.98082 and -0.7686 V to 0.98067 and
-   -0.76869 V, and v2 from 0.75925 and -0.76796 V to 0.75944 and
-   -0.77044 V, at the same instants to within 20 ps.
-
-   The pd deck, which holds the gate netlist in power-down with clk
-   running, gave 0.19410 and 0.28391 uA at tt, -20 and 85 C, without the
-   option and 0.19391 and 0.28394 uA with it (``signoff sim
-   signoff/sdm.toml pd --corner tt``, and its composed decks with the
-   option line removed).
+   With 1 aF the dc run took 263,052 accepted points against 262,991 and
+   gave the same bits, rst at cycle 10.005, valid at 12.005, -0.078125 %FS,
+   a sinc2 error of 0.025635 %FS and an agreement of 0.0244 %FS. The
+   integrator extremes moved by up to 2.5 mV (v2 trough -0.77044 V against
+   -0.76796 V), because each is the largest sample over the time points
+   at a switching instant. The pd deck gave 0.19391 and 0.28394 uA at tt,
+   -20 and 85 C, against 0.19410 and 0.28391 uA without the option.
 
 Model of errors and noise
 -------------------------
