@@ -754,8 +754,9 @@ NaN at a falling clk edge
    A trap on invalid floating-point operations (a small library preloaded
    into ngspice that unmasks the invalid-operation exception and prints a
    backtrace) first stopped inside the PSP 103 model on the failing step,
-   and then in every retry, in PSP and in the r3_cmc resistors, until the
-   run stopped. PSP and r3_cmc are loaded as OSDI models, which evaluate
+   and then in every retry until the run stopped, in PSP and in ngspice
+   itself (and in the gate-netlist deck below also in the r3_cmc
+   resistors). PSP and r3_cmc are loaded as OSDI models, which evaluate
    at the last Newton iterate of the rejected step instead of the last
    accepted point, so once an iterate returns NaN no shorter step
    recovers. The singular matrix once reported at an internal node of the
