@@ -812,6 +812,18 @@ NaN at a falling clk edge
    at a switching instant. The pd deck gave 0.19391 and 0.28394 uA at tt,
    -20 and 85 C, against 0.19410 and 0.28391 uA without the option.
 
+   Two changes that shorten the step through the clk ramps carried every
+   gate-netlist deck tried past its stop, which supports the cause above.
+   With trtol = 1 the deck with en 2 ns after clk ran 3 us in 12,988
+   accepted points (276 CPU s) and the deck with en 20 ns ran 3.5 us in
+   16,918 (367 s), about twice the points of the runs that stopped. With
+   the clk source drawn as a PWL whose 1 ns ramps are split into ten
+   0.1 ns segments, each corner is a breakpoint that limits the next step,
+   and the same decks ran 3 us in 7123 points (169 s) and 3.5 us in 9206
+   points (214 s), against 5616 points to the stop at 2.818 us without
+   it. The segmented clk changes the bench stimulus, and its cost and
+   figures on the dc run are not measured, so no deck carries it yet.
+
 Model of errors and noise
 -------------------------
 
