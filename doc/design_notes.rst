@@ -821,8 +821,9 @@ NaN at a falling clk edge
    0.1 ns segments, each corner is a breakpoint that limits the next step,
    and the same decks ran 3 us in 7123 points (169 s) and 3.5 us in 9206
    points (214 s), against 5616 points to the stop at 2.818 us without
-   it, and the ss_cold deck ran 3 us in 7111 points (158 s). The segmented clk changes the bench stimulus, and its cost and
-   figures on the dc run are not measured, so no deck carries it yet.
+   it, and the ss_cold deck ran 3 us in 7111 points (158 s). The
+   segmented clk changes the bench stimulus, and its cost and figures on
+   the dc run are not measured, so no deck carries it yet.
 
 Model of errors and noise
 -------------------------
