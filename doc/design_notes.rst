@@ -900,8 +900,95 @@ Sine run stopped at a falling clk edge
    the wakeup and power runs of run R (commit fae492c, the same decks and
    options) and the en_pulse run at ss_cold finished. The run of 1024
    cycles was not repeated within the session (about 2.7 CPU hours a try
-   with ``xtrtol=7``, twice that without), so the cause at that edge is
-   not found and the recorded sine figure stays that of commit 785c1a9.
+   with ``xtrtol=7``, twice that without), so the recorded sine figure
+   stays that of commit 785c1a9. The cause follows.
+
+NaN at a falling clk edge
+   The stop repeats exactly on a cut of the sine deck. With ``.tran 5n 42u
+   40.3u`` and every node saved from 40.3 us, the deck stopped at
+   40.6598 us at tt after 1939 CPU s of analysis, with the same message.
+   The falling clk ramp starts at 40.6594 us, a breakpoint of the clk
+   source. From there the step doubled from 12 ps to 192 ps while clk fell
+   to 0.75 V, and the next step, which takes clk through the switching
+   point of the clock gate in seq (sg13g2_lgcp_1), failed at every length
+   down to the minimum. Before the edge two stack nodes of the clock gate
+   sat between transistors that were both off (``net4`` at 0.58 V and
+   ``net6`` at 0.21 V), held only by leakage, because the kit's netlist
+   gives them no capacitance of their own.
+
+   A trap on invalid floating-point operations (a small library preloaded
+   into ngspice that unmasks the invalid-operation exception and prints a
+   backtrace) first stopped inside the PSP 103 model on the failing step,
+   and then in every retry until the run stopped, in PSP and in ngspice
+   itself (and in the gate-netlist deck below also in the r3_cmc
+   resistors). PSP and r3_cmc are loaded as OSDI models, which evaluate
+   at the last Newton iterate of the rejected step instead of the last
+   accepted point, so once an iterate returns NaN no shorter step
+   recovers. The singular matrix once reported at an internal node of the
+   r3_cmc instance in vcmgen fits the same picture, because the trap met
+   r3_cmc only after PSP had returned NaN. That dc run was not repeated.
+
+   The dc deck with the gate netlist in place of ``spice/seq_cosim.spice``
+   shows the same failure in under a minute. At tt it stopped at 1.841 us
+   (38 CPU s), at the first falling clk edge after the clock gate opens,
+   with the same trap inside PSP. At ss_cold it stopped at 1.231 us
+   (28 s), 0.5 ns into a rising clk edge, where the synchronizer flops
+   switch. That deck holds no XSPICE instance and runs at the default
+   trtol, so neither the bridge thresholds nor ``xtrtol=7`` causes the
+   stop.
+
+   ``.options cshunt`` (a capacitor from each node of the netlist to
+   ground, 271 nodes in the dc and sine decks) was tried as a cure and
+   rejected. With 1 aF the sine cut and both gate-netlist decks above
+   finished, and the dc run kept its 256 bits at 0.9% more CPU time. The
+   gate-netlist deck with en 20 ns after a clk edge, however, stopped at
+   2.330 us with 1 aF against 2.818 us without it, and with 10 aF and
+   100 aF it stopped at 1.841 and 1.231 us. Any small change of the
+   circuit moves the time points, and with them the edge at which a step
+   happens to take Newton to NaN. A cure must therefore keep Newton from
+   the wild iterate itself (a shorter step through the clk ramps, or
+   limiting inside the MOS model), and none was found. The runs were made
+   on commit 696d5dc, and with the option line in the decks of commit
+   feca97a (reverted since), through the composed decks that signoff
+   writes, beside three to five other simulations on the 8 cores.
+
+   ===============================================  =======  ======  ===================  =======
+   Run                                              Corner   cshunt  Result               CPU s
+   ===============================================  =======  ======  ===================  =======
+   sine cut to 42 us                                tt       none    stopped at 40.660 us 1939
+   sine cut to 42 us                                tt       1 aF    finished             2155
+   gate netlist, en 2 ns after clk, 3 us            tt       none    stopped at 1.841 us  38
+   gate netlist, en 2 ns after clk, 3 us            tt       1 aF    finished             146
+   gate netlist, en 2 ns after clk, 3 us            ss_cold  none    stopped at 1.231 us  28
+   gate netlist, en 2 ns after clk, 3 us            ss_cold  1 aF    finished             159
+   gate netlist, en 20 ns after clk, 3.5 us         tt       none    stopped at 2.818 us  154
+   gate netlist, en 20 ns after clk, 3.5 us         tt       1 aF    stopped at 2.330 us  84
+   gate netlist, en 20 ns after clk, 3.5 us         tt       10 aF   stopped at 1.841 us  43
+   gate netlist, en 20 ns after clk, 3.5 us         tt       100 aF  stopped at 1.231 us  30
+   dc, +0.15 V (``signoff sim ... dc``)             tt       none    147 ones             3377
+   dc, +0.15 V (``signoff sim ... dc``)             tt       1 aF    147 ones             3408
+   ===============================================  =======  ======  ===================  =======
+
+   With 1 aF the dc run took 263,052 accepted points against 262,991 and
+   gave the same bits, rst at cycle 10.005, valid at 12.005, -0.078125 %FS,
+   a sinc2 error of 0.025635 %FS and an agreement of 0.0244 %FS. The
+   integrator extremes moved by up to 2.5 mV (v2 trough -0.77044 V against
+   -0.76796 V), because each is the largest sample over the time points
+   at a switching instant. The pd deck gave 0.19391 and 0.28394 uA at tt,
+   -20 and 85 C, against 0.19410 and 0.28391 uA without the option.
+
+   Two changes that shorten the step through the clk ramps carried every
+   gate-netlist deck tried past its stop, which supports the cause above.
+   With trtol = 1 the deck with en 2 ns after clk ran 3 us in 12,988
+   accepted points (276 CPU s) and the deck with en 20 ns ran 3.5 us in
+   16,918 (367 s), about twice the points of the runs that stopped. With
+   the clk source drawn as a PWL whose 1 ns ramps are split into ten
+   0.1 ns segments, each corner is a breakpoint that limits the next step,
+   and the same decks ran 3 us in 7123 points (169 s) and 3.5 us in 9206
+   points (214 s), against 5616 points to the stop at 2.818 us without
+   it, and the ss_cold deck ran 3 us in 7111 points (158 s). The
+   segmented clk changes the bench stimulus, and its cost and figures on
+   the dc run are not measured, so no deck carries it yet.
 
 Model of errors and noise
 -------------------------
