@@ -227,8 +227,9 @@ which doubles the time points of the analog core. The pd deck includes the gate 
 `build/seq/seq.spice`, so that the synchronizer flops and the clock gate,
 which see clk in power-down, draw their real current. The gate netlist
 cannot run the whole modulator, because ngspice stops on a collapsed time
-step at the first falling clk edges after the clock gate opens (the design
-notes give the runs).
+step at the first falling clk edges after the clock gate opens. The same
+NaN out of the MOS model can stop the co-simulated decks too, only more
+rarely (design notes, NaN at a falling clk edge).
 
 ## Tools
 
