@@ -986,9 +986,25 @@ NaN at a falling clk edge
    0.1 ns segments, each corner is a breakpoint that limits the next step,
    and the same decks ran 3 us in 7123 points (169 s) and 3.5 us in 9206
    points (214 s), against 5616 points to the stop at 2.818 us without
-   it, and the ss_cold deck ran 3 us in 7111 points (158 s). The
-   segmented clk changes the bench stimulus, and its cost and figures on
-   the dc run are not measured, so no deck carries it yet.
+   it, and the ss_cold deck ran 3 us in 7111 points (158 s).
+
+   The segmented clk was then tried on the decks with rst released at
+   cycle 2 (commit 5fbc712, the vclk line alone changed). The dc run at tt
+   (``signoff sim signoff/sdm.toml dc --corner tt --samples 0``, beside
+   the CI run of that commit, a sine run and one other simulation) took
+   4151 CPU s of analysis with 270,412 accepted and 101,758 rejected
+   points and 1,297,139 Newton iterations, against 4287 s, 255,425,
+   107,811 and 1,295,410 in the CI run's own dc run at tt, so its cost is
+   within the spread of the shared machine. It gave the same 147 ones,
+   -0.078125 %FS, a sinc2 error of 0.025635 %FS and an agreement of
+   0.0244 %FS. The integrator extremes moved by up to 0.84 mV (v2 peak
+   0.76986 V against 0.76902 V), for the reason given above. The wakeup
+   deck at the ss_cold_3v6 crossing, which stopped at 2.33 us with the
+   plain clk, finished with the segmented clk (wake_us 0.555 us, 167 CPU
+   s). The segmented clk is the lead for a cure, but it was not run on the
+   other decks or at the other corners and samples within the session, so
+   no deck carries it yet. This is the third recorded attempt on the stop,
+   after 1 aF on every node and trtol = 1.
 
 Model of errors and noise
 -------------------------

@@ -415,7 +415,9 @@ and sinks, and the sequencer's reset were found sound.
        iterate on the floating inner nodes of the kit's stacked logic
        cells at a clk edge (design notes, NaN at a falling clk edge); 1 aF
        on every node moved the stop of one gate-netlist deck rather than
-       removing it, so it was not adopted
+       removing it, so it was not adopted; a clk source with each edge cut
+       into ten breakpoints carried every deck tried past its stop at no
+       measurable cost, and is not yet run on every deck
      - the CI decks at their corners and inputs; the wakeup deck at
        ss_cold_3v6 stopped at 2.33 us (Crossings of the ranges)
    * - V4
