@@ -1001,9 +1001,13 @@ NaN at a falling clk edge
    0.76986 V against 0.76902 V), for the reason given above. The wakeup
    deck at the ss_cold_3v6 crossing, which stopped at 2.33 us with the
    plain clk, finished with the segmented clk (wake_us 0.555 us, 167 CPU
-   s). The segmented clk is the lead for a cure, but it was not run on the
-   other decks or at the other corners and samples within the session, so
-   no deck carries it yet. This is the third recorded attempt on the stop,
+   s). With the segmented clk the wakeup, en_pulse, power and pd decks
+   also finished at tt, ss_cold and ff_hot, with the figures of the CI run
+   to the printed digits except the power-down current at ff_hot and
+   85 C (0.7075 against 0.7169 uA). The segmented clk is the lead for a
+   cure, but the dc run at ss_cold, ff_hot and the four mismatch samples
+   and the sine were not run with it, and no CI run carried it within the
+   session, so no deck carries it yet. This is the third recorded attempt on the stop,
    after 1 aF on every node and trtol = 1.
 
 Model of errors and noise
