@@ -11,7 +11,6 @@ NODES = ["ib1", "ib2", "vcm", "cm1", "cm2", "cmc1", "cmc2"]
 BAND_V = 15e-3          # 1% of the 1.5 V common mode
 RELEASE_CYCLE = 2
 READY_CYCLE = 4
-MARGIN = 1.25           # release no earlier than 1.25 times the settling
 FINE_STEP = 15e-9       # sample step before the core's clock starts
 END_GAP = 3e-9          # end-of-phase point before each clk edge
 
