@@ -102,7 +102,8 @@ runs are named below the table.
   faults caught. It took 4929 s of wall time on 8 cores, beside a sine run
   and a dc run of its own, and 487 CPU minutes, and each dc run 4234 to
   4404 CPU seconds of ngspice analysis. The later commits change
-  documents only.
+  documents, the generated datasheet table and curves, the pending list
+  and one unused constant of the wake-up reader (unit tests run again).
 - X: `signoff sim benches/crossings.toml wakeup` and `en_pulse` at each
   crossing on commit 40a90f6, outside CI (Crossings of the ranges).
 - G: `signoff sim signoff/sdm.toml ota1_gain --corner tt --samples 16` on
