@@ -1014,8 +1014,8 @@ Sine on the final circuit stopped with 1 aF on every node
    ``make sine`` on the circuit of commit 3b7e9c8 (the netlists of the CI
    run of commit 5fbc712), with ``.options cshunt=1e-18`` added to the
    sine deck by hand, ran from 02:52 to 06:35 UTC beside the CI run and
-   other simulations and stopped at 241.1 us, gated cycle 980 or so of
-   1024, with "Timestep too small ... timestep = 6.25e-21", the same stop
+   other simulations, took 13,366 CPU s of analysis and stopped at 241.1 us,
+   after gated cycle 976 of 1024, with "Timestep too small ... timestep = 6.25e-21", the same stop
    as before. So the 1 aF option moved the stop of the sine rather than
    removing it, as it did on the gate-netlist deck above, and no sine
    figure comes from the final circuit.

@@ -111,7 +111,8 @@ runs are named below the table.
 - M: `make crossings` on commit 5fff7dc, outside CI, before the top level.
 - D: `make sine` on commit 785c1a9, before the wake-up and offset fixes,
   at reltol = 1e-4, 9548 CPU seconds. Not run to its end on the final
-  circuit.
+  circuit: with 1 aF on every node added to the deck it stopped at
+  241.1 us of 252.6 us on a collapsed time step (design notes).
 - H: `signoff sim signoff/sdm.toml clk_gap --at temp=-20,85` at ff_hot, on
   the schematic, outside CI.
 - B: `signoff sim signoff/sdm.toml budget --corner ff_hot --at vdd=3.0
