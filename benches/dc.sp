@@ -29,7 +29,14 @@ rinn inn_s inn 1k
 
 * clock from the end of the supply ramp, en 2 ns after a clk edge,
 * control through 50 Ohm, 1 ns edges
-vclk clk_s 0 pulse(0 {dvdd} {start+3*period} 1n 1n {period/2-1n} {period})
+* clk with each 1 ns edge in ten straight pieces, so that every piece is a
+* breakpoint and no step crosses the switching point of a logic cell whole
+vclk clk_s 0 pwl(0 0 {start+3*period} 0 {start+3*period+0.1n} {0.1*dvdd} {start+3*period+0.2n} {0.2*dvdd}
++ {start+3*period+0.3n} {0.3*dvdd} {start+3*period+0.4n} {0.4*dvdd} {start+3*period+0.5n} {0.5*dvdd} {start+3*period+0.6n} {0.6*dvdd}
++ {start+3*period+0.7n} {0.7*dvdd} {start+3*period+0.8n} {0.8*dvdd} {start+3*period+0.9n} {0.9*dvdd} {start+3*period+1n} {1*dvdd}
++ {start+3*period+period/2} {dvdd} {start+3*period+period/2+0.1n} {0.9*dvdd} {start+3*period+period/2+0.2n} {0.8*dvdd} {start+3*period+period/2+0.3n} {0.7*dvdd}
++ {start+3*period+period/2+0.4n} {0.6*dvdd} {start+3*period+period/2+0.5n} {0.5*dvdd} {start+3*period+period/2+0.6n} {0.4*dvdd} {start+3*period+period/2+0.7n} {0.3*dvdd}
++ {start+3*period+period/2+0.8n} {0.2*dvdd} {start+3*period+period/2+0.9n} {0.1*dvdd} {start+3*period+period/2+1n} {0*dvdd} {start+4*period} 0) r={start+3*period}
 rclk clk_s clk 50
 vrstn rstn_s 0 pwl(0 0 100n 0 {start+2*period} 0 {start+2*period+1n} {dvdd})
 rrstn rstn_s rst_n 50
