@@ -3,6 +3,7 @@
 import collections
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -14,9 +15,17 @@ import blocks  # noqa: E402
 from model import bitstream, budget, modulator  # noqa: E402
 
 
-def transistor_run(deck, folder):
+def with_input(text, input_v):
+    """The deck with its input parameter vin set to input_v volts."""
+    pattern = re.compile(r"^\.param vin=\S+$", re.MULTILINE)
+    if len(pattern.findall(text)) != 1:
+        raise blocks.BlockError("the dc deck must hold exactly one '.param vin=' line")
+    return pattern.sub(f".param vin={input_v!r}", text)
+
+
+def transistor_run(deck, folder, input_v):
     """Run the whole-modulator deck; return its single figures and the time line."""
-    (folder / "run.sp").write_text(blocks.compose(deck))
+    (folder / "run.sp").write_text(with_input(blocks.compose(deck), input_v))
     print(f"running {deck} as run.sp", flush=True)
     # run.log is where CI looks for the analysis time of each dc run; it is
     # written as ngspice goes, and the sequencer's progress lines are echoed
@@ -72,7 +81,7 @@ def main(argv):
         print(f"model: {int((model_bits > 0).sum())} ones, sinc2 {model_value:.6f} V", flush=True)
 
         # transistors
-        figures, timing = transistor_run(deck, folder)
+        figures, timing = transistor_run(deck, folder, input_v)
         bits = bitstream.read_bits(folder / "bits.txt")
     except (blocks.BlockError, modulator.ParameterError, budget.BudgetError,
             bitstream.BitstreamError) as error:

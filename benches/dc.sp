@@ -1,4 +1,4 @@
-sdm DC conversion, +0.15 V differential
+sdm DC conversion of a differential input vin
 .include spice/sdm.spice
 .include spice/sdm_core.spice
 .include spice/seq_cosim.spice
@@ -21,10 +21,11 @@ vrefn refn_s 0 pwl(0 0 100n 0 600n 1.0)
 rrefn refn_s refn_l 20
 lrefn refn_l refn 5n
 
-* input through 1 kOhm a side
-vinp inp_s 0 pwl(0 0 100n 0 600n 1.575)
+* input through 1 kOhm a side about 1.5 V; dc.py sets vin to its input
+.param vin=0.15
+vinp inp_s 0 pwl(0 0 100n 0 600n {1.5+vin/2})
 rinp inp_s inp 1k
-vinn inn_s 0 pwl(0 0 100n 0 600n 1.425)
+vinn inn_s 0 pwl(0 0 100n 0 600n {1.5-vin/2})
 rinn inn_s inn 1k
 
 * clock from the end of the supply ramp, en 2 ns after a clk edge,
