@@ -355,8 +355,7 @@ Idle pattern read as unsettled
    the current of a replica of the ib diode at that corner (1.54 mV at tt,
    1.46 mV at ss_cold, 1.67 mV at ff_hot).
 
-=========  =======  ============
-
+=========  =======  ===================
 Corner     wake_us  Margin against 2 us
 =========  =======  ===================
 tt         1.46 us  27%
@@ -577,10 +576,10 @@ reltol 1e-3, ss_cold                   367       146       63516      141      s
 reltol 1e-3, tmax 2 ns, tt             424       145       69420      125      same
 reltol 1e-3, tmax 1 ns, tt             525       144       76050      164      same count
 reltol 1e-3, no 5 nH, tt               302       115       56237      121      same count
-reltol 1e-3, trtol 20, tt              stopped at 1.48 us, time step too small
-reltol 1e-3, trtol 20, tmax 2 ns, tt   stopped at 5.39 us
-reltol 1e-3, trtol 20, tmax 1 ns, tt   stopped at 2.70 us
-reltol 1e-3, trtol 20, no 5 nH, tt     stopped at 5.76 us
+reltol 1e-3, trtol 20, tt              -         -         -          -        stopped at 1.48 us, time step too small
+reltol 1e-3, trtol 20, tmax 2 ns, tt   -         -         -          -        stopped at 5.39 us
+reltol 1e-3, trtol 20, tmax 1 ns, tt   -         -         -          -        stopped at 2.70 us
+reltol 1e-3, trtol 20, no 5 nH, tt     -         -         -          -        stopped at 5.76 us
 =====================================  ========  ========  =========  =======  ===========
 
 "Same" means the same 16 bits as the reference at tt. "Same count" means
@@ -952,22 +951,22 @@ NaN at a falling clk edge
    feca97a (reverted since), through the composed decks that signoff
    writes, beside three to five other simulations on the 8 cores.
 
-   ===============================================  =======  ======  ===================  =======
-   Run                                              Corner   cshunt  Result               CPU s
-   ===============================================  =======  ======  ===================  =======
-   sine cut to 42 us                                tt       none    stopped at 40.660 us 1939
-   sine cut to 42 us                                tt       1 aF    finished             2155
-   gate netlist, en 2 ns after clk, 3 us            tt       none    stopped at 1.841 us  38
-   gate netlist, en 2 ns after clk, 3 us            tt       1 aF    finished             146
-   gate netlist, en 2 ns after clk, 3 us            ss_cold  none    stopped at 1.231 us  28
-   gate netlist, en 2 ns after clk, 3 us            ss_cold  1 aF    finished             159
-   gate netlist, en 20 ns after clk, 3.5 us         tt       none    stopped at 2.818 us  154
-   gate netlist, en 20 ns after clk, 3.5 us         tt       1 aF    stopped at 2.330 us  84
-   gate netlist, en 20 ns after clk, 3.5 us         tt       10 aF   stopped at 1.841 us  43
-   gate netlist, en 20 ns after clk, 3.5 us         tt       100 aF  stopped at 1.231 us  30
-   dc, +0.15 V (``signoff sim ... dc``)             tt       none    147 ones             3377
-   dc, +0.15 V (``signoff sim ... dc``)             tt       1 aF    147 ones             3408
-   ===============================================  =======  ======  ===================  =======
+   ========================================  =======  ======  ======================  =====
+   Run                                       Corner   cshunt  Result                  CPU s
+   ========================================  =======  ======  ======================  =====
+   sine cut to 42 us                         tt       none    stopped at 40.660 us    1939
+   sine cut to 42 us                         tt       1 aF    finished                2155
+   gate netlist, en 2 ns after clk, 3 us     tt       none    stopped at 1.841 us     38
+   gate netlist, en 2 ns after clk, 3 us     tt       1 aF    finished                146
+   gate netlist, en 2 ns after clk, 3 us     ss_cold  none    stopped at 1.231 us     28
+   gate netlist, en 2 ns after clk, 3 us     ss_cold  1 aF    finished                159
+   gate netlist, en 20 ns after clk, 3.5 us  tt       none    stopped at 2.818 us     154
+   gate netlist, en 20 ns after clk, 3.5 us  tt       1 aF    stopped at 2.330 us     84
+   gate netlist, en 20 ns after clk, 3.5 us  tt       10 aF   stopped at 1.841 us     43
+   gate netlist, en 20 ns after clk, 3.5 us  tt       100 aF  stopped at 1.231 us     30
+   dc, +0.15 V (``signoff sim ... dc``)      tt       none    147 ones                3377
+   dc, +0.15 V (``signoff sim ... dc``)      tt       1 aF    147 ones                3408
+   ========================================  =======  ======  ======================  =====
 
    With 1 aF the dc run took 263,052 accepted points against 262,991 and
    gave the same bits, rst at cycle 10.005, valid at 12.005, -0.078125 %FS,
@@ -1006,9 +1005,10 @@ NaN at a falling clk edge
    to the printed digits except the power-down current at ff_hot and
    85 C (0.7075 against 0.7169 uA). The segmented clk is the lead for a
    cure, but the dc run at ss_cold, ff_hot and the four mismatch samples
-   and the sine were not run with it, and no CI run carried it within the
-   session, so no deck carries it yet. This is the third recorded attempt on the stop,
-   after 1 aF on every node and trtol = 1.
+   and the sine were not run with it then, and no CI run had carried it.
+   This is the third recorded attempt on the stop, after 1 aF on every
+   node and trtol = 1; it was adopted afterwards (Segmented clk adopted
+   against the collapsed time step, below).
 
 Sine on the final circuit stopped with 1 aF on every node
    ``make sine`` on the circuit of commit 3b7e9c8 (the netlists of the CI
@@ -1019,6 +1019,64 @@ Sine on the final circuit stopped with 1 aF on every node
    as before. So the 1 aF option moved the stop of the sine rather than
    removing it, as it did on the gate-netlist deck above, and no sine
    figure comes from the final circuit.
+
+Segmented clk adopted against the collapsed time step
+   The clk source of every deck with the sequencer (dc, wakeup, en_pulse,
+   power, pd and sine) is now a PWL whose 1 ns ramps are each ten straight
+   0.1 ns pieces, repeated every period (commit a312c1a). Every corner of
+   a piece is a breakpoint, so no step crosses the switching point of a
+   logic cell whole and the floating stack nodes of the clock gate and the
+   flops never meet the wild Newton iterate that takes PSP to NaN. The
+   circuit and every other option are unchanged.
+
+   The cure was judged on the dc run at tt, with and without it, on
+   commit a251e20 (the dc bench sets its deck's input from its argument;
+   the numbers of the PWL are the same), both through ``signoff sim
+   signoff/sdm.toml dc --corner tt --samples 0``, started together, with
+   the sine run below and three more dc runs on the 8 cores and nothing
+   else, one thread each:
+
+   ==========================  ================  ================
+   dc run at tt, +0.15 V       plain clk         segmented clk
+   ==========================  ================  ================
+   analysis CPU s              3343.78           3354.16 (+0.3%)
+   accepted / rejected points  255,451/107,890   270,429/101,836
+   Newton iterations           1,295,864         1,297,382
+   ones, error                 147, -0.078125    147, -0.078125
+   sinc2 error %FS             0.025635          0.025635
+   agreement %FS               0.0244            0.0244
+   rst / valid cycle           2.00489/4.00507   2.00488/4.00506
+   v1 peak / trough V          0.99535/-0.69917  0.99536/-0.69916
+   v2 peak / trough V          0.76900/-0.75646  0.76962/-0.75608
+   ==========================  ================  ================
+
+   Every figure that signoff's summary prints for the dc run (dc_error
+   and model_agreement_pct) is the same to its digits, and the CPU time
+   grew by 0.3%. The bitstream is not the same bit for bit: cycles 200 to
+   203 read 1001 with the segmented clk against 0110 with the plain one
+   (the plain run's bits are those of run U), where v2 passes near zero
+   at a decision, so the moved time points tip two decisions. The number
+   of ones and the sinc2 value do not move, because the sinc2 weights are
+   linear over those four cycles. The integrator extremes, each the
+   largest sample over the time points of a run, moved by up to 0.62 mV.
+
+   The cured deck was also run at inputs and corners that no sign-off
+   deck uses (``signoff sim benches/long.toml dc_m015 --corner tt``,
+   ``dc_m045 --corner ss_cold``, ``dc_p060 --corner ff_hot``, commit
+   a251e20, the same batch as above). All three ran their 265.5 cycles to
+   the end, with no time-step or singular-matrix message in their logs:
+
+   ==========  =======  ====  =========  =========  ===============  ======
+   input       corner   ones  error %FS  agreement  v1 low / high V  CPU s
+   ==========  =======  ====  =========  =========  ===============  ======
+   -0.15 V     tt       109   +0.078     0.0305     -1.0456/0.7442   3387
+   -0.45 V     ss_cold  71    +0.234     0.0916     -1.3432/0.6370   3395
+   +0.60 V     ff_hot   205   +0.078     0.1465     -0.3985/1.3757   3284
+   ==========  =======  ====  =========  =========  ===============  ======
+
+   The runs of the other whole-modulator decks with the segmented clk on
+   commit 5fbc712 are given above; CI carries the cured decks at every
+   corner and sample from commit a312c1a on.
 
 Model of errors and noise
 -------------------------
