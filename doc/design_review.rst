@@ -411,15 +411,20 @@ and sinks, and the sequencer's reset were found sound.
        at a falling clk edge, as make sine did at cycle 166 and a dc run
        at another input did at 32.7 us.
      - any small change can turn CI red, and the recorded sine is stale
-     - open: the stop is a NaN out of the PSP model after a wild Newton
+     - the stop is a NaN out of the PSP model after a wild Newton
        iterate on the floating inner nodes of the kit's stacked logic
        cells at a clk edge (design notes, NaN at a falling clk edge); 1 aF
        on every node moved the stop of one gate-netlist deck rather than
-       removing it, so it was not adopted; a clk source with each edge cut
-       into ten breakpoints carried every deck tried past its stop at no
-       measurable cost, and is not yet run on every deck
-     - the CI decks at their corners and inputs; the wakeup deck at
-       ss_cold_3v6 stopped at 2.33 us (Crossings of the ranges)
+       removing it, and trtol = 1 doubled the time points, so neither was
+       adopted; the clk source of every deck with the sequencer now cuts
+       each 1 ns edge into ten straight pieces, each a breakpoint
+       (design notes, Segmented clk adopted against the collapsed time
+       step): on the dc run at tt the summary's figures stay the same to
+       their digits at 0.3% more CPU time
+     - the CI decks at every corner and sample; the dc deck at -0.15 V
+       (tt), -0.45 V (ss_cold) and +0.6 V (ff_hot), outside CI; the
+       wakeup deck at ss_cold_3v6, which stopped at 2.33 us with the plain
+       clk (Crossings of the ranges); make sine
    * - V4
      - Both OTAs' folding sinks carry less than the tail, so fully steered
        the rising output is pulled up by the cascode branch alone, and no
