@@ -127,9 +127,12 @@ decks' own trtol the dc bench takes 70 to 74 CPU minutes a run with seven
 side by side on 8 cores (run U), against the 10-minute allocation of the
 CPU plan, and CI about 80 minutes on 8 cores. The design notes give the
 four rounds of attempts, and the pending list keeps the item open. The
-same NaN can stop a long deck at a falling clk edge (design notes, NaN at
-a falling clk edge), and no cure was adopted, so the pending list keeps
-that case open too. The crossings of the ranges have their own document,
+same NaN stopped long decks at a falling clk edge (design notes, NaN at a
+falling clk edge). Every deck with the sequencer therefore draws clk as
+ten straight pieces an edge, each a breakpoint, which keeps every step
+from crossing a logic cell's switching point whole; on the dc run at tt
+it left signoff's figures the same to their digits at 0.3% more CPU time
+(design notes, Segmented clk adopted against the collapsed time step). The crossings of the ranges have their own document,
 Crossings of the ranges.
 
 ## Ports
@@ -227,11 +230,14 @@ decks sets `xtrtol=7`, because ngspice otherwise cuts the truncation-error
 tolerance of the whole circuit to 1 once a deck holds an XSPICE instance,
 which doubles the time points of the analog core. The pd deck includes the gate netlist
 `build/seq/seq.spice`, so that the synchronizer flops and the clock gate,
-which see clk in power-down, draw their real current. The gate netlist
-cannot run the whole modulator, because ngspice stops on a collapsed time
-step at the first falling clk edges after the clock gate opens. The same
-NaN out of the MOS model can stop the co-simulated decks too, only more
-rarely (design notes, NaN at a falling clk edge).
+which see clk in power-down, draw their real current. With a plain
+clk source the gate netlist stopped the whole modulator on a collapsed
+time step at the first falling clk edges after the clock gate opened, and
+the same NaN out of the MOS model stopped co-simulated decks more rarely
+(design notes, NaN at a falling clk edge). With the segmented clk that
+every such deck now carries, 3 and 3.5 us cuts on the gate netlist ran to
+their end; no full-length whole-modulator run on the gate netlist was
+made.
 
 ## Tools
 
