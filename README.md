@@ -50,60 +50,59 @@ runs are named below the table.
 
 | Row | Limit | Worst figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| DC error of sdm from power-down, +0.15 V, 256 cycles | -0.5 to 0.5 %FS | -0.078 %FS (147 ones) | tt, ss_cold, ff_hot | extracted | U |
-| DC error with mismatch, four samples | -0.5 to 0.5 %FS | -0.078 %FS in each | tt | extracted | U |
-| rst and valid in the dc run | cycles 2 and 4 | 2 and 4 in every run | | extracted | U |
-| Model against transistors, sinc2 of the dc run | at most 0.5 %FS | 0.031 %FS (0.024 at tt) | ff_hot | model, extracted | U |
-| Wake-up of sdm from en, en 2 ns after a clk edge | at most 2 us (1 us stretch) | 0.645 us (0.45 at ff_hot) | ss_cold | extracted | U |
-| Wake-up of sdm from en, en 3 ns before a clk edge | at most 2 us | 0.734 us | ss_cold | extracted | U |
-| en to valid, en after and before a clk edge | at most 2 us | 1.709 and 1.471 us | ss_cold | extracted | U |
-| Release of rst over the settling, both from en, en after and before a clk edge | at least 1.25 | 1.89 and 1.34 | ss_cold | extracted | U |
-| Wake-up after a 5 ns low pulse of en in conversion, from the rise of en that ends it | at most 2 us | 0.45 us, valid 1.645 us after it | ss_cold | extracted | U |
-| Wake-up after a 0.5 ns low runt of en in conversion | at most 2 us | fresh wake-up at every corner, 0.315 us, valid 1.651 us after it | tt, ss_cold | extracted | U |
+| DC error of sdm from power-down, +0.15 V, 256 cycles | -0.5 to 0.5 %FS | -0.078 %FS (147 ones) | tt, ss_cold, ff_hot | extracted | V |
+| DC error with mismatch, four samples | -0.5 to 0.5 %FS | -0.078 %FS in each | tt | extracted | V |
+| rst and valid in the dc run | cycles 2 and 4 | 2 and 4 in every run | | extracted | V |
+| Model against transistors, sinc2 of the dc run | at most 0.5 %FS | 0.031 %FS (0.024 at tt) | ff_hot | model, extracted | V |
+| Wake-up of sdm from en, en 2 ns after a clk edge | at most 2 us (1 us stretch) | 0.645 us (0.45 at ff_hot) | ss_cold | extracted | V |
+| Wake-up of sdm from en, en 3 ns before a clk edge | at most 2 us | 0.734 us | ss_cold | extracted | V |
+| en to valid, en after and before a clk edge | at most 2 us | 1.709 and 1.471 us | ss_cold | extracted | V |
+| Release of rst over the settling, both from en, en after and before a clk edge | at least 1.25 | 1.89 and 1.34 | ss_cold | extracted | V |
+| Wake-up after a 5 ns low pulse of en in conversion, from the rise of en that ends it | at most 2 us | 0.45 us, valid 1.645 us after it | ss_cold | extracted | V |
+| Wake-up after a 0.5 ns low runt of en in conversion | at most 2 us | fresh wake-up at every corner, 0.315 us, valid 1.651 us after it | tt, ss_cold | extracted | V |
 | Wake-up at the six crossings of the ranges, en after and before a clk edge | at most 2 us, release at least 1.25 S | 0.612 us (en before the edge), release 1.61 S, step 14.2 of 15 mV at ff_hot_3v0; the wakeup run at ss_cold_3v6 stopped on a collapsed time step | all six | extracted | X |
-| Power-down current of sdm, clk running | at most 2 uA | 0.72 uA | ff_hot, 85 C | extracted, sequencer gate netlist | U |
+| Power-down current of sdm, clk running | at most 2 uA | 0.71 uA | ff_hot, 85 C | extracted, sequencer gate netlist | V |
 | Power-down current of sdm_core with dvdd at 0 V | at most 2 uA | 0.0080 uA | ff, 85 C, bcs | extracted | M |
-| Active power of sdm | at most 3.3 mW | 1.99 mW | tt | extracted | U |
-| Peak SNDR in 8 kHz, -6 to -1 dBFS, worst with OTA1 at plus and minus 2.5 mV and the comparator at plus and minus 65.3 mV | at least 80 dB (86 dB stretch) | 92.6 dB at -3 dBFS, with -2.5 and -65.3 mV (93.3 dB without offsets) | ff_hot | model | U |
+| Active power of sdm | at most 3.3 mW | 1.99 mW | tt | extracted | V |
+| Peak SNDR in 8 kHz, -6 to -1 dBFS, worst with OTA1 at plus and minus 2.5 mV and the comparator at plus and minus 65.3 mV | at least 80 dB (86 dB stretch) | 92.6 dB at -3 dBFS, with -2.5 and -65.3 mV (93.3 dB without offsets) | ff_hot | model | V |
 | Peak SNDR at ff, 85 C and 3.0 V, with the offsets | recorded | 92.7 dB at -1 dBFS | ff_hot, 3.0 V | model | B |
-| Bias current after a supply ramp | at least 5 uA | 15.7 uA | ss_cold | schematic | U |
-| OTA1 settling, 0.1% of 1 V, int1_core and int_sw drawn | at most 100 ns | 80.8 ns | ss_cold | extracted | U |
-| OTA1 single-ended slew, rising and falling | at least 19.4 V/us | 20.6 and 21.9 V/us | ss_cold | extracted | U |
-| OTA2 single-ended slew, rising and falling | at least 19.7 V/us | 21.4 and 31.5 V/us | ss_cold | extracted (int_sw) | U |
-| OTA1 phase margin, lower phase | at least 55 deg | 84.2 deg | ff_hot | extracted | U |
-| OTA1 CM phase margin | at least 45 deg | 75.5 deg | tt | extracted | U |
-| OTA2 phase margin, lower phase | at least 55 deg | 79.4 deg | ff_hot | extracted (int_sw) | U |
-| OTA2 CM phase margin | at least 45 deg | 61.2 deg | ss_cold | extracted (int_sw) | U |
-| OTA1 input noise at 8 kHz (.noise estimate) | at most 40 nV/rtHz | 33.5 nV/rtHz | ff_hot | extracted | U |
-| OTA1 gain at rest, AC point (budget) | at least 74 dB | 80.0 dB; 79.7 to 81.0 dB over 16 samples at tt | ff_hot | extracted | U, G |
-| OTA1 gain at 0.8 V per side, AC point (budget) | at least 68 dB | 75.7 dB; 76.4 to 77.6 dB over 16 samples at tt | ff_hot | extracted | U, G |
-| OTA1 offset, 3 sigma, 16 samples (budget) | at most 2.5 mV | 1.15 mV | tt | extracted | U |
-| Comparator offset, 3 sigma, 16 samples (budget) | at most 65 mV | 11.1 mV | tt | schematic | U |
-| Comparator decision at 1 mV (budget) | at most 9.8 ns | 1.27 ns | ss_cold | schematic | U |
-| Comparator hysteresis, bisection to 12.2 uV | at most 10 mV | 0 mV (within one step) | every corner | schematic | U |
-| Non-overlap gaps, lines loaded as in sdm_core | 3 to 10 ns | 5.00 and 5.03 ns; 3.70 ns at ff and -20 C | tt | schematic | U, H |
-| Up-shifter and down-shifter delay | at most 9.8 ns | 1.57 and 1.29 ns | ss_cold | schematic | U |
-| pd shifter with dvdd at 0 V | at least 0.9 of avdd | 1.0 | every corner | schematic | U |
-| vcm shift under the sampling kicks | at most 1.5 mV | 0.018 mV | ss_cold | schematic | U |
-| Bias current change with output level | at most 1% | 0.25% | ss_cold | schematic | U |
-| int1_core DRC, LVS, area | clean | clean, 78,420 um2 | | layout | U |
-| int_sw DRC, LVS, area | clean | clean, 4,270 um2 | | layout | U |
+| Bias current after a supply ramp | at least 5 uA | 15.7 uA | ss_cold | schematic | V |
+| OTA1 settling, 0.1% of 1 V, int1_core and int_sw drawn | at most 100 ns | 80.8 ns | ss_cold | extracted | V |
+| OTA1 single-ended slew, rising and falling | at least 19.4 V/us | 20.6 and 21.9 V/us | ss_cold | extracted | V |
+| OTA2 single-ended slew, rising and falling | at least 19.7 V/us | 21.4 and 31.5 V/us | ss_cold | extracted (int_sw) | V |
+| OTA1 phase margin, lower phase | at least 55 deg | 84.2 deg | ff_hot | extracted | V |
+| OTA1 CM phase margin | at least 45 deg | 75.5 deg | tt | extracted | V |
+| OTA2 phase margin, lower phase | at least 55 deg | 79.4 deg | ff_hot | extracted (int_sw) | V |
+| OTA2 CM phase margin | at least 45 deg | 61.2 deg | ss_cold | extracted (int_sw) | V |
+| OTA1 input noise at 8 kHz (.noise estimate) | at most 40 nV/rtHz | 33.5 nV/rtHz | ff_hot | extracted | V |
+| OTA1 gain at rest, AC point (budget) | at least 74 dB | 80.0 dB; 79.7 to 81.0 dB over 16 samples at tt | ff_hot | extracted | V, G |
+| OTA1 gain at 0.8 V per side, AC point (budget) | at least 68 dB | 75.7 dB; 76.4 to 77.6 dB over 16 samples at tt | ff_hot | extracted | V, G |
+| OTA1 offset, 3 sigma, 16 samples (budget) | at most 2.5 mV | 1.15 mV | tt | extracted | V |
+| Comparator offset, 3 sigma, 16 samples (budget) | at most 65 mV | 11.1 mV | tt | schematic | V |
+| Comparator decision at 1 mV (budget) | at most 9.8 ns | 1.27 ns | ss_cold | schematic | V |
+| Comparator hysteresis, bisection to 12.2 uV | at most 10 mV | 0 mV (within one step) | every corner | schematic | V |
+| Non-overlap gaps, lines loaded as in sdm_core | 3 to 10 ns | 5.00 and 5.03 ns; 3.70 ns at ff and -20 C | tt | schematic | V, H |
+| Up-shifter and down-shifter delay | at most 9.8 ns | 1.57 and 1.29 ns | ss_cold | schematic | V |
+| pd shifter with dvdd at 0 V | at least 0.9 of avdd | 1.0 | every corner | schematic | V |
+| vcm shift under the sampling kicks | at most 1.5 mV | 0.018 mV | ss_cold | schematic | V |
+| Bias current change with output level | at most 1% | 0.25% | ss_cold | schematic | V |
+| int1_core DRC, LVS, area | clean | clean, 78,420 um2 | | layout | V |
+| int_sw DRC, LVS, area | clean | clean, 4,270 um2 | | layout | V |
 | One period of 4 kHz at -3 dBFS | recorded | 512 ones as the ideal loop, sinc2 difference 0.165 %FS rms (earlier circuit) | tt | schematic | D |
-| Sequencer testbench, failed checks | 0 | 0 on the RTL and the gate netlist | | logic | U |
-| Sequencer outputs unknown after reset | 0 | 0 | | logic | U |
-| Sequencer setup slack, 5% derate | at least 0 ns | 241.7 ns | slow Liberty, 1.08 V, 125 C | routed, RCX | U |
-| Sequencer hold slack, 5% derate | at least 0 ns | 0.101 ns | fast Liberty, 1.32 V, -40 C | routed, RCX | U |
-| Sequencer route violations | 0 | 0 | | routed | U |
+| Sequencer testbench, failed checks | 0 | 0 on the RTL and the gate netlist | | logic | V |
+| Sequencer outputs unknown after reset | 0 | 0 | | logic | V |
+| Sequencer setup slack, 5% derate | at least 0 ns | 241.7 ns | slow Liberty, 1.08 V, 125 C | routed, RCX | V |
+| Sequencer hold slack, 5% derate | at least 0 ns | 0.101 ns | fast Liberty, 1.32 V, -40 C | routed, RCX | V |
+| Sequencer route violations | 0 | 0 | | routed | V |
 
-- U: `.ci/run` on a clean clone of commit 5fbc712 with an empty HOME and
+- V: `.ci/run` on a clean clone of commit d017829 with an empty HOME and
   the shared folder beside it: rc 0, signoff/int1_core.toml SIGNOFF PASS
   (drc, lvs, pex, OTA1 settling on the drawn cells and the layout fault),
   signoff/sdm.toml SIGNOFF PASS, 46 of 46 rows, with its three planted
-  faults caught. It took 4929 s of wall time on 8 cores, beside a sine run
-  and a dc run of its own, and 487 CPU minutes, and each dc run 4234 to
-  4404 CPU seconds of ngspice analysis. The later commits change
-  documents, the generated datasheet table and curves, the pending list
-  and one unused constant of the wake-up reader (unit tests run again).
+  faults caught. It took 4597 s of wall time on 8 cores, beside the sine
+  run (run S below), and 503 CPU minutes, and each dc run 3987 to 4158 CPU
+  seconds of ngspice analysis (4234 to 4404 in run U of commit 5fbc712, with the
+  plain clk). The later commits change documents and the pending list.
 - X: `signoff sim benches/crossings.toml wakeup` and `en_pulse` at each
   crossing on commit 40a90f6, outside CI (Crossings of the ranges).
 - G: `signoff sim signoff/sdm.toml ota1_gain --corner tt --samples 16` on
@@ -123,9 +122,9 @@ runs are named below the table.
 The configuration runs at reltol = 1e-4 with gear integration, because at
 1e-3 runs stop with a collapsed time step when the MOS model returns NaN
 after a wild Newton iterate. With the co-simulated sequencer and the
-decks' own trtol the dc bench takes 70 to 74 CPU minutes a run with seven
-side by side on 8 cores (run U), against the 10-minute allocation of the
-CPU plan, and CI about 80 minutes on 8 cores. The design notes give the
+decks' own trtol the dc bench takes 66 to 69 CPU minutes a run with seven
+side by side on 8 cores (run V), against the 10-minute allocation of the
+CPU plan, and CI 77 to 82 minutes on 8 cores (runs V and U). The design notes give the
 four rounds of attempts, and the pending list keeps the item open. The
 same NaN stopped long decks at a falling clk edge (design notes, NaN at a
 falling clk edge). Every deck with the sequencer therefore draws clk as
