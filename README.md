@@ -101,7 +101,7 @@ runs are named below the table.
   signoff/sdm.toml SIGNOFF PASS, 46 of 46 rows, with its three planted
   faults caught. It took 4597 s of wall time on 8 cores, beside the sine
   run (run S below), and 503 CPU minutes, and each dc run 3987 to 4158 CPU
-  seconds of ngspice analysis (4234 to 4404 in run U of commit 5fbc712, with the
+  seconds of ngspice analysis (4234 to 4404 in the CI run of commit 5fbc712, with the
   plain clk). The later commits change documents and the pending list.
 - X: `signoff sim benches/crossings.toml wakeup` and `en_pulse` at each
   crossing on commit 40a90f6, outside CI (Crossings of the ranges).
@@ -124,7 +124,7 @@ The configuration runs at reltol = 1e-4 with gear integration, because at
 after a wild Newton iterate. With the co-simulated sequencer and the
 decks' own trtol the dc bench takes 66 to 69 CPU minutes a run with seven
 side by side on 8 cores (run V), against the 10-minute allocation of the
-CPU plan, and CI 77 to 82 minutes on 8 cores (runs V and U). The design notes give the
+CPU plan, and CI 77 minutes on 8 cores (run V; 82 minutes in the CI run of commit 5fbc712). The design notes give the
 four rounds of attempts, and the pending list keeps the item open. The
 same NaN stopped long decks at a falling clk edge (design notes, NaN at a
 falling clk edge). Every deck with the sequencer therefore draws clk as
