@@ -216,7 +216,7 @@ span the release of rst.
 
    Wake-up at tt: en, rst and valid, with vcm, the OTA1 output common
    mode, its CMFB control node and the ib1 bias line. Transistor
-   simulation with the extracted OTA1, the wakeup bench of run U (named
+   simulation with the extracted OTA1, the wakeup bench of run V (named
    under the table below).
 
 Electrical characteristics
@@ -243,16 +243,16 @@ Signal to noise and distortion
 
    Output spectrum at the input level of peak SNDR, 65,536 points through
    a Hann window, from the model with the block parameters of the tt
-   corner of run U and no added offset. The thermal part is an estimate
+   corner of run V and no added offset. The thermal part is an estimate
    from .noise.
 
 .. figure:: datasheet_sndr.png
 
    SNDR in 8 kHz against input level at each corner, from the model with
-   the block parameters of run U and no added offset. With OTA1 at plus
+   the block parameters of run V and no added offset. With OTA1 at plus
    and minus 2.5 mV and the comparator at plus and minus 65.3 mV, the
    budget's 3-sigma allocations, the worst peak is 93.6, 94.8 and 92.6 dB
-   at tt, ss_cold and ff_hot (the budget bench of run U), against 95.1,
+   at tt, ss_cold and ff_hot (the budget bench of run V), against 95.1,
    96.1 and 93.3 dB without. The thermal part is an estimate from .noise.
 
 OTA1
@@ -261,7 +261,7 @@ OTA1
 .. figure:: datasheet_ota1_loop.png
 
    Loop gain of OTA1 in its integrator feedback in both switch states, at
-   tt, with the extracted OTA1 (the ota1_loop bench of run U).
+   tt, with the extracted OTA1 (the ota1_loop bench of run V).
 
 .. figure:: int1_core_layout.png
 
