@@ -103,7 +103,10 @@ The wake-up rows come from the wakeup and en_pulse benches alone, run on
 the circuit of commit 40a90f6 (rst released at cycle 2, valid at cycle 4,
 both int_sw copies extracted) with ``signoff sim benches/crossings.toml
 BENCH --corner CROSSING --samples 0``, and not from the run of ``make
-crossings`` above. The wakeup bench raises en 2 ns after a clk edge, the
+crossings`` above. Both benches were run again the same way at every
+crossing on commit 427b9ee, whose decks draw clk as ten straight pieces
+an edge, and gave every figure of the table and of the paragraph below it
+to the printed digits. The wakeup bench raises en 2 ns after a clk edge, the
 first wake-up of en_pulse 3 ns before one. S is the settling from en,
 the margin is the release of rst over S, and the step is the largest
 move of any common mode or CMFB node from its running value after the
@@ -127,10 +130,12 @@ of its end and raises valid 1.645 us after it. The 0.5 ns runt resets the
 sequencer at every crossing and raises valid 1.651 us after its end. The
 bias and the CMFB nodes are back in their bands within 0.47 us.
 
-At ss_cold_3v6 the wakeup run stopped at 2.33 us, the first falling clk
-edge after the release, with the time step collapsed (design notes, NaN
-at a falling clk edge). The row of that crossing comes from the same deck
-with ``.options cshunt=1e-18``, which then finished. At ff_hot_3v0 the
+At ss_cold_3v6 the wakeup run of commit 40a90f6 stopped at 2.33 us, the
+first falling clk edge after the release, with the time step collapsed
+(design notes, NaN at a falling clk edge), and the row of that crossing
+came from the same deck with ``.options cshunt=1e-18``. The run of commit
+427b9ee, with the segmented clk and no added capacitance, finished with
+the same figures (S 0.555 us, step 11.3 mV) in 168 CPU s. At ff_hot_3v0 the
 step of 14.2 mV (en before the edge, 13.6 mV after it) keeps 0.8 mV of
 margin, because the cmref diode sits furthest from the level that the
 running CMFB needs at the low supply there (design notes, Release step at

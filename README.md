@@ -60,7 +60,7 @@ runs are named below the table.
 | Release of rst over the settling, both from en, en after and before a clk edge | at least 1.25 | 1.89 and 1.34 | ss_cold | extracted | V |
 | Wake-up after a 5 ns low pulse of en in conversion, from the rise of en that ends it | at most 2 us | 0.45 us, valid 1.645 us after it | ss_cold | extracted | V |
 | Wake-up after a 0.5 ns low runt of en in conversion | at most 2 us | fresh wake-up at every corner, 0.315 us, valid 1.651 us after it | tt, ss_cold | extracted | V |
-| Wake-up at the six crossings of the ranges, en after and before a clk edge | at most 2 us, release at least 1.25 S | 0.612 us (en before the edge), release 1.61 S, step 14.2 of 15 mV at ff_hot_3v0; the wakeup run at ss_cold_3v6 stopped on a collapsed time step | all six | extracted | X |
+| Wake-up at the six crossings of the ranges, en after and before a clk edge | at most 2 us, release at least 1.25 S | 0.612 us (en before the edge), release 1.61 S, step 14.2 of 15 mV at ff_hot_3v0 | all six | extracted | X |
 | Power-down current of sdm, clk running | at most 2 uA | 0.71 uA | ff_hot, 85 C | extracted, sequencer gate netlist | V |
 | Power-down current of sdm_core with dvdd at 0 V | at most 2 uA | 0.0080 uA | ff, 85 C, bcs | extracted | M |
 | Active power of sdm | at most 3.3 mW | 1.99 mW | tt | extracted | V |
@@ -104,7 +104,10 @@ runs are named below the table.
   seconds of ngspice analysis (4234 to 4404 in the CI run of commit 5fbc712, with the
   plain clk). The later commits change documents and the pending list.
 - X: `signoff sim benches/crossings.toml wakeup` and `en_pulse` at each
-  crossing on commit 40a90f6, outside CI (Crossings of the ranges).
+  crossing on commit 40a90f6, and again on commit 427b9ee with the
+  segmented clk, which gave the same figures and finished at ss_cold_3v6
+  where the earlier deck had stopped, outside CI (Crossings of the
+  ranges).
 - G: `signoff sim signoff/sdm.toml ota1_gain --corner tt --samples 16` on
   commit bfbca7e, outside CI.
 - M: `make crossings` on commit 5fff7dc, outside CI, before the top level.
