@@ -255,6 +255,14 @@ Signal to noise and distortion
    at tt, ss_cold and ff_hot (the budget bench of run V), against 95.1,
    96.1 and 93.3 dB without. The thermal part is an estimate from .noise.
 
+One period of a 4 kHz sine at -3 dBFS, 1024 cycles from power-down, was
+simulated on the transistors at tt, with OTA1 and both integrator
+switches extracted (``make sine``, run S, named in the README): the
+bitstream holds 512 ones, as the ideal loop on the same input, and its
+sinc2-decimated output differs from the ideal loop's by 0.176 %FS rms
+and 0.391 %FS at most. The first integrator's outputs stayed at or above
+0.747 V, and the run took 13,408 CPU s.
+
 OTA1
 ----
 

@@ -1078,6 +1078,18 @@ Segmented clk adopted against the collapsed time step
    commit 5fbc712 are given above; CI carries the cured decks at every
    corner and sample from commit a312c1a on.
 
+Sine on the final circuit with the segmented clk
+   ``make sine`` on commit a312c1a (the circuit and decks that CI run V
+   signed off, int1_core and both int_sw copies extracted) ran from 07:52
+   to 11:37 UTC beside run V and other simulations, and finished all 1024
+   cycles in 13,408 CPU s of analysis (1,055,898 accepted and 398,409
+   rejected points), past both earlier stops at 40.66 us (plain clk) and
+   241.1 us (1 aF on every node). It gave 512 ones, as the ideal loop on
+   the same input, a sinc2 difference from the ideal loop of 0.176 %FS
+   rms and 0.391 %FS peak (0.165 and 0.39 %FS on the circuit of commit
+   785c1a9), and integrator extremes from 0.747 V (v1p) and 0.779 V (v1n)
+   to 2.274 and 2.325 V, and v2 down to 0.781 and 0.875 V.
+
 Model of errors and noise
 -------------------------
 

@@ -267,12 +267,13 @@ and the faults were in what the benches showed and in the run time.
      - The recorded one-period sine came from an earlier state of the
        circuit.
      - the recorded figure is stale
-     - open: make sine was run again on commit 785c1a9 (512 ones, as the
-       ideal loop, sinc2 difference 0.165 %FS rms and 0.39 %FS peak,
-       9548 CPU s), before the CMFB, bias, input pair and shifter changes
-       of the wake-up and offset fixes; the run on sdm with the sequencer
-       (commit df98bf4) stopped at cycle 166 on a collapsed time step
-     - make sine, outside CI, on an earlier commit
+     - make sine on the final circuit (commit a312c1a, with the
+       segmented clk of V3) ran its 1024 cycles to the end: 512 ones, as
+       the ideal loop, sinc2 difference 0.176 %FS rms and 0.391 %FS peak,
+       13,408 CPU s (design notes, Sine on the final circuit with the
+       segmented clk); the earlier runs stopped at cycle 166 and, with
+       1 aF on every node, at cycle 976
+     - make sine, outside CI, on the circuit that CI signed off
    * - W7
      - No cell bench ran in CI.
      - a cell could drift past its target with CI green
@@ -424,7 +425,7 @@ and sinks, and the sequencer's reset were found sound.
      - the CI decks at every corner and sample; the dc deck at -0.15 V
        (tt), -0.45 V (ss_cold) and +0.6 V (ff_hot), outside CI; the
        wakeup deck at ss_cold_3v6, which stopped at 2.33 us with the plain
-       clk (Crossings of the ranges); make sine
+       clk (Crossings of the ranges); make sine to its end (W6)
    * - V4
      - Both OTAs' folding sinks carry less than the tail, so fully steered
        the rising output is pulled up by the cascode branch alone, and no

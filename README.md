@@ -88,7 +88,7 @@ runs are named below the table.
 | Bias current change with output level | at most 1% | 0.25% | ss_cold | schematic | V |
 | int1_core DRC, LVS, area | clean | clean, 78,420 um2 | | layout | V |
 | int_sw DRC, LVS, area | clean | clean, 4,270 um2 | | layout | V |
-| One period of 4 kHz at -3 dBFS | recorded | 512 ones as the ideal loop, sinc2 difference 0.165 %FS rms (earlier circuit) | tt | schematic | D |
+| One period of 4 kHz at -3 dBFS, 1024 cycles from power-down | recorded | 512 ones, as the ideal loop; sinc2 difference from the model's ideal loop 0.176 %FS rms, 0.391 %FS peak; lowest v1 0.747 V (P) and 0.779 V (N); 13,408 CPU s | tt | extracted | S |
 | Sequencer testbench, failed checks | 0 | 0 on the RTL and the gate netlist | | logic | V |
 | Sequencer outputs unknown after reset | 0 | 0 | | logic | V |
 | Sequencer setup slack, 5% derate | at least 0 ns | 241.7 ns | slow Liberty, 1.08 V, 125 C | routed, RCX | V |
@@ -111,10 +111,13 @@ runs are named below the table.
 - G: `signoff sim signoff/sdm.toml ota1_gain --corner tt --samples 16` on
   commit bfbca7e, outside CI.
 - M: `make crossings` on commit 5fff7dc, outside CI, before the top level.
-- D: `make sine` on commit 785c1a9, before the wake-up and offset fixes,
-  at reltol = 1e-4, 9548 CPU seconds. Not run to its end on the final
-  circuit: with 1 aF on every node added to the deck it stopped at
-  241.1 us of 252.6 us on a collapsed time step (design notes).
+- S: `make sine` on commit a312c1a (the circuit and decks of run V, with
+  clk drawn as ten straight pieces an edge), at reltol = 1e-4, outside
+  CI: 1024 cycles to the end in 13,408 CPU seconds of ngspice analysis
+  (1,055,898 accepted and 398,409 rejected points), beside run V and
+  other simulations. The earlier sine figure (commit 785c1a9, 512 ones,
+  0.165 %FS rms) came from the circuit before the wake-up and offset
+  fixes.
 - H: `signoff sim signoff/sdm.toml clk_gap --at temp=-20,85` at ff_hot, on
   the schematic, outside CI.
 - B: `signoff sim signoff/sdm.toml budget --corner ff_hot --at vdd=3.0
