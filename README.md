@@ -283,7 +283,7 @@ curves from the last sign-off run in `build/signoff` and the model
 (`RUN="..."` names the run under the table), `make crossings` runs the
 shortest bench of each cell at the crossings of the ranges on the
 schematics, two simulations at a time, and `make sine` runs one period of
-a 4 kHz sine at -3 dBFS (1024 cycles, about four times the CPU of the dc
+a 4 kHz sine at -3 dBFS (1024 cycles, about three and a half times the CPU of the dc
 run at the typical corner; `CORNER=ff_hot make sine` at another corner).
 Both `make dc` and `make sine` print their progress as they run.
 
