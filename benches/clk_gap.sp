@@ -67,7 +67,7 @@ cw_p2d p2d 0 5.4f
 cw_p2db p2db 0 5.4f
 
 .tran 0.1n 1020n
-.save v(clk) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(dp) v(dpb) v(dn) v(dnb) v(hv) i(vavdd)
+* every node is kept, so that the edges inside clkgen can be timed
 
 .control
 run
@@ -186,5 +186,53 @@ let iavg = 1
 meas tran iavg avg i(vavdd) from=498.28n to=986.56n
 let clk_iavg_ua = -iavg * 1e6
 print clk_iavg_ua
+* time the slowest 10-90% edge of the logic nodes inside clkgen (stack
+* midpoints excluded) against the slowest edge of the phase lines, over
+* the clk fall at 620 ns and the clk rise at 742 ns
+let lo = 0.2*h
+let hi = 1.8*h
+let internal_edge_ns = 0
+let output_edge_ns = 0
+let edges_missing = 0
+let tr = 0
+let tf = 0
+foreach node xdut.ckb xdut.ck xdut.a1 xdut.a1n xdut.a1p xdut.d1 xdut.d1n xdut.d1p xdut.f1 xdut.f1d xdut.a2 xdut.a2n
++ xdut.a2p xdut.d2 xdut.d2n xdut.d2p xdut.f2 xdut.f2d xdut.dpn xdut.dpq xdut.dnn xdut.dnq xdut.r1_1 xdut.r1_2
++ xdut.r1_3 xdut.r1_4 xdut.r1_5 xdut.r1_6 xdut.r1_7 xdut.r2_1 xdut.r2_2 xdut.r2_3 xdut.r2_4 xdut.r2_5 xdut.r2_6 xdut.r2_7
++ xdut.g1_1 xdut.g1_2 xdut.g1_3 xdut.g1_4 xdut.g1_5 xdut.g1_6 xdut.g1_7 xdut.g1_8 xdut.g1_9 xdut.g1_10 xdut.g1_11 xdut.g1_12
++ xdut.g1_13 xdut.g1_14 xdut.g1_15 xdut.g1_16 xdut.g1_17 xdut.g1_18 xdut.g1_19 xdut.g1_20 xdut.g1_21 xdut.g1_22 xdut.g1_23 xdut.g2_1
++ xdut.g2_2 xdut.g2_3 xdut.g2_4 xdut.g2_5 xdut.g2_6 xdut.g2_7 xdut.g2_8 xdut.g2_9 xdut.g2_10 xdut.g2_11 xdut.g2_12 xdut.g2_13
++ xdut.g2_14 xdut.g2_15 xdut.g2_16 xdut.g2_17 xdut.g2_18 xdut.g2_19 xdut.g2_20 xdut.g2_21 xdut.g2_22 xdut.g2_23
+  let tr = -1
+  let tf = -1
+  meas tran tr trig v($node) val=$&lo rise=1 td=520n targ v($node) val=$&hi rise=1 td=520n
+  meas tran tf trig v($node) val=$&hi fall=1 td=520n targ v($node) val=$&lo fall=1 td=520n
+  if (tr < 0) or (tf < 0)
+    let edges_missing = edges_missing + 1
+  end
+  if tr * 1e9 > internal_edge_ns
+    let internal_edge_ns = tr * 1e9
+  end
+  if tf * 1e9 > internal_edge_ns
+    let internal_edge_ns = tf * 1e9
+  end
+end
+foreach node p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb
+  let tr = -1
+  let tf = -1
+  meas tran tr trig v($node) val=$&lo rise=1 td=520n targ v($node) val=$&hi rise=1 td=520n
+  meas tran tf trig v($node) val=$&hi fall=1 td=520n targ v($node) val=$&lo fall=1 td=520n
+  if (tr < 0) or (tf < 0)
+    let edges_missing = edges_missing + 1
+  end
+  if tr * 1e9 > output_edge_ns
+    let output_edge_ns = tr * 1e9
+  end
+  if tf * 1e9 > output_edge_ns
+    let output_edge_ns = tf * 1e9
+  end
+end
+let edge_ratio = internal_edge_ns / output_edge_ns
+print internal_edge_ns output_edge_ns edge_ratio edges_missing
 .endc
 .end
