@@ -1,7 +1,8 @@
 clkgen non-overlap gap, phase order and DAC select
 
-* feed the supply
-vavdd avdd_s 0 {vdd}
+* feed the supply from zero, whose operating point is trivial; with avdd
+* up from the start the solver meets both delay loops of clkgen at once
+vavdd avdd_s 0 pwl(0 0 100n {vdd})
 ravdd avdd_s avdd 1
 vhalf hv 0 {vdd/2}
 
@@ -16,11 +17,11 @@ ryb ybs yb 50
 xdut clk y yb p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb avdd 0 clkgen
 
 * switch channels at the levels they pass in sdm_core
-vcm cm_s 0 1.5
+vcm cm_s 0 pwl(0 0 100n 1.5)
 rcm cm_s cm 20
-vrefp rp_s 0 2.0
+vrefp rp_s 0 pwl(0 0 100n 2.0)
 rrefp rp_s rp 20
-vrefn rn_s 0 1.0
+vrefn rn_s 0 pwl(0 0 100n 1.0)
 rrefn rn_s rn 20
 
 * load each line with the gates that sdm_core hangs on it
