@@ -291,48 +291,80 @@ C {lab_pin.sym} 2020 1830 0 0 {name=l_SRCp_D lab=cmc}
 C {lab_pin.sym} 1980 1800 0 1 {name=l_SRCp_G lab=rstb}
 C {lab_pin.sym} 2020 1770 0 0 {name=l_SRCp_S lab=cmref}
 C {lab_pin.sym} 2020 1800 0 0 {name=l_SRCp_B lab=avdd}
-C {sg13g2_pr/cap_cmim.sym} 2400 1800 0 0 {name=CSp model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 1770 0 0 {name=l_CSp_c0 lab=tpp}
-C {lab_pin.sym} 2400 1830 0 0 {name=l_CSp_c1 lab=bpp}
-T {Cs 1 pF at 1.5 fF/um2, bottom plate (c1) on the input side} 2440 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 1800 0 0 {name=CIp model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 2800 1770 0 0 {name=l_CIp_c0 lab=sump}
-C {lab_pin.sym} 2800 1830 0 0 {name=l_CIp_c1 lab=outp}
-T {Ci 2 pF, bottom plate on the output} 2840 1840 0 0 0.2 0.2 {}
-C {capa.sym} 0 2100 0 0 {name=CPSp m=1 value=20f}
-C {lab_pin.sym} 0 2070 0 0 {name=l_CPSp_p lab=bpp}
-C {lab_pin.sym} 0 2130 0 0 {name=l_CPSp_m lab=avss}
-T {Cs bottom plate to substrate, 2% estimate} 40 2140 0 0 0.2 0.2 {}
-C {capa.sym} 400 2100 0 0 {name=CPIp m=1 value=40f}
-C {lab_pin.sym} 400 2070 0 0 {name=l_CPIp_p lab=outp}
-C {lab_pin.sym} 400 2130 0 0 {name=l_CPIp_m lab=avss}
-T {Ci bottom plate to substrate, 2% estimate} 440 2140 0 0 0.2 0.2 {}
-C {capa.sym} 800 2100 0 0 {name=CWSp m=1 value=10f}
-C {lab_pin.sym} 800 2070 0 0 {name=l_CWSp_p lab=sump}
-C {lab_pin.sym} 800 2130 0 0 {name=l_CWSp_m lab=avss}
-T {summing node wire, 100 um estimate} 840 2140 0 0 0.2 0.2 {}
-C {capa.sym} 1200 2100 0 0 {name=CWOp m=1 value=20f}
-C {lab_pin.sym} 1200 2070 0 0 {name=l_CWOp_p lab=outp}
-C {lab_pin.sym} 1200 2130 0 0 {name=l_CWOp_m lab=avss}
-T {output wire, 200 um estimate} 1240 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 2100 0 0 {name=CSn model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 2070 0 0 {name=l_CSn_c0 lab=tpn}
-C {lab_pin.sym} 1600 2130 0 0 {name=l_CSn_c1 lab=bpn}
-C {sg13g2_pr/cap_cmim.sym} 2000 2100 0 0 {name=CIn model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 2070 0 0 {name=l_CIn_c0 lab=sumn}
-C {lab_pin.sym} 2000 2130 0 0 {name=l_CIn_c1 lab=outn}
-C {capa.sym} 2400 2100 0 0 {name=CPSn m=1 value=20f}
-C {lab_pin.sym} 2400 2070 0 0 {name=l_CPSn_p lab=bpn}
-C {lab_pin.sym} 2400 2130 0 0 {name=l_CPSn_m lab=avss}
-C {capa.sym} 2800 2100 0 0 {name=CPIn m=1 value=40f}
-C {lab_pin.sym} 2800 2070 0 0 {name=l_CPIn_p lab=outn}
-C {lab_pin.sym} 2800 2130 0 0 {name=l_CPIn_m lab=avss}
-C {capa.sym} 0 2400 0 0 {name=CWSn m=1 value=10f}
-C {lab_pin.sym} 0 2370 0 0 {name=l_CWSn_p lab=sumn}
-C {lab_pin.sym} 0 2430 0 0 {name=l_CWSn_m lab=avss}
-C {capa.sym} 400 2400 0 0 {name=CWOn m=1 value=20f}
-C {lab_pin.sym} 400 2370 0 0 {name=l_CWOn_p lab=outn}
-C {lab_pin.sym} 400 2430 0 0 {name=l_CWOn_m lab=avss}
+C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=CSp1 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2070 0 0 {name=l_CSp1_c0 lab=tpp}
+C {lab_pin.sym} 0 2130 0 0 {name=l_CSp1_c1 lab=bpp}
+C {sg13g2_pr/cap_cmim.sym} 100 2100 0 0 {name=CSp2 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 2070 0 0 {name=l_CSp2_c0 lab=tpp}
+C {lab_pin.sym} 100 2130 0 0 {name=l_CSp2_c1 lab=bpp}
+C {sg13g2_pr/cap_cmim.sym} 200 2100 0 0 {name=CSp3 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 2070 0 0 {name=l_CSp3_c0 lab=tpp}
+C {lab_pin.sym} 200 2130 0 0 {name=l_CSp3_c1 lab=bpp}
+C {sg13g2_pr/cap_cmim.sym} 300 2100 0 0 {name=CSp4 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 2070 0 0 {name=l_CSp4_c0 lab=tpp}
+C {lab_pin.sym} 300 2130 0 0 {name=l_CSp4_c1 lab=bpp}
+C {sg13g2_pr/cap_cmim.sym} 500 2100 0 0 {name=CIp1 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 500 2070 0 0 {name=l_CIp1_c0 lab=sump}
+C {lab_pin.sym} 500 2130 0 0 {name=l_CIp1_c1 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 600 2100 0 0 {name=CIp2 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 2070 0 0 {name=l_CIp2_c0 lab=sump}
+C {lab_pin.sym} 600 2130 0 0 {name=l_CIp2_c1 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 700 2100 0 0 {name=CIp3 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 700 2070 0 0 {name=l_CIp3_c0 lab=sump}
+C {lab_pin.sym} 700 2130 0 0 {name=l_CIp3_c1 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 800 2100 0 0 {name=CIp4 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 2070 0 0 {name=l_CIp4_c0 lab=sump}
+C {lab_pin.sym} 800 2130 0 0 {name=l_CIp4_c1 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 900 2100 0 0 {name=CIp5 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 2070 0 0 {name=l_CIp5_c0 lab=sump}
+C {lab_pin.sym} 900 2130 0 0 {name=l_CIp5_c1 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 1000 2100 0 0 {name=CIp6 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 2070 0 0 {name=l_CIp6_c0 lab=sump}
+C {lab_pin.sym} 1000 2130 0 0 {name=l_CIp6_c1 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 1100 2100 0 0 {name=CIp7 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 2070 0 0 {name=l_CIp7_c0 lab=sump}
+C {lab_pin.sym} 1100 2130 0 0 {name=l_CIp7_c1 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 1200 2100 0 0 {name=CIp8 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2070 0 0 {name=l_CIp8_c0 lab=sump}
+C {lab_pin.sym} 1200 2130 0 0 {name=l_CIp8_c1 lab=outp}
+T {Cs 1 pF as four 12.9 um units at 1.5 fF/um2, bottom plate (c1) on the input side} 0 2000 0 0 0.2 0.2 {}
+T {Ci 2 pF as eight units, bottom plate on the output} 500 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=CSn1 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2370 0 0 {name=l_CSn1_c0 lab=tpn}
+C {lab_pin.sym} 0 2430 0 0 {name=l_CSn1_c1 lab=bpn}
+C {sg13g2_pr/cap_cmim.sym} 100 2400 0 0 {name=CSn2 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 2370 0 0 {name=l_CSn2_c0 lab=tpn}
+C {lab_pin.sym} 100 2430 0 0 {name=l_CSn2_c1 lab=bpn}
+C {sg13g2_pr/cap_cmim.sym} 200 2400 0 0 {name=CSn3 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 2370 0 0 {name=l_CSn3_c0 lab=tpn}
+C {lab_pin.sym} 200 2430 0 0 {name=l_CSn3_c1 lab=bpn}
+C {sg13g2_pr/cap_cmim.sym} 300 2400 0 0 {name=CSn4 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 2370 0 0 {name=l_CSn4_c0 lab=tpn}
+C {lab_pin.sym} 300 2430 0 0 {name=l_CSn4_c1 lab=bpn}
+C {sg13g2_pr/cap_cmim.sym} 500 2400 0 0 {name=CIn1 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 500 2370 0 0 {name=l_CIn1_c0 lab=sumn}
+C {lab_pin.sym} 500 2430 0 0 {name=l_CIn1_c1 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 600 2400 0 0 {name=CIn2 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 2370 0 0 {name=l_CIn2_c0 lab=sumn}
+C {lab_pin.sym} 600 2430 0 0 {name=l_CIn2_c1 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 700 2400 0 0 {name=CIn3 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 700 2370 0 0 {name=l_CIn3_c0 lab=sumn}
+C {lab_pin.sym} 700 2430 0 0 {name=l_CIn3_c1 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 800 2400 0 0 {name=CIn4 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 2370 0 0 {name=l_CIn4_c0 lab=sumn}
+C {lab_pin.sym} 800 2430 0 0 {name=l_CIn4_c1 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 900 2400 0 0 {name=CIn5 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 2370 0 0 {name=l_CIn5_c0 lab=sumn}
+C {lab_pin.sym} 900 2430 0 0 {name=l_CIn5_c1 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 1000 2400 0 0 {name=CIn6 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 2370 0 0 {name=l_CIn6_c0 lab=sumn}
+C {lab_pin.sym} 1000 2430 0 0 {name=l_CIn6_c1 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 1100 2400 0 0 {name=CIn7 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 2370 0 0 {name=l_CIn7_c0 lab=sumn}
+C {lab_pin.sym} 1100 2430 0 0 {name=l_CIn7_c1 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 1200 2400 0 0 {name=CIn8 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2370 0 0 {name=l_CIn8_c0 lab=sumn}
+C {lab_pin.sym} 1200 2430 0 0 {name=l_CIn8_c1 lab=outn}
 T {Ib 10 uA in, 0.80 < 0.88 < 0.95 V at ib} -600 400 0 0 0.25 0.25 {}
 T {Bias nodes over corners, lowest < tt < highest, 10 uA into ib} -600 460 0 0 0.25 0.25 {}
 T {vbp: 2.00 < 2.39 < 2.79 V} -600 500 0 0 0.2 0.2 {}
