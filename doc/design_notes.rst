@@ -309,6 +309,97 @@ Via2 at the corners of the Metal2 jog
    corners, which failed V2.c1 (Metal2 endcap over Via2). The jog now
    extends 0.05 um past each via.
 
+OTA2 layout
+-----------
+
+OTA2 with its CMFB and integrator capacitors (int2_core) is drawn by
+``layout/int2_core.tcl`` in the same way as int1_core, and ``make layout``
+writes ``build/layout/int2_core.mag`` beside the other two cells. The
+NMOS rows (CMFB switches, bias, sinks) stand in a ptap ring on avss, the
+input pair in an ntap ring on tail, and the PMOS rows (cascodes, top
+sources with the tail, bias, CMFB switches) in an ntap ring on avdd. The
+input pair is a two-by-two common centroid of 10 um finger pairs that
+share their drain, crossed over two rows with a dummy at each end of each
+row. The sinks (three fingers a half, with a dummy at each end), the NMOS
+and PMOS cascodes and the top sources are each split in halves and
+interdigitated ABBA. The CMFB switches of the N side mirror those of the
+P side about the reset switch SRCp.
+
+Cs and Ci are 12.9 um cap_cmim units (four and eight a side), and the
+schematic carries the same units. The capacitors stand in two tiers above
+the PMOS ring, each mirrored about one vertical axis: Cs, Ci and Ci on
+the P side and their twins on the N side below, the sense and refresh
+capacitors above. Each tier has its own channel of Metal3 tracks under
+it, in mirrored order, and every P track runs as far as its N twin.
+
+Ci beyond the capacitor generator
+   The schematic gave Ci as one 36.5 um cap_cmim, but the kit's Magic
+   generator draws cap_cmim up to 30 um a side. Cs and Ci are now units of
+   12.9 um, as in int1_core, which also matches Ci to Cs by unit count.
+
+Capacitor row wider than the cell
+   The first floorplan put all ten capacitor columns in one row, 148 um
+   wide against 30 to 45 um of transistor rings, and the cell measured
+   200.2 by 315.2 um. The sense and refresh capacitors now form a second
+   tier over the integrator capacitors, which gives 145.4 by 339.2 um.
+
+Plate tracks not symmetric
+   In the first cut each track under the capacitors ran from its spine to
+   its own column only, so the N tracks, whose columns lie further right,
+   were longer: tpp had 16.9 fF of wiring against 30.1 fF on tpn, and bpp
+   22.2 fF against 30.2 fF on bpn. Running each P track as far as its twin
+   evened the totals but laid bpp beside sump across the array, with
+   7.5 fF between them against 0.4 fF between bpn and sumn. The tracks of
+   each tier now run in mirrored order (outp, sump, tpp, bpp, then bpn,
+   tpn, sumn, outn), so that bpp and bpn meet at the middle and neither
+   lies beside a summing node.
+
+Output tracks not symmetric in the switch rows
+   The CMFB switch rows took their tracks in the order of the devices, so
+   outp lay beside vcm (23.9 fF) and outn did not (1.6 fF), and the
+   outputs carried 178 and 153 fF of wiring. The switch rows now take
+   their tracks in the mirrored order rbp, rap, outp, cmc, vcm, cmref,
+   outn, ran, rbn, which gives 24.1 and 24.0 fF to vcm and 177.7 and
+   170.7 fF in all.
+
+The cell measures 145.4 by 339.19 um, 49,357 um2 as signoff reports it,
+and is clean in DRC and LVS (``signoff run signoff/int2_core.toml --only
+drc,lvs`` on commit afa3c25). The extraction gives 39.6 and 37.8 fF of
+wiring on sump and sumn, 177.7 and 170.7 fF on outp and outn, 35.5 and
+35.1 fF on bpp and bpn, and 45.0 and 39.3 fF on foldp and foldn. These
+replace the estimates that the schematic carried (20 fF on each bottom
+plate of Cs, 40 fF on each of Ci, 10 fF of summing-node wire and 20 fF of
+output wire). The phase margin of OTA2 in its integrator feedback, the
+lower of both switch states, is given below with int_sw extracted in
+every column.
+
+=========  =====================  =======================  ===================
+Corner     Schematic, estimates   Schematic, no estimates  int2_core extracted
+=========  =====================  =======================  ===================
+tt         80.20 deg              78.76 deg                78.97 deg
+ss_cold    79.96 deg              78.30 deg                78.71 deg
+ff_hot     79.44 deg              78.11 deg                78.50 deg
+=========  =====================  =======================  ===================
+
+The extracted column comes from ``signoff sim signoff/int2_core.toml
+ota2_loop --corner CORNER --samples 0`` on commit afa3c25, 12 to 31 CPU
+seconds a run. The other two come from ``signoff sim signoff/sdm.toml
+ota2_loop`` on the same commit, before signoff/sdm.toml listed the
+int2_core layout, with the schematic of the commit and with that of the
+commit before it, which still held the estimates. The extracted margin
+lies about 1 deg under the estimated one, 23.5 deg above the limit. The
+common-mode phase margin of the extracted cell is 62.3 deg at ss_cold,
+its lowest.
+
+In the wakeup bench at tt (``signoff sim signoff/sdm.toml wakeup --corner
+tt --samples 0``, commit afa3c25), wake_us reads 0.540 us with int2_core
+from its schematic and 0.525 us with it extracted, and the largest move of
+vcm, an output common mode or a CMFB control node after the release of rst
+falls from 4.2 to 3.1 mV, inside the 15 mV band. ngspice took 155.3 and
+173.8 s of analysis for the two runs, with 13,933 and 13,850 accepted time
+points, so the extracted int2_core costs about 12% more CPU time a point.
+Both copies of int_sw and int1_core are extracted in both runs.
+
 Wake-up through the release of rst
 ----------------------------------
 
