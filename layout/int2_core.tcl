@@ -97,7 +97,7 @@ set tiers [list \
     [list [list [list $cunit 4 tpp bpp] [list $cunit 4 sump outp] [list $cunit 4 sump outp]] {outp sump tpp bpp}] \
     [list [list [list $sense 1 cmc outp] [list $refresh 1 rap rbp]] {rap rbp outp cmc}]]
 
-# Mirror each tier, N columns and tracks reversed, so that every P track has its twin at the same distance from the axis
+# Mirror each tier, the N columns and tracks in reverse order
 proc twin {net} {regsub {p$} $net n}
 set mirrored {}
 foreach tier $tiers {
@@ -115,7 +115,7 @@ set tiers $mirrored
 # Draw in microns on the 5 nm grid
 proc r5 {v} {expr {round($v*200.0)/200.0}}
 proc rect {layer x1 y1 x2 y2} {
-    box values [r5 $x1]um [r5 $y1]um [r5 $x2]um [r5 $y2]um
+    box values [r5 [expr {min($x1, $x2)}]]um [r5 $y1]um [r5 [expr {max($x1, $x2)}]]um [r5 $y2]um
     paint $layer
 }
 proc via {layer x y {half 0.1}} {
@@ -150,9 +150,8 @@ proc strip_nets {row} {
     global switch_tracks
     set nets {}
     foreach it $row {foreach k {4 5} {if {[lindex $it $k] ni $nets} {lappend nets [lindex $it $k]}}}
-    if {[llength [lsearch -all -inline -not -exact [lmap net $nets {expr {$net in $switch_tracks}}] 1]] == 0} {
-        return [lsearch -all -inline -regexp $switch_tracks "^([join $nets |])\$"]
-    }
+    set ordered [lmap net $switch_tracks {if {$net ni $nets} continue; set net}]
+    if {[llength $ordered] == [llength $nets]} {return $ordered}
     return [shield $nets]
 }
 
@@ -313,14 +312,17 @@ foreach tier $tiers span $spans capch $capchannels {
         rect metal5 [expr {$cx-$half}] $ycap [expr {$cx+$half}] $ytop
         set inner [expr {$size/2.0 - 0.2}]
         rect metal6 [expr {$cx-$inner}] [expr {$ycap+$half-$inner}] [expr {$cx+$inner}] [expr {$ytop-$half+$inner}]
-        rect metal5 [expr {$cx-2.5}] [expr {$ycap-2.5}] [expr {$cx-1.5}] [expr {$ycap+0.5}]
-        via via4 [expr {$cx-2.0}] [expr {$ycap-2.0}]
-        rect metal6 [expr {$cx+1.0}] [expr {$ycap-3.8}] [expr {$cx+3.0}] [expr {$ycap+$half}]
-        rect metal5 [expr {$cx+1.5}] [expr {$ycap-3.3}] [expr {$cx+2.5}] [expr {$ycap-2.3}]
-        via via5 [expr {$cx+2.0}] [expr {$ycap-2.8}] 0.31
-        via via4 [expr {$cx+2.0}] [expr {$ycap-2.8}]
+
+        # Mirror the plate leads of the N columns
+        set s [expr {$cx > $axis ? -1 : 1}]
+        rect metal5 [expr {$cx-$s*2.5}] [expr {$ycap-2.5}] [expr {$cx-$s*1.5}] [expr {$ycap+0.5}]
+        via via4 [expr {$cx-$s*2.0}] [expr {$ycap-2.0}]
+        rect metal6 [expr {$cx+$s*1.0}] [expr {$ycap-3.8}] [expr {$cx+$s*3.0}] [expr {$ycap+$half}]
+        rect metal5 [expr {$cx+$s*1.5}] [expr {$ycap-3.3}] [expr {$cx+$s*2.5}] [expr {$ycap-2.3}]
+        via via5 [expr {$cx+$s*2.0}] [expr {$ycap-2.8}] 0.31
+        via via4 [expr {$cx+$s*2.0}] [expr {$ycap-2.8}]
         foreach net [list $bottom $top] dx {-2.0 2.0} yv {-2.0 -2.8} {
-            set lx [expr {$cx + $dx}]
+            set lx [expr {$cx + $s*$dx}]
             set ty [dict get $tracks "$capchannel $net high"]
             rect metal4 [expr {$lx-0.3}] [expr {$ty-0.3}] [expr {$lx+0.3}] [expr {$ycap + $yv + 0.3}]
             via via3 $lx $ty
