@@ -327,9 +327,9 @@ P side about the reset switch SRCp.
 
 Cs and Ci are 12.9 um cap_cmim units (four and eight a side), and the
 schematic carries the same units. The capacitors stand in two tiers above
-the PMOS ring, each mirrored about one vertical axis: Cs, Ci and Ci on
-the P side and their twins on the N side below, the sense and refresh
-capacitors above. Each tier has its own channel of Metal3 tracks under
+the PMOS ring, mirrored about one vertical axis with the P side on the
+left. The lower tier holds Cs and Ci, and the upper one the sense and
+refresh capacitors. Each tier has its own channel of Metal3 tracks under
 it, in mirrored order, and every P track runs as far as its N twin.
 
 Ci beyond the capacitor generator
@@ -359,14 +359,14 @@ Output tracks not symmetric in the switch rows
    outp lay beside vcm (23.9 fF) and outn did not (1.6 fF), and the
    outputs carried 178 and 153 fF of wiring. The switch rows now take
    their tracks in the mirrored order rbp, rap, outp, cmc, vcm, cmref,
-   outn, ran, rbn, which gives 24.1 and 24.0 fF to vcm and 177.7 and
-   170.7 fF in all.
+   outn, ran, rbn, which gives 24.1 and 24.0 fF to vcm and 178.5 and
+   171.7 fF in all.
 
 The cell measures 145.4 by 339.19 um, 49,357 um2 as signoff reports it,
 and is clean in DRC and LVS (``signoff run signoff/int2_core.toml --only
-drc,lvs`` on commit afa3c25). The extraction gives 39.6 and 37.8 fF of
-wiring on sump and sumn, 177.7 and 170.7 fF on outp and outn, 35.5 and
-35.1 fF on bpp and bpn, and 45.0 and 39.3 fF on foldp and foldn. These
+drc,lvs`` on commit de9eaec). The extraction gives 39.1 and 37.4 fF of
+wiring on sump and sumn, 178.5 and 171.7 fF on outp and outn, 36.0 and
+35.5 fF on bpp and bpn, and 45.0 and 39.3 fF on foldp and foldn. These
 replace the estimates that the schematic carried (20 fF on each bottom
 plate of Cs, 40 fF on each of Ci, 10 fF of summing-node wire and 20 fF of
 output wire). The phase margin of OTA2 in its integrator feedback, the
@@ -382,23 +382,26 @@ ff_hot     79.44 deg              78.11 deg                78.50 deg
 =========  =====================  =======================  ===================
 
 The extracted column comes from ``signoff sim signoff/int2_core.toml
-ota2_loop --corner CORNER --samples 0`` on commit afa3c25, 12 to 31 CPU
+ota2_loop --corner CORNER --samples 0`` on commit de9eaec, 15 to 38 CPU
 seconds a run. The other two come from ``signoff sim signoff/sdm.toml
-ota2_loop`` on the same commit, before signoff/sdm.toml listed the
-int2_core layout, with the schematic of the commit and with that of the
-commit before it, which still held the estimates. The extracted margin
+ota2_loop --corner CORNER --samples 0`` with signoff/sdm.toml as it was
+before it listed the int2_core layout, on the schematic of commit afa3c25
+(the same as that of de9eaec) and on that of the commit before it, which
+still held the estimates. The extracted margin
 lies about 1 deg under the estimated one, 23.5 deg above the limit. The
 common-mode phase margin of the extracted cell is 62.3 deg at ss_cold,
 its lowest.
 
 In the wakeup bench at tt (``signoff sim signoff/sdm.toml wakeup --corner
-tt --samples 0``, commit afa3c25), wake_us reads 0.540 us with int2_core
+tt --samples 0``, commit de9eaec), wake_us reads 0.540 us with int2_core
 from its schematic and 0.525 us with it extracted, and the largest move of
 vcm, an output common mode or a CMFB control node after the release of rst
-falls from 4.2 to 3.1 mV, inside the 15 mV band. ngspice took 155.3 and
-173.8 s of analysis for the two runs, with 13,933 and 13,850 accepted time
-points, so the extracted int2_core costs about 12% more CPU time a point.
-Both copies of int_sw and int1_core are extracted in both runs.
+falls from 4.2 to 3.1 mV, inside the 15 mV band. ngspice took 176.5 and
+184.2 s of analysis for the two runs, run one after the other, with 13,933
+and 13,845 accepted time points, so the extracted int2_core costs about 5%
+more CPU time a point. The same pair on commit afa3c25 took 155.3 and
+173.8 s, so the cost lies within the spread that the load of the machine
+gives. Both copies of int_sw and int1_core are extracted in both runs.
 
 Wake-up through the release of rst
 ----------------------------------
