@@ -387,10 +387,9 @@ seconds a run. The other two come from ``signoff sim signoff/sdm.toml
 ota2_loop --corner CORNER --samples 0`` with signoff/sdm.toml as it was
 before it listed the int2_core layout, on the schematic of commit afa3c25
 (the same as that of de9eaec) and on that of the commit before it, which
-still held the estimates. The extracted margin
-lies about 1 deg under the estimated one, 23.5 deg above the limit. The
-common-mode phase margin of the extracted cell is 62.3 deg at ss_cold,
-its lowest.
+still held the estimates. The extracted margin lies about 1 deg under
+the estimated one and 23.5 deg above the limit. The common-mode phase
+margin of the extracted cell is 62.3 deg at ss_cold, its lowest.
 
 In the wakeup bench at tt (``signoff sim signoff/sdm.toml wakeup --corner
 tt --samples 0``, commit de9eaec), wake_us reads 0.540 us with int2_core
