@@ -42,7 +42,7 @@ build/seq/seq.spice: build/seq/seq.json rtl/seq_spice.py
 # int1_core and int_sw drawn by their own scripts with the kit's device generators
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-LAYOUTS := int1_core int_sw
+LAYOUTS := int1_core int_sw comparator
 
 layout: $(LAYOUTS:%=build/layout/%.mag)
 

@@ -1,0 +1,354 @@
+# comparator layout
+
+# Mirror pairs, the outm side left of the axis
+set partner {}
+set left_side {}
+foreach {left right} {inp inn xm xp outm outp sm rm setb resetb q qb n1_mid n2_mid} {
+    dict set partner $left $right
+    dict set partner $right $left
+    lappend left_side $left
+}
+proc swap {net} {
+    if {[dict exists $::partner $net]} {return [dict get $::partner $net]}
+    return $net
+}
+
+# Ports in the order of the subcircuit
+set ports {inp inn clk q qb avdd avss}
+
+# Spines left of the rings from the outside in, mirrored on the right
+set spines {clk inp q setb sm xm outm}
+
+# Make row items: model, finger w, l, fingers, even strips, odd strips, gate
+proc unit {m w l nf even odd gate} {
+    return [list [list $m $w $l $nf $even $odd $gate]]
+}
+proc dummy {m w l rail} {unit $m $w $l 1 $rail $rail $rail}
+
+# Mirror a list of items about the axis, each net taking its partner
+proc flip {items} {
+    set out {}
+    foreach it [lreverse $items] {
+        lassign $it m w l nf even odd gate
+        if {$nf % 2} {lassign [list $odd $even] even odd}
+        lappend out [list $m $w $l $nf [swap $even] [swap $odd] [swap $gate]]
+    }
+    return $out
+}
+
+# Interleave a matched pair as ABBA between dummies
+proc quad {a rail} {
+    lassign [lindex $a 0] m w l
+    set b [flip $a]
+    set d [dummy $m $w $l $rail]
+    return [concat $d $a $b $b $a $d]
+}
+
+set n sg13_hv_nmos
+set p sg13_hv_pmos
+
+# Build the NMOS rows: logic with the tail at the axis, input pair, latch
+set half [concat [unit $n 1 0.45 1 avss n1_mid qb] [unit $n 1 0.45 1 n1_mid q setb] \
+    [unit $n 1 0.45 1 avss setb sm] [unit $n 1 0.45 1 avss sm outm]]
+set row_logic_n [concat $half [unit $n 2 0.45 2 avss tail clk] [flip $half]]
+set row_pair [quad [unit $n 3 1 2 tail xm inp] avss]
+set row_latch_n [quad [unit $n 0.75 0.8 2 xm outm outp] avss]
+
+# Build the PMOS rows: latch, then precharge and logic
+set row_latch_p [quad [unit $p 0.5 0.6 2 avdd outm outp] avdd]
+set half [concat [unit $p 1 0.45 1 avdd q qb] [unit $p 1 0.45 1 q avdd setb] \
+    [unit $p 1 0.45 1 avdd setb sm] [unit $p 0.5 0.45 1 avdd sm outm] \
+    [unit $p 1 0.45 1 avdd outm clk] [unit $p 1 0.45 1 avdd xm clk]]
+set row_logic_p [concat $half [flip $half]]
+
+# List the regions from the bottom: tap, tap contact, rail, rows
+set regions [list \
+    [list hvpsd hvpsc avss [list $row_logic_n $row_pair $row_latch_n]] \
+    [list hvnsd hvnsc avdd [list $row_latch_p $row_logic_p]]]
+
+# Draw in microns on the 5 nm grid
+proc r5 {v} {expr {round($v*200.0)/200.0}}
+proc rect {layer x1 y1 x2 y2} {
+    box values [r5 $x1]um [r5 $y1]um [r5 $x2]um [r5 $y2]um
+    paint $layer
+}
+proc via {layer x y {half 0.1}} {
+    rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]
+}
+
+load comparator
+box 0 0 0 0
+
+# Generate each device once and measure it
+set cells {}
+proc device {m w l nf} {
+    global cells
+    set key "$m $w $l $nf"
+    if {![dict exists $cells $key]} {
+        set name [magic::gencell_makecell sg13g2::$m w $w l $l nf $nf guard 0 topc 1 botc 0 viasrc 0 viadrn 0]
+        load comparator
+        getcell $name child 0 0 parent 0 0
+        set bb [box values]
+        delete
+        dict set cells $key [list $name {*}$bb]
+    }
+    return [dict get $cells $key]
+}
+
+# Lay out each row from its centre, items 0.6 um apart
+set layouts {}
+set widest 0.0
+foreach region $regions {
+    foreach row [lindex $region 3] {
+        set x 0.0
+        set offsets {}
+        foreach it $row {
+            lassign [device {*}[lrange $it 0 3]] name bx1 by1 bx2 by2
+            lappend offsets [expr {$x - $bx1}]
+            set x [expr {$x - $bx1 + $bx2 + 0.6}]
+        }
+        set width [expr {$x - 0.6}]
+        set centred {}
+        foreach ox $offsets {lappend centred [expr {$ox - $width/2.0}]}
+        lappend layouts $centred
+        set widest [expr {max($widest, $width)}]
+    }
+}
+
+# Set the columns: spines, ring, rows about the axis, ring, spines
+set spine_pitch 1.2
+set x1 [expr {2.0 + [llength $spines] * $spine_pitch}]
+set axis [r5 [expr {$x1 + 4.0 + $widest/2.0}]]
+set x2 [expr {2 * $axis - $x1}]
+proc mirror {x} {expr {2 * $::axis - $x}}
+set spinex [dict create tail [list $axis]]
+set sx 1.0
+foreach net $spines {
+    if {[swap $net] eq $net} {
+        dict set spinex $net [list $sx [mirror $sx]]
+    } else {
+        dict set spinex $net [list $sx]
+        dict set spinex [swap $net] [list [mirror $sx]]
+    }
+    set sx [expr {$sx + $spine_pitch}]
+}
+
+# Collect the strip and gate positions of each net in a row
+proc positions {row offsets} {
+    set strips {}
+    set gates {}
+    foreach it $row ox $offsets {
+        lassign $it m w l nf even odd gate
+        set cx [expr {$::axis + $ox}]
+        set fp [expr {$l + 0.38}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            dict lappend strips [expr {$k % 2 ? $odd : $even}] [expr {$cx + ($k - $nf/2.0) * $fp}]
+        }
+        for {set k 0} {$k < $nf} {incr k} {
+            dict lappend gates $gate [expr {$cx + ($k + 0.5 - $nf/2.0) * $fp}]
+        }
+    }
+    return [list $strips $gates]
+}
+
+# Order the tracks of a group; a pair shares a track while each net keeps to its own half
+set alternate 0
+proc slots {group} {
+    global axis alternate
+    set out {}
+    set done {}
+    dict for {net xs} $group {
+        if {$net in $done} continue
+        set other [swap $net]
+        lappend done $net $other
+        if {$other eq $net} {lappend out [list $net]; continue}
+        set left [expr {[lsearch -exact $::left_side $net] >= 0 ? $net : $other}]
+        set right [swap $left]
+        set present {}
+        set apart 1
+        if {[dict exists $group $left]} {
+            lappend present $left
+            foreach x [dict get $group $left] {if {$x > $axis - 0.5} {set apart 0}}
+        }
+        if {[dict exists $group $right]} {
+            lappend present $right
+            foreach x [dict get $group $right] {if {$x < $axis + 0.5} {set apart 0}}
+        }
+        if {$apart} {
+            lappend out $present
+        } else {
+            if {[incr alternate] % 2 == 0} {set present [lreverse $present]}
+            foreach net $present {lappend out [list $net]}
+        }
+    }
+    return $out
+}
+
+# Add a channel: gate tracks of the row below, then strip tracks of the row above
+set pitch 0.9
+set tracks {}
+set groups {}
+set middle {}
+set nchannel 0
+proc channel {y lower upper} {
+    global pitch tracks groups nchannel middle
+    set t [expr {$y + 0.8}]
+    foreach slot [slots $lower] {
+        foreach net $slot {dict set tracks "$nchannel $net low" [r5 $t]}
+        set t [expr {$t + $pitch}]
+    }
+    dict set middle $nchannel [r5 [expr {$t + 0.3 - $pitch/2.0}]]
+    set t [expr {$t + 0.6}]
+    foreach slot [slots $upper] {
+        foreach net $slot {dict set tracks "$nchannel $net high" [r5 $t]}
+        set t [expr {$t + $pitch}]
+    }
+    dict set groups "$nchannel low" $lower
+    dict set groups "$nchannel high" $upper
+    incr nchannel
+    return [expr {$t + 0.5}]
+}
+
+# Stack the transistor regions
+set y 0.0
+set placed {}
+set rings {}
+set index 0
+foreach region $regions {
+    lassign $region tap tapc rail rows
+    set ybot $y
+    set c0 $nchannel
+    set rowpos {}
+    foreach row $rows {
+        lappend rowpos [positions $row [lindex $layouts $index]]
+        incr index
+    }
+    set y [channel [expr {$y + 3.5}] {} [lindex $rowpos 0 0]]
+    for {set r 0} {$r < [llength $rows]} {incr r} {
+        set row [lindex $rows $r]
+        set hmax 0
+        foreach it $row {
+            lassign [device {*}[lrange $it 0 3]] name bx1 by1 bx2 by2
+            set hmax [expr {max($hmax, $by2 - $by1)}]
+        }
+        set oy [r5 [expr {$y + $hmax/2.0}]]
+        foreach it $row ox [lindex $layouts [expr {$index - [llength $rows] + $r}]] {
+            set name [lindex [device {*}[lrange $it 0 3]] 0]
+            lappend placed [list $name [r5 [expr {$axis + $ox}]] $oy [expr {$nchannel - 1}] $nchannel $it]
+        }
+        set next {}
+        if {$r + 1 < [llength $rows]} {set next [lindex $rowpos $r+1 0]}
+        set y [channel [expr {$y + $hmax}] [lindex $rowpos $r 1] $next]
+    }
+    set y [expr {$y + 3.5}]
+    lappend rings [list $tap $tapc $rail $ybot $y $c0 $nchannel]
+    set y [expr {$y + 4.0}]
+}
+
+# Find the reach of each track, mirrored so that both nets of a pair match
+proc reach {key} {
+    global groups spinex x1 x2
+    lassign $key c net group
+    if {$net in {avss avdd}} {return [list $x1 $x2]}
+    set members [dict get $groups "$c $group"]
+    set xs [dict get $members $net]
+    set other [swap $net]
+    if {[dict exists $members $other]} {
+        foreach x [dict get $members $other] {lappend xs [mirror $x]}
+    }
+    if {[dict exists $spinex $net]} {lappend xs {*}[dict get $spinex $net]}
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+
+# Run leads from the strips down and from the gates up to their tracks
+proc lead {net c group x yend} {
+    set ty [dict get $::tracks "$c $net $group"]
+    if {$group eq "high"} {
+        rect metal2 [expr {$x-0.1}] [expr {$ty-0.15}] [expr {$x+0.1}] $yend
+    } else {
+        rect metal2 [expr {$x-0.1}] $yend [expr {$x+0.1}] [expr {$ty+0.15}]
+    }
+    via via2 $x $ty
+}
+
+foreach pl $placed {
+    lassign $pl name ox oy below above it
+    lassign $it m w l nf even odd gate
+    box 0 0 0 0
+    getcell $name child 0 0 parent ${ox}um ${oy}um
+    set fp [expr {$l + 0.38}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$ox + ($k - $nf/2.0) * $fp}]
+        via via1 $x [expr {$oy - $w/2.0 + 0.125}]
+        lead [expr {$k % 2 ? $odd : $even}] $below high $x [expr {$oy - $w/2.0 + 0.275}]
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        lead $gate $above low [expr {$ox + ($k + 0.5 - $nf/2.0) * $fp}] [expr {$oy + $w/2.0 + 0.125}]
+    }
+}
+
+# Draw the Metal3 tracks and the Metal4 spines
+set span {}
+dict for {key ty} $tracks {
+    lassign [reach $key] lo hi
+    rect metal3 [expr {$lo-0.3}] [expr {$ty-0.2}] [expr {$hi+0.3}] [expr {$ty+0.2}]
+    dict lappend span [lindex $key 1] $ty
+}
+dict for {net xs} $spinex {
+    set ys [dict get $span $net]
+    foreach sx $xs {
+        rect metal4 [expr {$sx-0.3}] [expr {[tcl::mathfunc::min {*}$ys]-0.3}] [expr {$sx+0.3}] [expr {[tcl::mathfunc::max {*}$ys]+0.3}]
+        foreach ty $ys {via via3 $sx $ty}
+    }
+}
+
+# Draw the guard rings, 1 um taps tied to their rail on both sides
+foreach ring $rings {
+    lassign $ring tap tapc rail y1 y2 c0 c1
+    set sides [list $x1 $y1 $x2 [expr {$y1+1}] $x1 [expr {$y2-1}] $x2 $y2 \
+            $x1 $y1 [expr {$x1+1}] $y2 [expr {$x2-1}] $y1 $x2 $y2]
+
+    # Tap across every inner channel, to keep each device within 20 um of a tie
+    for {set c [expr {$c0 + 1}]} {$c < $c1 - 1} {incr c} {
+        set ym [dict get $middle $c]
+        lappend sides $x1 [expr {$ym-0.5}] $x2 [expr {$ym+0.5}]
+    }
+    foreach {a b c d} $sides {
+        rect metal1 [expr {$a+0.2}] [expr {$b+0.2}] [expr {$c-0.2}] [expr {$d-0.2}]
+        rect $tap $a $b $c $d
+        rect $tapc [expr {$a+0.35}] [expr {$b+0.35}] [expr {$c-0.35}] [expr {$d-0.35}]
+    }
+    if {$tap eq "hvnsd"} {rect nwell [expr {$x1-1.0}] [expr {$y1-1.0}] [expr {$x2+1.0}] [expr {$y2+1.0}]}
+    dict for {key ty} $tracks {
+        lassign $key c net
+        if {$c >= $c0 && $c < $c1 && $net eq $rail} {
+            foreach tx [list [expr {$x1+0.5}] [expr {$x2-0.5}]] {
+                via via1 $tx $ty
+                via metal2 $tx $ty 0.2
+                via via2 $tx $ty
+            }
+        }
+    }
+}
+
+# Label each port on its first track, at its spine or at the ring tie
+set index 0
+foreach net $ports {
+    incr index
+    set ty [lindex [dict get $span $net] 0]
+    if {[dict exists $spinex $net]} {
+        set lx [lindex [dict get $spinex $net] 0]
+    } else {
+        set lx [expr {$x1+0.5}]
+    }
+    box values [r5 [expr {$lx-0.2}]]um [r5 [expr {$ty-0.2}]]um [r5 [expr {$lx+0.2}]]um [r5 [expr {$ty+0.2}]]um
+    label $net c metal3
+    port make $index
+}
+
+select top cell
+puts "comparator: [llength $placed] transistor cells, [dict size $tracks] tracks"
+puts "comparator: [box size]"
+writeall force
+gds write comparator.gds
+quit -noprompt
