@@ -16,8 +16,9 @@ proc swap {net} {
 # Ports in the order of the subcircuit
 set ports {inp inn clk q qb avdd avss}
 
-# Spines left of the rings from the outside in, mirrored on the right
-set spines {clk inp q setb sm xm outm}
+# Spines left of the rings from the outside in, mirrored on the right with
+# each net taking its partner. A net on both halves has a spine on each side.
+set spines {clk inp q setb sm xm outm inn qb xp outp}
 
 # Make row items: model, finger w, l, fingers, even strips, odd strips, gate
 proc unit {m w l nf even odd gate} {
@@ -36,12 +37,13 @@ proc flip {items} {
     return $out
 }
 
-# Interleave a matched pair as ABBA between dummies
+# Interleave a matched pair over two rows, ABAB over BABA between dummies,
+# so that each row is its own mirror image and both devices share a centroid
 proc quad {a rail} {
     lassign [lindex $a 0] m w l
     set b [flip $a]
     set d [dummy $m $w $l $rail]
-    return [concat $d $a $b $b $a $d]
+    return [list [concat $d $a $b [flip [concat $d $a $b]]] [concat $d $b $a [flip [concat $d $b $a]]]]
 }
 
 set n sg13_hv_nmos
@@ -51,11 +53,11 @@ set p sg13_hv_pmos
 set half [concat [unit $n 1 0.45 1 avss n1_mid qb] [unit $n 1 0.45 1 n1_mid q setb] \
     [unit $n 1 0.45 1 avss setb sm] [unit $n 1 0.45 1 avss sm outm]]
 set row_logic_n [concat $half [unit $n 2 0.45 2 avss tail clk] [flip $half]]
-set row_pair [quad [unit $n 3 1 2 tail xm inp] avss]
-set row_latch_n [quad [unit $n 0.75 0.8 2 xm outm outp] avss]
+lassign [quad [unit $n 1.5 1 2 tail xm inp] avss] row_pair1 row_pair2
+lassign [quad [unit $n 0.75 0.8 1 xm outm outp] avss] row_latch_n1 row_latch_n2
 
 # Build the PMOS rows: latch, then precharge and logic
-set row_latch_p [quad [unit $p 0.5 0.6 2 avdd outm outp] avdd]
+lassign [quad [unit $p 0.5 0.6 1 avdd outm outp] avdd] row_latch_p1 row_latch_p2
 set half [concat [unit $p 1 0.45 1 avdd q qb] [unit $p 1 0.45 1 q avdd setb] \
     [unit $p 1 0.45 1 avdd setb sm] [unit $p 0.5 0.45 1 avdd sm outm] \
     [unit $p 1 0.45 1 avdd outm clk] [unit $p 1 0.45 1 avdd xm clk]]
@@ -63,8 +65,8 @@ set row_logic_p [concat $half [flip $half]]
 
 # List the regions from the bottom: tap, tap contact, rail, rows
 set regions [list \
-    [list hvpsd hvpsc avss [list $row_logic_n $row_pair $row_latch_n]] \
-    [list hvnsd hvnsc avdd [list $row_latch_p $row_logic_p]]]
+    [list hvpsd hvpsc avss [list $row_logic_n $row_pair1 $row_pair2 $row_latch_n1 $row_latch_n2]] \
+    [list hvnsd hvnsc avdd [list $row_latch_p1 $row_latch_p2 $row_logic_p]]]
 
 # Draw in microns on the 5 nm grid
 proc r5 {v} {expr {round($v*200.0)/200.0}}
@@ -124,13 +126,16 @@ proc mirror {x} {expr {2 * $::axis - $x}}
 set spinex [dict create tail [list $axis]]
 set sx 1.0
 foreach net $spines {
-    if {[swap $net] eq $net} {
-        dict set spinex $net [list $sx [mirror $sx]]
-    } else {
-        dict set spinex $net [list $sx]
-        dict set spinex [swap $net] [list [mirror $sx]]
-    }
+    dict lappend spinex $net $sx
+    dict lappend spinex [swap $net] [mirror $sx]
     set sx [expr {$sx + $spine_pitch}]
+}
+
+# Name the half track that a net takes at x: its own half, the other half, or all
+proc part {net x} {
+    if {[swap $net] eq $net} {return all}
+    if {($x < $::axis) == ($net in $::left_side)} {return home}
+    return visit
 }
 
 # Collect the strip and gate positions of each net in a row
@@ -151,37 +156,34 @@ proc positions {row offsets} {
     return [list $strips $gates]
 }
 
-# Order the tracks of a group; a pair shares a track while each net keeps to its own half
-set alternate 0
+# Order the tracks of a group. No track crosses the axis, so a pair shares
+# one track for the halves of its own side and another for the far halves,
+# which are kept apart to keep the pair's own coupling low.
 proc slots {group} {
-    global axis alternate
     set out {}
+    set home {}
+    set visit {}
     set done {}
     dict for {net xs} $group {
         if {$net in $done} continue
         set other [swap $net]
         lappend done $net $other
-        if {$other eq $net} {lappend out [list $net]; continue}
-        set left [expr {[lsearch -exact $::left_side $net] >= 0 ? $net : $other}]
-        set right [swap $left]
-        set present {}
-        set apart 1
-        if {[dict exists $group $left]} {
-            lappend present $left
-            foreach x [dict get $group $left] {if {$x > $axis - 0.5} {set apart 0}}
+        if {$other eq $net} {
+            lappend out [list [list $net all]]
+            continue
         }
-        if {[dict exists $group $right]} {
-            lappend present $right
-            foreach x [dict get $group $right] {if {$x < $axis + 0.5} {set apart 0}}
-        }
-        if {$apart} {
-            lappend out $present
-        } else {
-            if {[incr alternate] % 2 == 0} {set present [lreverse $present]}
-            foreach net $present {lappend out [list $net]}
+        foreach which {home visit} {
+            set slot {}
+            foreach member [list $net $other] {
+                if {![dict exists $group $member]} continue
+                foreach x [dict get $group $member] {
+                    if {[part $member $x] eq $which} {lappend slot [list $member $which]; break}
+                }
+            }
+            if {$slot ne ""} {lappend $which $slot}
         }
     }
-    return $out
+    return [concat $home $out $visit]
 }
 
 # Add a channel: gate tracks of the row below, then strip tracks of the row above
@@ -194,13 +196,13 @@ proc channel {y lower upper} {
     global pitch tracks groups nchannel middle
     set t [expr {$y + 0.8}]
     foreach slot [slots $lower] {
-        foreach net $slot {dict set tracks "$nchannel $net low" [r5 $t]}
+        foreach member $slot {dict set tracks "$nchannel [lindex $member 0] low [lindex $member 1]" [r5 $t]}
         set t [expr {$t + $pitch}]
     }
     dict set middle $nchannel [r5 [expr {$t + 0.3 - $pitch/2.0}]]
     set t [expr {$t + 0.6}]
     foreach slot [slots $upper] {
-        foreach net $slot {dict set tracks "$nchannel $net high" [r5 $t]}
+        foreach member $slot {dict set tracks "$nchannel [lindex $member 0] high [lindex $member 1]" [r5 $t]}
         set t [expr {$t + $pitch}]
     }
     dict set groups "$nchannel low" $lower
@@ -247,22 +249,33 @@ foreach region $regions {
 
 # Find the reach of each track, mirrored so that both nets of a pair match
 proc reach {key} {
-    global groups spinex x1 x2
-    lassign $key c net group
+    global groups spinex x1 x2 axis
+    lassign $key c net group which
     if {$net in {avss avdd}} {return [list $x1 $x2]}
     set members [dict get $groups "$c $group"]
-    set xs [dict get $members $net]
     set other [swap $net]
-    if {[dict exists $members $other]} {
-        foreach x [dict get $members $other] {lappend xs [mirror $x]}
+    set xs {}
+    foreach x [dict get $members $net] {
+        if {[part $net $x] eq $which} {lappend xs $x}
     }
-    if {[dict exists $spinex $net]} {lappend xs {*}[dict get $spinex $net]}
+    if {[dict exists $members $other]} {
+        foreach x [dict get $members $other] {
+            if {[part $other $x] eq $which} {lappend xs [mirror $x]}
+        }
+    }
+    if {$which eq "all"} {foreach x $xs {lappend xs [mirror $x]}}
+    set left [expr {[lindex $xs 0] < $axis}]
+    if {[dict exists $spinex $net]} {
+        foreach sx [dict get $spinex $net] {
+            if {$which eq "all" || ($sx < $axis) == $left} {lappend xs $sx}
+        }
+    }
     return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
 
 # Run leads from the strips down and from the gates up to their tracks
 proc lead {net c group x yend} {
-    set ty [dict get $::tracks "$c $net $group"]
+    set ty [dict get $::tracks "$c $net $group [part $net $x]"]
     if {$group eq "high"} {
         rect metal2 [expr {$x-0.1}] [expr {$ty-0.15}] [expr {$x+0.1}] $yend
     } else {
@@ -287,19 +300,50 @@ foreach pl $placed {
     }
 }
 
-# Draw the Metal3 tracks and the Metal4 spines
+# Draw the Metal3 tracks, noting where each meets a spine of its net
 set span {}
-dict for {key ty} $tracks {
-    lassign [reach $key] lo hi
+proc track {net ty lo hi} {
+    global span spinex
     rect metal3 [expr {$lo-0.3}] [expr {$ty-0.2}] [expr {$hi+0.3}] [expr {$ty+0.2}]
-    dict lappend span [lindex $key 1] $ty
-}
-dict for {net xs} $spinex {
-    set ys [dict get $span $net]
-    foreach sx $xs {
-        rect metal4 [expr {$sx-0.3}] [expr {[tcl::mathfunc::min {*}$ys]-0.3}] [expr {$sx+0.3}] [expr {[tcl::mathfunc::max {*}$ys]+0.3}]
-        foreach ty $ys {via via3 $sx $ty}
+    if {![dict exists $spinex $net]} return
+    foreach sx [dict get $spinex $net] {
+        if {$sx >= $lo - 0.01 && $sx <= $hi + 0.01} {dict lappend span "$net $sx" $ty}
     }
+}
+dict for {key ty} $tracks {
+    track [lindex $key 1] $ty {*}[reach $key]
+}
+
+# Cross each pair that has spines on both sides above the rings, the left
+# net jogging on Metal4 and the right net on Metal2 at the axis
+set t [expr {$y + 0.8}]
+set xl [expr {$axis - 0.5}]
+set xr [expr {$axis + 0.5}]
+foreach net $spines {
+    set other [swap $net]
+    if {$net ni $left_side || $other ni $spines} continue
+    lassign [dict get $spinex $net] sl sr
+    lassign [dict get $spinex $other] or ol
+    set ya $t
+    set yb [expr {$t + $pitch}]
+    track $net $ya $sl $xl
+    track $net $yb $xr $sr
+    track $other $ya $xr $or
+    track $other $yb $ol $xl
+    via via3 $xl $ya
+    rect metal4 [expr {$xl-0.3}] [expr {$ya-0.3}] [expr {$xr+0.3}] [expr {$yb+0.3}]
+    via via3 $xr $yb
+    via via2 $xr $ya
+    rect metal2 [expr {$xl-0.15}] [expr {$ya-0.15}] [expr {$xr+0.15}] [expr {$yb+0.15}]
+    via via2 $xl $yb
+    set t [expr {$t + 2 * $pitch + 0.6}]
+}
+
+# Join the tracks of each net on its Metal4 spines
+dict for {key ys} $span {
+    set sx [lindex $key 1]
+    rect metal4 [expr {$sx-0.3}] [expr {[tcl::mathfunc::min {*}$ys]-0.3}] [expr {$sx+0.3}] [expr {[tcl::mathfunc::max {*}$ys]+0.3}]
+    foreach ty $ys {via via3 $sx $ty}
 }
 
 # Draw the guard rings, 1 um taps tied to their rail on both sides
@@ -331,15 +375,19 @@ foreach ring $rings {
     }
 }
 
-# Label each port on its first track, at its spine or at the ring tie
+# Label each port on its first track, at its own spine or at the ring tie
 set index 0
 foreach net $ports {
     incr index
-    set ty [lindex [dict get $span $net] 0]
     if {[dict exists $spinex $net]} {
         set lx [lindex [dict get $spinex $net] 0]
+        foreach sx [dict get $spinex $net] {
+            if {[part $net $sx] eq "home"} {set lx $sx}
+        }
+        set ty [lindex [dict get $span "$net $lx"] 0]
     } else {
         set lx [expr {$x1+0.5}]
+        foreach {key y} $tracks {if {[lindex $key 1] eq $net} {set ty $y; break}}
     }
     box values [r5 [expr {$lx-0.2}]]um [r5 [expr {$ty-0.2}]]um [r5 [expr {$lx+0.2}]]um [r5 [expr {$ty+0.2}]]um
     label $net c metal3
