@@ -18,7 +18,7 @@ set ports {inp inn clk q qb avdd avss}
 
 # Spines left of the rings from the outside in, mirrored on the right with
 # each net taking its partner. A net on both halves has a spine on each side.
-set spines {clk inp q setb sm xm outm inn qb xp outp}
+set spines {avss clk q setb sm inp xm outm qb inn xp outp}
 
 # Make row items: model, finger w, l, fingers, even strips, odd strips, gate
 proc unit {m w l nf even odd gate} {
@@ -49,24 +49,29 @@ proc quad {a rail} {
 set n sg13_hv_nmos
 set p sg13_hv_pmos
 
-# Build the NMOS rows: logic with the tail at the axis, input pair, latch
-set half [concat [unit $n 1 0.45 1 avss n1_mid qb] [unit $n 1 0.45 1 n1_mid q setb] \
-    [unit $n 1 0.45 1 avss setb sm] [unit $n 1 0.45 1 avss sm outm]]
-set row_logic_n [concat $half [unit $n 2 0.45 2 avss tail clk] [flip $half]]
+# Build the StrongARM NMOS rows: tail, input pair, latch
+set row_tail [unit $n 2 0.45 2 avss tail clk]
 lassign [quad [unit $n 1.5 1 2 tail xm inp] avss] row_pair1 row_pair2
 lassign [quad [unit $n 0.75 0.8 1 xm outm outp] avss] row_latch_n1 row_latch_n2
 
-# Build the PMOS rows: latch, then precharge and logic
+# Build the PMOS rows: latch, precharge, buffers and NAND latch
 lassign [quad [unit $p 0.5 0.6 1 avdd outm outp] avdd] row_latch_p1 row_latch_p2
+set half [concat [unit $p 1 0.45 1 avdd xm clk] [unit $p 1 0.45 1 avdd outm clk]]
+set row_precharge [concat $half [flip $half]]
 set half [concat [unit $p 1 0.45 1 avdd q qb] [unit $p 1 0.45 1 q avdd setb] \
-    [unit $p 1 0.45 1 avdd setb sm] [unit $p 0.5 0.45 1 avdd sm outm] \
-    [unit $p 1 0.45 1 avdd outm clk] [unit $p 1 0.45 1 avdd xm clk]]
+    [unit $p 1 0.45 1 avdd setb sm] [unit $p 0.5 0.45 1 avdd sm outm]]
 set row_logic_p [concat $half [flip $half]]
+
+# Build the NMOS row of the buffers and NAND latch
+set half [concat [unit $n 1 0.45 1 avss n1_mid qb] [unit $n 1 0.45 1 n1_mid q setb] \
+    [unit $n 1 0.45 1 avss setb sm] [unit $n 1 0.45 1 avss sm outm]]
+set row_logic_n [concat $half [flip $half]]
 
 # List the regions from the bottom: tap, tap contact, rail, rows
 set regions [list \
-    [list hvpsd hvpsc avss [list $row_logic_n $row_pair1 $row_pair2 $row_latch_n1 $row_latch_n2]] \
-    [list hvnsd hvnsc avdd [list $row_latch_p1 $row_latch_p2 $row_logic_p]]]
+    [list hvpsd hvpsc avss [list $row_tail $row_pair1 $row_pair2 $row_latch_n1 $row_latch_n2]] \
+    [list hvnsd hvnsc avdd [list $row_latch_p1 $row_latch_p2 $row_precharge $row_logic_p]] \
+    [list hvpsd hvpsc avss [list $row_logic_n]]]
 
 # Draw in microns on the 5 nm grid
 proc r5 {v} {expr {round($v*200.0)/200.0}}
@@ -118,7 +123,7 @@ foreach region $regions {
 }
 
 # Set the columns: spines, ring, rows about the axis, ring, spines
-set spine_pitch 1.2
+set spine_pitch 1.6
 set x1 [expr {2.0 + [llength $spines] * $spine_pitch}]
 set axis [r5 [expr {$x1 + 4.0 + $widest/2.0}]]
 set x2 [expr {2 * $axis - $x1}]
@@ -245,13 +250,23 @@ foreach region $regions {
     set y [expr {$y + 3.5}]
     lappend rings [list $tap $tapc $rail $ybot $y $c0 $nchannel]
     set y [expr {$y + 4.0}]
+
+    # Leave room for the crossings above the StrongARM NMOS
+    if {[llength $rings] == 1} {
+        set ycross $y
+        set y [expr {$y + 4 * (2 * $pitch + 0.6) + 1.0}]
+    }
 }
 
 # Find the reach of each track, mirrored so that both nets of a pair match
 proc reach {key} {
     global groups spinex x1 x2 axis
     lassign $key c net group which
-    if {$net in {avss avdd}} {return [list $x1 $x2]}
+    if {$net in {avss avdd}} {
+        set xs [list $x1 $x2]
+        if {[dict exists $spinex $net]} {lappend xs {*}[dict get $spinex $net]}
+        return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
     set members [dict get $groups "$c $group"]
     set other [swap $net]
     set xs {}
@@ -314,9 +329,9 @@ dict for {key ty} $tracks {
     track [lindex $key 1] $ty {*}[reach $key]
 }
 
-# Cross each pair that has spines on both sides above the rings, the left
+# Cross each pair that has spines on both sides between the rings, the left
 # net jogging on Metal4 and the right net on Metal2 at the axis
-set t [expr {$y + 0.8}]
+set t [expr {$ycross + 0.3}]
 set xl [expr {$axis - 0.5}]
 set xr [expr {$axis + 0.5}]
 foreach net $spines {
