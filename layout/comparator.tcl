@@ -18,7 +18,7 @@ set ports {inp inn clk q qb avdd avss}
 
 # Spines left of the rings from the outside in, mirrored on the right with
 # each net taking its partner. A net on both halves has a spine on each side.
-set spines {avss clk q setb sm inp xm outm qb inn xp outp}
+set spines {clk q setb sm qb avss inp xm outm inn xp outp}
 
 # Make row items: model, finger w, l, fingers, even strips, odd strips, gate
 proc unit {m w l nf even odd gate} {
