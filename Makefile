@@ -61,7 +61,7 @@ $(LAYOUTS:%=build/layout/%.mag) &: $(LAYOUTS:%=layout/%.tcl)
 layout_png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/int1_core.gds doc/int1_core_layout.png 1000
 	$(PYTHON_EXE) layout/render.py build/layout/int_sw.gds doc/int_sw_layout.png 700
-	$(PYTHON_EXE) layout/render.py build/layout/comparator.gds doc/comparator_layout.png 600
+	$(PYTHON_EXE) layout/render.py build/layout/comparator.gds doc/comparator_layout.png 800
 
 # noise budget
 budget:
