@@ -136,6 +136,12 @@ foreach net $spines {
     set sx [expr {$sx + $spine_pitch}]
 }
 
+# List the pairs that cross between the rings, those with a spine on each side
+set crossings {}
+foreach net $spines {
+    if {$net in $left_side && [swap $net] in $spines} {lappend crossings $net}
+}
+
 # Name the half track that a net takes at x: its own half, the other half, or all
 proc part {net x} {
     if {[swap $net] eq $net} {return all}
@@ -254,7 +260,7 @@ foreach region $regions {
     # Leave room for the crossings above the StrongARM NMOS
     if {[llength $rings] == 1} {
         set ycross $y
-        set y [expr {$y + 4 * (2 * $pitch + 0.6) + 1.0}]
+        set y [expr {$y + [llength $crossings] * (2 * $pitch + 0.6) + 1.0}]
     }
 }
 
@@ -329,14 +335,13 @@ dict for {key ty} $tracks {
     track [lindex $key 1] $ty {*}[reach $key]
 }
 
-# Cross each pair that has spines on both sides between the rings, the left
-# net jogging on Metal4 and the right net on Metal2 at the axis
+# Cross the pairs between the rings, the left net jogging on Metal4 and the
+# right net on Metal2 at the axis
 set t [expr {$ycross + 0.3}]
 set xl [expr {$axis - 0.5}]
 set xr [expr {$axis + 0.5}]
-foreach net $spines {
+foreach net $crossings {
     set other [swap $net]
-    if {$net ni $left_side || $other ni $spines} continue
     lassign [dict get $spinex $net] sl sr
     lassign [dict get $spinex $other] or ol
     set ya $t
