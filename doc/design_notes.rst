@@ -309,6 +309,125 @@ Via2 at the corners of the Metal2 jog
    corners, which failed V2.c1 (Metal2 endcap over Via2). The jog now
    extends 0.05 um past each via.
 
+Comparator layout
+-----------------
+
+The comparator is drawn by ``layout/comparator.tcl`` with the same device
+generators, tracks and spines as int1_core, and ``make layout`` writes
+``build/layout/comparator.mag`` beside the other cells. The cell is its
+own mirror image about a vertical axis, with every net of the outm side
+(inp, xm, outm, sm, setb, q, n1_mid) left of the axis where its partner
+(inn, xp, outp, rm, resetb, qb, n2_mid) lies right of it, and clk, tail,
+avdd and avss drawn symmetric in themselves. From the bottom, a ptap ring
+on avss holds the tail device on the axis, the input pair and the latch
+NMOS, an ntap ring on avdd holds the latch PMOS, the four precharge
+devices and the PMOS of the buffers and NAND latch, and a second ptap
+ring holds the NMOS of the buffers and NAND latch.
+
+Each matched pair (M1 and M2, M3 and M4, M5 and M6) is split into four
+units and drawn over two rows, ABAB in the first and BABA in the second,
+with a dummy tied to the rail at each row end. The two devices of a pair
+then share one centroid, and each row maps onto itself when it is
+mirrored and A and B are exchanged. The units are two 1.5/1 um fingers
+for the input pair, one 0.75/0.8 um finger for the latch NMOS and one
+0.5/0.6 um finger for the latch PMOS, which keeps the sizes of the
+schematic. The schematic carries no wire estimates and is unchanged.
+
+No track crosses the axis. A pair shares one track for the halves of its
+own side and another for the far halves, and a net with strips or gates
+on both halves (inp, xm, outm, q and their partners) has a Metal4 spine
+on each side of the cell. The two spines of each such net meet in a
+crossing between the lower ptap ring and the ntap ring, where the left
+net jogs on Metal4 and the right net on Metal2, as in int_sw. The spines
+of the buffers and NAND latch stand outside an avss spine and those of
+the StrongARM inside it, at a pitch of 1.6 um. Every port is labelled on
+Metal3 at its own spine, and avdd at a tie of the ntap ring. The cell
+measures 72.16 by 142.46 um, 10,319 um2 as signoff reports it.
+
+The extraction gives the same wiring capacitance on both nets of every
+pair, and any coupling differs from its mirror by at most 0.06 fF.
+
+====================  ===========  =======================
+Net, each side        Wiring       Of it to the partner
+====================  ===========  =======================
+outm                  78.6 fF      11.7 fF
+xm                    51.2 fF      5.0 fF
+inp                   35.1 fF      4.6 fF
+q                     38.6 fF      6.4 fF
+sm                    24.9 fF      0.4 fF
+setb                  22.7 fF      0.0 fF
+====================  ===========  =======================
+
+The wiring makes the decision at 1 mV about 3.7 times as slow as on the
+schematic, 4.4 to 4.7 ns against 1.15 to 1.27 ns, still inside the
+9.8 ns of the budget, and raises the average supply current at tt from
+1.99 to 6.50 uA. Without mismatch the extracted cell trips at -0.15 mV,
+against a standard deviation of 2.7 mV over the 16 samples. The
+crossings are the only part of the cell that is not its own mirror
+image. The offset over 16 samples is lower on the extracted cell than on
+the schematic, where each device is one instance with one draw. With 16
+samples a standard deviation is known to about 18%.
+
+========================================  =======  =========  =========
+Row                                       Corner   Schematic  Extracted
+========================================  =======  =========  =========
+Decision at 1 mV                          tt       1.16 ns    4.43 ns
+Decision at 1 mV                          ss_cold  1.27 ns    4.71 ns
+Decision at 1 mV                          ff_hot   1.15 ns    4.44 ns
+Offset, 3 sigma over 16 samples           tt       11.09 mV   8.57 mV
+Offset without mismatch                   tt       0 mV       -0.153 mV
+Hysteresis                                tt       0 mV       -0.037 mV
+========================================  =======  =========  =========
+
+The figures come from ``signoff sim signoff/comparator.toml cmp_delay
+--corner CORNER --samples 0 -j 1`` and ``signoff sim
+signoff/comparator.toml cmp_hyst --corner tt --samples 16 -j 1`` on
+commit a7134ec, on the extracted comparator and, with ``--schematic``,
+on its schematic. The later commits leave the extracted netlist as it
+was. Each delay run took about 8 CPU seconds on the
+extracted cell and 3.6 on the schematic, and the hysteresis run with its
+16 samples 307 and 132 CPU seconds.
+
+Offset of the first cut
+   The first cut drew each matched pair as ABBA in a single row, with
+   tracks that crossed the axis. ABBA maps onto itself without exchanging
+   A and B, so the units of M1 sat at the row ends beside the dummies and
+   those of M2 in the middle, and the two tracks of a pair lay at
+   different heights. The extraction gave 40.0 fF on outm against 38.7 fF
+   on outp, and 8.9 fF from xm to outm against 6.8 fF from xp to outp. At
+   tt without mismatch the comparator tripped at -24.4 mV, so at 1 mV it
+   made the same decision every cycle and cmp_delay measured nothing. The
+   pairs now stand over two rows as ABAB over BABA and no track crosses
+   the axis, as described above.
+
+Decision slow on the extracted cell
+   In the second cut the crossings lay above the ntap ring and the
+   buffers and NAND latch were split between the bottom and the top
+   rows, so every spine ran the height of the cell. outm carried 108 fF
+   of wiring and xm 78 fF, and the decision at 1 mV took 5.70 ns at tt
+   and 6.02 ns at ss_cold. The buffers and NAND latch moved into rows
+   above the StrongARM, with their NMOS in a ptap ring of their own, the
+   tail device into its own row under the pair, and the crossings
+   between the rings. outm came down to 82 fF and xm to 52 fF, and the
+   decision to 4.53 ns at ss_cold.
+
+Upper ptap ring tied only through the substrate
+   With the second ptap ring, LVS reported that the NMOS of the buffers
+   reached avss only through the substrate. avss now has a spine on each
+   side that joins the ties of both ptap rings.
+
+Decision memory from the logic spines
+   With the spine of qb beside that of outm, outm coupled 7.0 fF to qb
+   (outp the same to q) and 4.3 fF to sm. After a 0 the comparator
+   tripped at -0.385 mV and after a 1 at +0.092 mV, a hysteresis of
+   -0.46 mV. With the 18 couplings between the nets of the buffers and
+   NAND latch and those of the StrongARM taken out of the extracted
+   netlist, both trip points fell at -0.189 mV, which places the memory
+   in those couplings. The logic spines now stand outside the avss spine, which
+   brings outm to qb down to 2.9 fF and the hysteresis to -0.037 mV,
+   three steps of the bisection. The decision slowed from 4.53 to
+   4.71 ns at ss_cold.
+
 Wake-up through the release of rst
 ----------------------------------
 
