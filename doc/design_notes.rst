@@ -386,7 +386,10 @@ commit a7134ec, on the extracted comparator and, with ``--schematic``,
 on its schematic. The later commits leave the extracted netlist as it
 was. Each delay run took about 8 CPU seconds on the
 extracted cell and 3.6 on the schematic, and the hysteresis run with its
-16 samples 307 and 132 CPU seconds.
+16 samples 307 and 132 CPU seconds. At ss_cold and ff_hot the same
+hysteresis bench without mismatch (``--samples 0``, 18 CPU seconds each,
+on commit a3cf9ba) reads -0.024 mV of hysteresis at both corners and an
+offset of -0.146 and -0.171 mV on the extracted cell.
 
 Offset of the first cut
    The first cut drew each matched pair as ABBA in a single row, with
