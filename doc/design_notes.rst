@@ -875,6 +875,58 @@ Non-overlap gap shorter than the bench showed
    schematic, with ``--at temp=-20,85`` for the crossings. Two rows of
    the project's own hold both gaps between 3 and 10 ns at every corner.
 
+Slow edges inside the delay lines
+   Each non-overlap line was six inverters of L = 2 um and each
+   early-to-delayed line two of L = 1.5 um. Their nodes edged in up to
+   1.20 ns (10 to 90%, ``g1_5`` at tt) and the DAC select NAND in 0.69 ns,
+   against 0.46 ns for the slowest phase line (``p1`` rising into its
+   load). Between clk edges these nodes were the only activity, so the
+   time step grew to 0.5 ns and then carried ``a1``, ``p1`` and the
+   comparator through their edges in single steps, which is how the NaN
+   of Time step collapsing at avdd began (DC bench run time, second
+   round). On the current netlist at tt, the 30-cycle cut with
+   reltol = 1e-3 and trtol = 20 still stopped at 3.92 us after 47 CPU s,
+   with twelve invalid operations trapped inside PSP 103.
+
+   Each non-overlap line is now 29 inverters of L = 0.8 um and
+   1.2/0.6 um and one of L = 0.45 um into the other phase's core, and
+   each early-to-delayed line six of L = 0.8 um and a two-stage taper
+   into the delayed drivers. The drivers of the heavier nodes (``ckb``,
+   ``a1n``, ``a1p``, ``d1n``, ``d1p``, their phase-2 twins and the DAC
+   select) were widened to 2.4/1.2 um. clkgen now holds 224 transistors
+   against 104. The clk_gap bench times every logic node of clkgen, and
+   the row clk_internal_edge_ratio holds the slowest internal edge under
+   the slowest phase-line edge at every corner. With 24 stages the gap
+   fell to 3.93 ns at tt and 3.53 ns at ss, -20 C and 3.6 V. Scaled by
+   the same ratio, the 3.70 ns of the old line at ff and -20 C would have
+   become about 2.9 ns, so the lines were lengthened to 30 stages.
+
+   With 30 stages and avdd up from the first point, the operating point
+   of the clk_gap bench failed (NaN at every node after gmin and source
+   stepping), because the solver meets both delay loops of clkgen at
+   once. The bench now ramps avdd and its levels from zero in 100 ns, as
+   the whole-modulator benches do, and times the edges from 520 ns.
+
+   ===============  =========  =========  ==========  ==========  =====
+   Corner           gap12 ns   gap21 ns   inside ns   lines ns    ratio
+   ===============  =========  =========  ==========  ==========  =====
+   tt               4.82       4.85       0.279       0.441       0.63
+   ss_cold          5.04       5.07       0.315       0.504       0.63
+   ff_hot           4.84       4.88       0.273       0.406       0.67
+   ss_cold_3v6      4.30       4.33       0.295       0.476       0.62
+   ss_hot_3v6       5.75       5.79       0.360       0.571       0.63
+   ff_cold_3v0      4.20       4.23       0.239       0.368       0.65
+   ff_hot_3v0       5.75       5.80       0.302       0.456       0.66
+   ff_hot_wcs       4.84       4.88       0.273       0.406       0.67
+   ss_cold_bcs      5.04       5.07       0.315       0.504       0.63
+   ===============  =========  =========  ==========  ==========  =====
+
+   The figures come from ``signoff sim signoff/clkgen.toml clk_gap`` and
+   ``signoff sim benches/crossings.toml clk_gap`` on the schematic
+   (commit be1333b). The skew of the delayed phases is 1.21 to 1.32 ns,
+   as before, and the average clkgen current at tt rose from 22.1 to
+   29.2 uA.
+
 OTA1 settling tail
    The settling bench took its final value 1 ns before the end of a 110 ns
    phase, so a slow tail could not show. Phase 2 now lasts 1 us and the
