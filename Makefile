@@ -42,7 +42,7 @@ build/seq/seq.spice: build/seq/seq.json rtl/seq_spice.py
 # int1_core and int_sw drawn by their own scripts with the kit's device generators
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-LAYOUTS := int1_core int_sw
+LAYOUTS := int1_core int_sw clkgen
 
 layout: $(LAYOUTS:%=build/layout/%.mag)
 
@@ -61,6 +61,7 @@ $(LAYOUTS:%=build/layout/%.mag) &: $(LAYOUTS:%=layout/%.tcl)
 layout_png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/int1_core.gds doc/int1_core_layout.png 1000
 	$(PYTHON_EXE) layout/render.py build/layout/int_sw.gds doc/int_sw_layout.png 700
+	$(PYTHON_EXE) layout/render.py build/layout/clkgen.gds doc/clkgen_layout.png 1000
 
 # noise budget
 budget:
