@@ -304,9 +304,12 @@ foreach r {0 1} {
             set xg [expr {$cx + $side * ($i + 0.5 - $nf / 2.0) * $fp}]
             set ya [expr {$yn + $dir * 0.22}]
             set yb [expr {$yp - $dir * 0.22}]
-            via via1 $xg $ya
-            via via1 $xg $yb
-            rect metal2 [expr {$xg-0.1}] [expr {min($ya, $yb) - 0.1}] [expr {$xg+0.1}] [expr {max($ya, $yb) + 0.1}]
+            foreach y [list $ya $yb] outward [list $dir [expr {-$dir}]] {
+                rect metal1 [expr {$xg-0.15}] [expr {min($y - 0.11 * $outward, $y + 0.35 * $outward)}] \
+                    [expr {$xg+0.15}] [expr {max($y - 0.11 * $outward, $y + 0.35 * $outward)}]
+                via via1 $xg $y
+            }
+            rect metal2 [expr {$xg-0.1}] [expr {min($ya, $yb) - 0.15}] [expr {$xg+0.1}] [expr {max($ya, $yb) + 0.15}]
             via via2 $xg [track_y $r $gate]
         }
     }
