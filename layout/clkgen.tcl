@@ -134,6 +134,13 @@ foreach k {1 2} {
 }
 
 
+# Give a driver one gate line, over its inner source strip and clear of its output strap,
+# because a line beside each drain lead couples the output back onto the input
+proc gate_lines {cx side l nf} {
+    if {$nf == 1} {return [list $cx]}
+    return [list [expr {$cx - $side * $nf / 2.0 * ($l + 0.38)}]]
+}
+
 # Collect the pins of each channel: net, x, lead kind
 set pins(0) {}
 set pins(1) {}
@@ -142,9 +149,7 @@ foreach r {0 1} {
     foreach col [lindex $rows $r] {
         lassign $col cx side l nf wp wn gate pstrips nstrips strap
         set fp [expr {$l + 0.38}]
-        for {set i 0} {$i < $nf} {incr i} {
-            lappend pins($r) [list $gate [expr {$cx + $side * ($i + 0.5 - $nf / 2.0) * $fp}] gate]
-        }
+        foreach xg [gate_lines $cx $side $l $nf] {lappend pins($r) [list $gate $xg gate]}
         for {set i 0} {$i <= $nf} {incr i} {
             set xs [expr {$cx + $side * ($i - $nf / 2.0) * $fp}]
             if {[lindex $pstrips $i] ne "avdd"} {lappend pins($r) [list [lindex $pstrips $i] $xs p]}
@@ -299,16 +304,21 @@ foreach r {0 1} {
             }
         }
 
-        # Gates, one Metal2 line from the NMOS contact to the PMOS contact
-        for {set i 0} {$i < $nf} {incr i} {
-            set xg [expr {$cx + $side * ($i + 0.5 - $nf / 2.0) * $fp}]
-            set ya [expr {$yn + $dir * 0.22}]
-            set yb [expr {$yp - $dir * 0.22}]
-            foreach y [list $ya $yb] outward [list $dir [expr {-$dir}]] {
-                rect metal1 [expr {$xg-0.15}] [expr {min($y - 0.11 * $outward, $y + 0.35 * $outward)}] \
-                    [expr {$xg+0.15}] [expr {max($y - 0.11 * $outward, $y + 0.35 * $outward)}]
-                via via1 $xg $y
-            }
+        # Join the gate contacts on Metal1 and run one Metal2 line from the NMOS to the PMOS
+        set xs [gate_lines $cx $side $l $nf]
+        set ends $xs
+        foreach i [list 0 [expr {$nf - 1}]] {lappend ends [expr {$cx + ($i + 0.5 - $nf / 2.0) * $fp}]}
+        set left [expr {[tcl::mathfunc::min {*}$ends] - 0.15}]
+        set right [expr {[tcl::mathfunc::max {*}$ends] + 0.15}]
+        set ya [expr {$yn + $dir * 0.22}]
+        set yb [expr {$yp - $dir * 0.22}]
+        foreach y [list $ya $yb] outward [list $dir [expr {-$dir}]] {
+            rect metal1 $left [expr {min($y - 0.105 * $outward, $y + 0.35 * $outward)}] \
+                $right [expr {max($y - 0.105 * $outward, $y + 0.35 * $outward)}]
+        }
+        foreach xg $xs {
+            via via1 $xg $ya
+            via via1 $xg $yb
             rect metal2 [expr {$xg-0.1}] [expr {min($ya, $yb) - 0.15}] [expr {$xg+0.1}] [expr {max($ya, $yb) + 0.15}]
             via via2 $xg [track_y $r $gate]
         }
