@@ -214,15 +214,15 @@ proc check_leads {pinlist track} {
     }
 }
 
-set pitch 0.9
+set pitch 0.8
 set ring 1.0
-set clear 0.8
-set well 1.0
+set clear 0.6
+set well 0.7
 set tap_gap 0.5
 foreach r {0 1} {
     lassign [pack $pins($r)] count($r) tracks($r)
     check_leads $pins($r) $tracks($r)
-    set channel($r) [expr {max(2 * ($clear + $ring) + 2 * $well, 1.5 + ($count($r) - 1) * $pitch)}]
+    set channel($r) [expr {max(2 * ($clear + $ring) + 2 * $well, 1.0 + ($count($r) - 1) * $pitch)}]
 }
 
 # Tallest finger of each row part
@@ -250,7 +250,7 @@ set x1 [expr {-$x2}]
 proc track_y {r net} {
     global tracks pitch yn0 yn1
     set t [lindex [dict get $tracks($r) $net] 0]
-    set d [expr {0.75 + $t * $pitch}]
+    set d [expr {0.5 + $t * $pitch}]
     return [expr {$r == 0 ? $yn0 + $d : $yn1 - $d}]
 }
 
@@ -366,7 +366,7 @@ foreach ring_def $rings {
         rect $tap $a $b $c $d
         rect $tapc [expr {$a+0.35}] [expr {$b+0.35}] [expr {$c-0.35}] [expr {$d-0.35}]
     }
-    if {$tap eq "hvnsd"} {rect nwell [expr {$x1-1.0}] [expr {$y1-1.0}] [expr {$x2+1.0}] [expr {$y2+1.0}]}
+    if {$tap eq "hvnsd"} {rect nwell [expr {$x1-$well}] [expr {$y1-$well}] [expr {$x2+$well}] [expr {$y2+$well}]}
 }
 
 # Join the two avdd rings on Metal2 up both sides, over the ptap ring
