@@ -3,6 +3,9 @@
 # Ports in the order of the subcircuit
 set ports {clk y yb p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb avdd avss}
 
+# Stages of each non-overlap delay line
+set gap_stages 30
+
 # Column: L, fingers, PMOS and NMOS finger widths, gate, PMOS and NMOS strips from the axis outward, strap
 proc column {l nf wp wn gate pstrips nstrips {strap {}}} {
     return [list $l $nf $wp $wn $gate $pstrips $nstrips $strap]
@@ -67,8 +70,9 @@ proc phase {k} {
     }
 
     # Non-overlap delay line, from the axis outward
-    lappend bottom [inverter 0.45 1.2 0.6 g${k}_23 f${k}d in f${k}d]
-    for {set i 22} {$i >= 0} {incr i -1} {
+    set last [expr {$::gap_stages - 1}]
+    lappend bottom [inverter 0.45 1.2 0.6 g${k}_$last f${k}d in f${k}d]
+    for {set i [expr {$last - 1}]} {$i >= 0} {incr i -1} {
         set in [expr {$i > 0 ? "g${k}_$i" : "f$k"}]
         lappend bottom [inverter 0.8 1.2 0.6 $in g${k}_[expr {$i + 1}] in]
     }
