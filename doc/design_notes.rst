@@ -309,6 +309,102 @@ Via2 at the corners of the Metal2 jog
    corners, which failed V2.c1 (Metal2 endcap over Via2). The jog now
    extends 0.05 um past each via.
 
+Clock generator layout
+----------------------
+
+The clock generator (clkgen) is drawn by ``layout/clkgen.tcl`` with the
+same device generators as int1_core, and ``make layout`` writes
+``build/layout/clkgen.mag`` beside the other cells. Its 224 devices stand
+as P over N pairs in two rows of abutted stages, each pair one stage or
+one input of a gate with a single gate net. Phase 2 lies right of a
+vertical axis and phase 1 is its mirror image on the left, without the
+DAC select and with one feedback inverter in place of the three-input
+NAND. The top row runs outward from the axis: the input buffer (MC1 left
+of the axis, MC2 right of it), the core, the early drivers, the
+8-stage spacing line, the delayed drivers and, in phase 2, the DAC
+select. The bottom row is flipped, with its NMOS above its PMOS, and runs
+inward from the feedback gate at the outer end through the 30-stage
+non-overlap line, which ends at the axis beside the core of the other
+phase. Both NMOS rows share a ptap ring on avss with a tap strip between
+them, each PMOS row has its own ntap ring on avdd, and Metal2 straps up
+both sides join the two avdd rings.
+
+Every gate runs on one Metal2 line from its NMOS contact to its PMOS
+contact across the channel between them, and every drain strip runs on
+Metal2 to a Metal3 track in that channel. The tracks are packed from the
+left, NMOS-only nets (such as the stack nodes of the NANDs) nearest the
+NMOS and PMOS-only nets nearest the PMOS, so that two leads under one
+strip column never overlap. The script stops with an error if they
+would. The drivers (MP, MQ, MR, MS, MH2, MH4, MK2 and MK4, at 6/3 and
+8/4 um) are drawn in four fingers at the top edge, and each output
+leaves on a 1 um Metal4 strap from its track to the top edge, where the
+port is labelled. p1db, p2db, dpb and dnb also reach the feedback gate in
+the bottom row on their straps, and f1d and f2d cross from the bottom row
+to the other core on 0.6 um straps at the axis. clk, y and yb are
+labelled on Metal4 at the top edge, avdd and avss on the ring Metal1.
+
+The cell measures 142.98 by 24.2 um, 3,460 um2 as signoff reports it,
+and is DRC and LVS clean against the schematic, which needed no change.
+The extraction gives 2.8 to 2.9 fF of wiring on each node of the delay
+lines, 8.4 fF on a1p and a2p, and 13.0 fF on d2, which runs from the end
+of the spacing line to the DAC select. The extracted rows of clk_gap are
+below, with the same runs on the schematic beside them. The wiring adds
+1.0 to 1.2 ns to each gap.
+
+=========  ========  ========  =============  ===========  ==========  ==========
+Corner     gap12     gap21     Internal edge  Output edge  Edge ratio  Schematic
+=========  ========  ========  =============  ===========  ==========  ==========
+tt         5.88 ns   5.92 ns   0.309 ns       0.421 ns     0.735       0.634
+ss_cold    6.25 ns   6.28 ns   0.366 ns       0.480 ns     0.762       0.626
+ff_hot     5.83 ns   5.87 ns   0.307 ns       0.390 ns     0.789       0.674
+=========  ========  ========  =============  ===========  ==========  ==========
+
+The extracted figures come from ``signoff sim signoff/clkgen.toml clk_gap
+--corner CORNER --samples 0 -j 1`` at each corner on commit c82ef81,
+and the schematic column from the same command with ``--schematic``.
+``clk_edges_missing`` reads 0 in every run. The slowest internal edge is
+d2 at tt and ss_cold and ckb at ff_hot. The runs took 77, 164 and 59 CPU
+seconds. The bench times g1_1 to g1_23 and g2_1 to g2_23 only, so the
+last six nodes of each line are outside the row. A copy of the extracted
+deck with those nodes added gives at most 0.293, 0.314 and 0.292 ns on
+them, below the slowest node that the row times.
+
+Driver fingers drawn with no width
+   The first extraction failed LVS with a device missing a terminal in
+   MP, MR, MH2 and MK2 of both phases. The script divided the driver
+   widths by the four fingers in integer arithmetic, so 3 um became
+   0 um fingers and 6 um became 1 um ones. The widths are now divided in
+   floating point.
+
+Gate contacts on the Metal1 and Via rules
+   The generator's own gate via carries a Metal2 pad that comes within
+   0.2 um of the drain lead beside it (M2.b asks for 0.21 um), so the
+   gates are drawn with ``viagate 0`` and a Via1 of their own. On the
+   0.21 um contact pad alone that failed M1.d (Metal1 area), V1.c and
+   V1.c1 (Metal1 enclosure) and M2.c1 (Metal2 endcap). A Metal1 patch of
+   0.3 by 0.46 um now covers each gate via and extends into the channel,
+   and each gate line ends 0.05 um past its vias.
+
+Edge ratio near its limit on the first extraction
+   On the first drawn cell the edge ratio read 0.93 at tt (commit 23f9bc5,
+   then with 24-stage lines), against 0.63 on the schematic. a1p edged in
+   0.41 ns, because each driver finger had its own gate line 0.215 um
+   from a drain lead over the whole channel, which gave 5.9 fF from a1p
+   to p1b and 6.0 fF from a1n to p1, and the Miller effect doubled it.
+   Each driver now joins its gate contacts on Metal1 and has one gate
+   line, over its inner source strip and clear of its output strap. That
+   left 1.6 fF and 1.5 fF, and a ratio of 0.75, 0.77 and 0.80 at tt,
+   ss_cold and ff_hot (commit 900be98). Channels cut to the well rules and
+   a track pitch of 0.8 um took ff_hot to 0.79.
+
+Layout compared with an old netlist
+   The delay lines were lengthened from 24 to 30 stages while the layout
+   was being drawn, and the first LVS passed against the 24-stage netlist
+   still in ``build/xschem``. ``signoff extract`` compares with that file
+   as it stands, so ``make netlist`` must run after each schematic change.
+   The script now takes the stage count from one setting, and the cell
+   was drawn again with 30 stages.
+
 Wake-up through the release of rst
 ----------------------------------
 
