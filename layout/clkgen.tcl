@@ -218,6 +218,7 @@ proc check_leads {pinlist track} {
     }
 }
 
+# Set the track pitch, the ring width and the clearances of the channels
 set pitch 0.8
 set ring 1.0
 set clear 0.6
