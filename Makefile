@@ -39,14 +39,14 @@ build/seq/seq.v build/seq/seq.json &: rtl/seq.sv rtl/seq_synth.tcl
 build/seq/seq.spice: build/seq/seq.json rtl/seq_spice.py
 	$(PYTHON) rtl/seq_spice.py $< $@
 
-# int1_core and int_sw drawn by their own scripts with the kit's device generators
+# drawn cells, each by its own script with the kit's device generators
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-LAYOUTS := int1_core int_sw int2_core comparator
+LAYOUTS := int1_core int_sw int2_core comparator clkgen
 
 layout: $(LAYOUTS:%=build/layout/%.mag)
 
-# Both cells share build/layout, where the generators write their devices
+# Every cell shares build/layout, where the generators write their devices
 $(LAYOUTS:%=build/layout/%.mag) &: $(LAYOUTS:%=layout/%.tcl)
 	@rm -rf build/layout && mkdir -p build/layout
 	@for cell in $(LAYOUTS); do \
@@ -63,6 +63,7 @@ layout_png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/int_sw.gds doc/int_sw_layout.png 700
 	$(PYTHON_EXE) layout/render.py build/layout/int2_core.gds doc/int2_core_layout.png 700
 	$(PYTHON_EXE) layout/render.py build/layout/comparator.gds doc/comparator_layout.png 800
+	$(PYTHON_EXE) layout/render.py build/layout/clkgen.gds doc/clkgen_layout.png 1000
 
 # noise budget
 budget:

@@ -201,9 +201,10 @@ foreach node xdut.ckb xdut.ck xdut.a1 xdut.a1n xdut.a1p xdut.d1 xdut.d1n xdut.d1
 + xdut.a2p xdut.d2 xdut.d2n xdut.d2p xdut.f2 xdut.f2d xdut.dpn xdut.dpq xdut.dnn xdut.dnq xdut.r1_1 xdut.r1_2
 + xdut.r1_3 xdut.r1_4 xdut.r1_5 xdut.r1_6 xdut.r1_7 xdut.r2_1 xdut.r2_2 xdut.r2_3 xdut.r2_4 xdut.r2_5 xdut.r2_6 xdut.r2_7
 + xdut.g1_1 xdut.g1_2 xdut.g1_3 xdut.g1_4 xdut.g1_5 xdut.g1_6 xdut.g1_7 xdut.g1_8 xdut.g1_9 xdut.g1_10 xdut.g1_11 xdut.g1_12
-+ xdut.g1_13 xdut.g1_14 xdut.g1_15 xdut.g1_16 xdut.g1_17 xdut.g1_18 xdut.g1_19 xdut.g1_20 xdut.g1_21 xdut.g1_22 xdut.g1_23 xdut.g2_1
-+ xdut.g2_2 xdut.g2_3 xdut.g2_4 xdut.g2_5 xdut.g2_6 xdut.g2_7 xdut.g2_8 xdut.g2_9 xdut.g2_10 xdut.g2_11 xdut.g2_12 xdut.g2_13
-+ xdut.g2_14 xdut.g2_15 xdut.g2_16 xdut.g2_17 xdut.g2_18 xdut.g2_19 xdut.g2_20 xdut.g2_21 xdut.g2_22 xdut.g2_23
++ xdut.g1_13 xdut.g1_14 xdut.g1_15 xdut.g1_16 xdut.g1_17 xdut.g1_18 xdut.g1_19 xdut.g1_20 xdut.g1_21 xdut.g1_22 xdut.g1_23 xdut.g1_24
++ xdut.g1_25 xdut.g1_26 xdut.g1_27 xdut.g1_28 xdut.g1_29 xdut.g2_1 xdut.g2_2 xdut.g2_3 xdut.g2_4 xdut.g2_5 xdut.g2_6 xdut.g2_7
++ xdut.g2_8 xdut.g2_9 xdut.g2_10 xdut.g2_11 xdut.g2_12 xdut.g2_13 xdut.g2_14 xdut.g2_15 xdut.g2_16 xdut.g2_17 xdut.g2_18 xdut.g2_19
++ xdut.g2_20 xdut.g2_21 xdut.g2_22 xdut.g2_23 xdut.g2_24 xdut.g2_25 xdut.g2_26 xdut.g2_27 xdut.g2_28 xdut.g2_29
   let tr = -1
   let tf = -1
   meas tran tr trig v($node) val=$&lo rise=1 td=520n targ v($node) val=$&hi rise=1 td=520n
