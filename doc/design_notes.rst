@@ -940,6 +940,70 @@ The 256-cycle reference run at tt with these options gives 147 ones,
 clock-line wire loads). It took 53 CPU minutes with two other simulations
 on the machine.
 
+DC bench run time, fifth round
+------------------------------
+
+With the delay lines of clkgen rebuilt from short stages (Slow edges
+inside the delay lines, under Clock lines), the reproduction that stops
+in seconds was run again, and then the fastest setting was searched for on
+the 30-cycle cut of the dc deck (30.5 cycles simulated, 20 bits read, the
+co-simulated sequencer, ``rusage all``). The cut is composed from the
+deck and netlist that signoff writes for the dc bench, and every run
+carries a trap on invalid floating-point operations (an LD_PRELOAD library
+that unmasks FE_INVALID and prints a backtrace), so a NaN inside the MOS
+model shows even where Newton recovers. The runs shared the machine with
+up to seven other simulations, so CPU seconds compare only within a
+table. A full dc run simulates 8.7 times the cut.
+
+First netlist: int1_core and both int_sw extracted, clkgen with 30-stage
+lines as a schematic, tt.
+
+======================================  =======  ========  ========  ======  =====  =========================
+Setting (gear)                          CPU s    Accepted  Rejected  Newton  Traps  Bits
+======================================  =======  ========  ========  ======  =====  =========================
+old clkgen, reltol 1e-3, trtol 20       47       3453      623       36980   12     stopped at 3.92 us
+reltol 1e-4, trtol 7                    621      42962     17132     212572  0      reference, 11 ones
+reltol 1e-3, trtol 7                    285      17687     5721      88181   0      same
+reltol 1e-3, trtol 20                   195      11320     2721      60933   0      same
+reltol 1e-3, trtol 40                   122      7740      828       47756   0      first four moved, 11 ones
+reltol 2e-3, trtol 20                   5        82        23        2742    1      stopped at 0.27 us
+reltol 5e-3, trtol 20                   11       942       21        7786    2      stopped at 1.84 us
+======================================  =======  ========  ========  ======  =====  =========================
+
+The old clkgen still stops in seconds on this netlist, with the trap
+inside PSP 103 at the step that fails; the new one runs the same
+reproduction (reltol 1e-3, trtol 20) to the end with the trap silent and
+the reference bits. v1 and v2 peaks lie within 1.7 mV of the reference
+(0.8918 and -0.5993 V for v1, 0.6567 and -0.7141 V for v2). Above
+reltol 1e-3 the runs stop at once, and trtol 40 moves bits.
+
+Second netlist: int2_core and the comparator extracted as well. Here the
+reproduction stopped at tt after 6 CPU s, at 237 ns of the supply ramp
+("trouble with node avdd", 20 traps inside PSP 103). Saving every node
+showed both 30-stage lines of clkgen near mid-rail at avdd = 0.8 V and
+resolving in one step of about 3 ns. With the comparator or int2_core
+taken back to its schematic the same setting passed the ramp and the cut,
+and at ss_cold, ff_hot and the first mismatch sample it finished on this
+netlist too, so the ramp stop is a chance event of trtol 20 at the
+nominal corner.
+
+======================================  =======  ========  ========  ======  =====  =========================
+Setting (gear), tt                      CPU s    Accepted  Rejected  Newton  Traps  Bits
+======================================  =======  ========  ========  ======  =====  =========================
+reltol 1e-4, trtol 7                    740      42390     16997     209554  0      reference, 11 ones
+reltol 1e-3, trtol 20                   6        64        18        4116    20     stopped at 0.24 us
+reltol 1e-3, trtol 10                   297      15014     4055      75018   0      same
+reltol 1e-3, trtol 7                    344      17508     5647      87151   0      same
+reltol 5e-4, trtol 20                   292      15030     4070      76110   0      same
+reltol 3e-4, trtol 20                   361      18532     6036      94854   0      same
+======================================  =======  ========  ========  ======  =====  =========================
+
+Reltol 1e-3 with trtol 10 is the fastest setting on this netlist that
+finished with the reference bits. On it the cut ran ten times at tt with
+the rise of en moved by 0, 20, ... 180 ns, and five times at ss_cold, all
+to the end with the trap silent and the reference bits; the peaks moved
+by at most 0.9 mV from the reference runs at reltol 1e-4 (v2 trough at tt).
+
 Clock lines
 -----------
 
