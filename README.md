@@ -10,9 +10,10 @@ sg13g2_stdcell cells. It powers down between bursts and wakes in
 microseconds.
 
 This tree holds every analog cell as a transistor-level xschem schematic,
-the modulator core (`sdm_core`) and the top level (`sdm`) in SPICE, OTA1
-with its CMFB and integrator capacitors (`int1_core`) and the integrator
-switches (`int_sw`) drawn in Magic, the
+the modulator core (`sdm_core`) and the top level (`sdm`) in SPICE, both
+integrator cores with their OTAs, CMFB and capacitors (`int1_core`,
+`int2_core`), the integrator switches (`int_sw`), the comparator and the
+clock generator (`clkgen`) drawn in Magic, the
 wake-up sequencer (`seq`) in SystemVerilog with its testbench and its run
 through the stock OpenROAD flow, a bench for every transistor row of the
 specification and for every cell target of the noise budget, the budget,
@@ -140,6 +141,28 @@ it left signoff's figures the same to their digits at 0.3% more CPU time
 (design notes, Segmented clk adopted against the collapsed time step). The crossings of the ranges have their own document,
 Crossings of the ranges.
 
+## Layout
+
+Five cells are drawn in Magic by the scripts in `layout/`, each with the
+kit's device generators, guard rings and every port labelled on metal.
+DRC (the kit's KLayout deck) and LVS (netgen against the schematic) pass
+on each in CI, and the extracted netlists (capacitance only) stand in
+every bench that holds the cell. The areas are signoff's figures from the
+LVS check.
+
+| Cell | Contents | Area | Picture |
+|---|---|---|---|
+| int1_core | OTA1, its CMFB and the first integrator's capacitors | 78,420 um2 | `doc/int1_core_layout.png` |
+| int_sw | switches of one integrator, two copies in `sdm_core` | 4,270 um2 | `doc/int_sw_layout.png` |
+| int2_core | OTA2, its CMFB and the second integrator's capacitors | 49,357 um2 | `doc/int2_core_layout.png` |
+| comparator | StrongARM comparator and NAND latch, mirror-symmetric about one axis | 10,319 um2 | `doc/comparator_layout.png` |
+| clkgen | two-phase clock generator, two rows of abutted stages | 3,460 um2 | `doc/clkgen_layout.png` |
+
+The bias generator, vcmgen, both level shifters and the wiring between
+the cells are simulated from their schematics; the routes of the clock,
+DAC and bit lines between the cells carry the wire estimates of
+`spice/sdm_core.spice`.
+
 ## Ports
 
 `sdm` is the macro. `sdm_core` is the analog core that it contains, with
@@ -231,9 +254,10 @@ The wakeup, en_pulse, power and dc decks and the sine run include
 Verilog through ngspice's co-simulation (`rtl/seq_cosim.sv`, compiled by
 `make seq`), while the clock gate, the pd gate, the rst inverter and
 buffers on the flop outputs are the kit's transistor cells. Each of these
-decks sets `xtrtol=7`, because ngspice otherwise cuts the truncation-error
-tolerance of the whole circuit to 1 once a deck holds an XSPICE instance,
-which doubles the time points of the analog core. The pd deck includes the gate netlist
+decks sets `xtrtol` to the trtol of its options line, because ngspice
+otherwise cuts the truncation-error tolerance of the whole circuit to 1
+once a deck holds an XSPICE instance, which doubles the time points of
+the analog core. The pd deck includes the gate netlist
 `build/seq/seq.spice`, so that the synchronizer flops and the clock gate,
 which see clk in power-down, draw their real current. With a plain
 clk source the gate netlist stopped the whole modulator on a collapsed
@@ -275,10 +299,10 @@ Other targets: `make budget` prints the noise budget, `make model` runs
 the model on the ideal loop, `make netlist` writes the leaf netlists from
 the schematics into `build/xschem`, `make seq` writes the gate and SPICE
 netlists of the sequencer and its co-simulation image into `build/seq`,
-`make layout` draws int1_core and int_sw into `build/layout` (Magic, a
-second each), `make layout_png` renders `doc/int1_core_layout.png` and
-`doc/int_sw_layout.png` with KLayout's Python
-module (`PYTHON_EXE`), `make datasheet` writes the datasheet's table and
+`make layout` draws int1_core, int_sw, int2_core, the comparator and
+clkgen into `build/layout` (Magic, seconds each), `make layout_png`
+renders a picture of each into `doc/` (`doc/CELL_layout.png`) with
+KLayout's Python module (`PYTHON_EXE`), `make datasheet` writes the datasheet's table and
 curves from the last sign-off run in `build/signoff` and the model
 (`RUN="..."` names the run under the table), `make crossings` runs the
 shortest bench of each cell at the crossings of the ranges on the
@@ -293,10 +317,10 @@ Both `make dc` and `make sine` print their progress as they run.
 |---|---|
 | `xschem/` | leaf cell schematics |
 | `rtl/` | the sequencer in SystemVerilog, its synthesis script and SPICE writer |
-| `layout/` | the Magic scripts that draw int1_core and int_sw, and their renderer |
+| `layout/` | the Magic scripts that draw int1_core, int_sw, int2_core, the comparator and clkgen, and their renderer |
 | `spice/` | the top level `sdm`, the modulator core `sdm_core` and the co-simulation view of the sequencer |
 | `benches/` | ngspice decks and their post-processing, the block and model benches, the sequencer testbench and flow |
 | `model/` | noise budget, loop equations, model of errors and noise, coherent FFT, bitstream figures |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `tests/` | unit tests and planted faults |
-| `doc/` | budget guide, model guide, design review, design notes, crossings, layout picture |
+| `doc/` | budget guide, model guide, design review, design notes, crossings, layout pictures |
