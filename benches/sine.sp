@@ -8,7 +8,15 @@ sdm one period of 4 kHz at -3 dBFS
 
 * dvdd up first, then avdd, 1 Ohm each; ramping both together lets the
 * clk shifter fight its power-down default with dvdd near the NMOS threshold
-vavdd avdd_s 0 pwl(0 0 100n 0 600n {vdd})
+* avdd ramps in fifty straight 10 ns pieces, each a breakpoint, so that no
+* step carries the delay lines of clkgen whole through the point near the
+* threshold where all their stages resolve at once
+vavdd avdd_s 0 pwl(0 0 100n {0*vdd} 110n {0.02*vdd} 120n {0.04*vdd} 130n {0.06*vdd} 140n {0.08*vdd} 150n {0.1*vdd} 160n {0.12*vdd} 170n {0.14*vdd} 180n {0.16*vdd} 190n {0.18*vdd}
++ 200n {0.2*vdd} 210n {0.22*vdd} 220n {0.24*vdd} 230n {0.26*vdd} 240n {0.28*vdd} 250n {0.3*vdd} 260n {0.32*vdd} 270n {0.34*vdd} 280n {0.36*vdd} 290n {0.38*vdd}
++ 300n {0.4*vdd} 310n {0.42*vdd} 320n {0.44*vdd} 330n {0.46*vdd} 340n {0.48*vdd} 350n {0.5*vdd} 360n {0.52*vdd} 370n {0.54*vdd} 380n {0.56*vdd} 390n {0.58*vdd}
++ 400n {0.6*vdd} 410n {0.62*vdd} 420n {0.64*vdd} 430n {0.66*vdd} 440n {0.68*vdd} 450n {0.7*vdd} 460n {0.72*vdd} 470n {0.74*vdd} 480n {0.76*vdd} 490n {0.78*vdd}
++ 500n {0.8*vdd} 510n {0.82*vdd} 520n {0.84*vdd} 530n {0.86*vdd} 540n {0.88*vdd} 550n {0.9*vdd} 560n {0.92*vdd} 570n {0.94*vdd} 580n {0.96*vdd} 590n {0.98*vdd}
++ 600n {1*vdd})
 ravdd avdd_s avdd 1
 vdvdd dvdd_s 0 pwl(0 0 100n {dvdd})
 rdvdd dvdd_s dvdd 1
@@ -51,9 +59,9 @@ cvalid valid 0 50f
 * KLU: Sparse 1.3 takes ten times longer to factor at -20 C
 .options klu
 
-* reltol 1e-3 and trtol 10 hold here since no node inside clkgen edges
+* reltol 1e-3 and trtol 20 hold here since no node inside clkgen edges
 * slower than the phase lines; settling and noise decks keep 1e-4
-.options reltol=1e-3 trtol=10
+.options reltol=1e-3 trtol=20
 
 .tran 5n {start+1034.5*period}
 
@@ -61,7 +69,7 @@ cvalid valid 0 50f
 * ngspice cuts trtol to 1 once the deck holds XSPICE 'A' devices, which
 * doubles the time points of the analog core; the bridges and d_cosim keep
 * no analog state, so the core keeps the trtol of the options line
-set xtrtol=10
+set xtrtol=20
 save dout dvdd valid xdut.gclk xdut.rst xdut.xcore.v1p xdut.xcore.v1n xdut.xcore.v2p xdut.xcore.v2n
 run
 rusage all
