@@ -402,6 +402,18 @@ more CPU time a point. The same pair on commit afa3c25 took 155.3 and
 173.8 s, so the cost lies within the spread that the load of the machine
 gives. Both copies of int_sw and int1_core are extracted in both runs.
 
+Planted OTA2 fault on the drawn cell
+   The planted fault of the model (the NMOS output-reset switches of
+   OTA2 on p2 instead of rst) patched only the schematic, so with
+   int2_core extracted in every bench it would no longer have reached a
+   simulation. Moving both switches to p2 in the layout script as well
+   left rst with no device, and the script stops on a port that has no
+   track. The fault now moves the P-side switch alone, in the schematic
+   and in the layout script. On a faulted copy (``signoff sim
+   signoff/sdm.toml budget --corner tt``, commit 2d5c1a8 with the patch)
+   the ota2_gain bench found no operating point, so sndr_db was not
+   measured, where the same bench on the product gives 93.66 dB at tt.
+
 Comparator layout
 -----------------
 
