@@ -410,7 +410,7 @@ Planted OTA2 fault on the drawn cell
    left rst with no device, and the script stops on a port that has no
    track. The fault now moves the P-side switch alone, in the schematic
    and in the layout script. On a faulted copy (``signoff sim
-   signoff/sdm.toml budget --corner tt``, commit 2d5c1a8 with the patch)
+   signoff/sdm.toml budget --corner tt``, commit d043759 with the patch)
    the ota2_gain bench found no operating point, so sndr_db was not
    measured, where the same bench on the product gives 93.66 dB at tt.
 
