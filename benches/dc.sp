@@ -59,9 +59,9 @@ cvalid valid 0 50f
 * KLU: Sparse 1.3 takes ten times longer to factor at -20 C
 .options klu
 
-* reltol 1e-3 and trtol 20 hold here since no node inside clkgen edges
+* reltol 1e-3 and trtol 10 hold here since no node inside clkgen edges
 * slower than the phase lines; settling and noise decks keep 1e-4
-.options reltol=1e-3 trtol=20
+.options reltol=1e-3 trtol=10
 
 .tran 5n {start+265.5*period}
 
@@ -69,7 +69,7 @@ cvalid valid 0 50f
 * ngspice cuts trtol to 1 once the deck holds XSPICE 'A' devices, which
 * doubles the time points of the analog core; the bridges and d_cosim keep
 * no analog state, so the core keeps the trtol of the options line
-set xtrtol=20
+set xtrtol=10
 save dout dvdd valid xdut.gclk xdut.rst xdut.xcore.v1p xdut.xcore.v1n xdut.xcore.v2p xdut.xcore.v2n
 run
 rusage all

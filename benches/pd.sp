@@ -59,9 +59,9 @@ cvalid valid 0 50f
 * KLU: Sparse 1.3 takes ten times longer to factor at -20 C
 .options klu
 
-* reltol 1e-3 and trtol 20 hold here since no node inside clkgen edges
+* reltol 1e-3 and trtol 10 hold here since no node inside clkgen edges
 * slower than the phase lines; settling and noise decks keep 1e-4
-.options reltol=1e-3 trtol=20
+.options reltol=1e-3 trtol=10
 
 .tran 5n {start+24*period}
 

@@ -58,9 +58,9 @@ cvalid valid 0 50f
 * KLU: Sparse 1.3 takes ten times longer to factor at -20 C
 .options klu
 
-* reltol 1e-3 and trtol 20 hold here since no node inside clkgen edges
+* reltol 1e-3 and trtol 10 hold here since no node inside clkgen edges
 * slower than the phase lines; settling and noise decks keep 1e-4
-.options reltol=1e-3 trtol=20
+.options reltol=1e-3 trtol=10
 
 .tran 5n {start+31*period}
 
@@ -68,7 +68,7 @@ cvalid valid 0 50f
 * ngspice cuts trtol to 1 once the deck holds XSPICE 'A' devices, which
 * doubles the time points of the analog core; the bridges and d_cosim keep
 * no analog state, so the core keeps the trtol of the options line
-set xtrtol=20
+set xtrtol=10
 save i(vavdd) i(vdvdd) i(vrefp) i(vrefn) avdd_s dvdd_s xdut.rst
 run
 

@@ -65,9 +65,9 @@ xdio_hi dio_hi dio_hi 0 0 sg13_hv_nmos w=10u l=4u ng=1 m=1
 * KLU: Sparse 1.3 takes ten times longer to factor at -20 C
 .options klu
 
-* reltol 1e-3 and trtol 20 hold here since no node inside clkgen edges
+* reltol 1e-3 and trtol 10 hold here since no node inside clkgen edges
 * slower than the phase lines; settling and noise decks keep 1e-4
-.options reltol=1e-3 trtol=20
+.options reltol=1e-3 trtol=10
 
 .tran 5n {start+19*period}
 
@@ -75,7 +75,7 @@ xdio_hi dio_hi dio_hi 0 0 sg13_hv_nmos w=10u l=4u ng=1 m=1
 * ngspice cuts trtol to 1 once the deck holds XSPICE 'A' devices, which
 * doubles the time points of the analog core; the bridges and d_cosim keep
 * no analog state, so the core keeps the trtol of the options line
-set xtrtol=20
+set xtrtol=10
 save dio_lo dio_hi dvdd en valid xdut.gclk xdut.rst xdut.xcore.ib1 xdut.xcore.ib2 xdut.xcore.vcm
 + xdut.xcore.v1p xdut.xcore.v1n xdut.xcore.v2p xdut.xcore.v2n xdut.xcore.cmc1 xdut.xcore.cmc2
 run
