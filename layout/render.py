@@ -1,4 +1,4 @@
-"""Render int1_core.gds to a PNG with KLayout in batch mode."""
+"""Render a drawn cell's GDS to a PNG with KLayout in batch mode."""
 import sys
 
 import klayout.db as db
@@ -31,8 +31,12 @@ for (layer, datatype), colour, pattern in layers:
     props.dither_pattern = pattern
     props.transparent = False
     view.insert_layer(view.end_layers(), props)
-view.zoom_fit()
-box = view.box()
-height = int(size * box.height() / box.width())
-view.save_image(png, size, height)
-print(f"render: wrote {png}, {size} x {height} pixels")
+# frame the top cell itself, so that a long cell is not drawn in a band
+box = view.cellview(index).layout().top_cell().dbbox().enlarged(1.0, 1.0)
+# the longer side of the picture takes the given size
+scale = size / max(box.width(), box.height())
+width, height = max(1, int(box.width() * scale)), max(1, int(box.height() * scale))
+view.resize(width, height)
+view.zoom_box(box)
+view.save_image(png, width, height)
+print(f"render: wrote {png}, {width} x {height} pixels")
