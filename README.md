@@ -41,11 +41,12 @@ rst --> lvlup --> rst_h (integrator and CMFB reset)                             
 
 ## Results
 
-Source "extracted" means that int1_core (OTA1 with its CMFB and
-integrator capacitors) and both copies of int_sw (the integrator switches)
-are simulated from their extracted layouts (capacitance only) wherever a
-bench holds them, and every other cell from its schematic with estimated
-wire loads. The peak SNDR comes from the model, fed by block simulations
+Source "extracted" means that the five drawn cells (int1_core and
+int2_core with their OTAs, CMFB and capacitors, both copies of int_sw,
+the comparator and clkgen) are simulated from their extracted layouts
+(capacitance only) wherever a bench holds them, and the bias generator,
+vcmgen and the level shifters from their schematics, with estimated wire
+loads on the routes between the cells. The peak SNDR comes from the model, fed by block simulations
 of the same corner, and its thermal part is an estimate from .noise. The
 runs are named below the table.
 
