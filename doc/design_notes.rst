@@ -1016,6 +1016,17 @@ the rise of en moved by 0, 20, ... 180 ns, and five times at ss_cold, all
 to the end with the trap silent and the reference bits; the peaks moved
 by at most 0.9 mV from the reference runs at reltol 1e-4 (v2 trough at tt).
 
+Final netlist: clkgen extracted as well, so that every drawn cell is in
+the deck. On it the reproduction (reltol 1e-3, trtol 20) ran to the end
+at tt with the trap silent and the reference bits (248 CPU s), with the
+plain avdd ramp and with the ramp in 10 ns pieces. The robustness runs
+for trtol 20 (the deck with the ramp in pieces, en moved 20 ns a run)
+stopped twice in ten at tt, at 2.22 us with en moved 120 ns and at
+3.20 us with en moved 160 ns, both with traps inside PSP 103 a few
+nanoseconds after a clk edge, so trtol 20 was not adopted. The ramp in
+pieces stays in the six decks, because on the second netlist it let the
+same setting pass the supply ramp where the plain ramp stopped.
+
 Clock lines
 -----------
 
