@@ -282,6 +282,22 @@ OTA1
    Layout of int_sw, the switches of one integrator (45.1 by 94.6 um),
    with the P path left of the axis and the N path right of it.
 
+.. figure:: int2_core_layout.png
+
+   Layout of int2_core: OTA2 with its CMFB and the second integrator's
+   capacitors (145.4 by 339.2 um).
+
+.. figure:: comparator_layout.png
+
+   Layout of the comparator, mirror-symmetric about its vertical axis
+   (72.2 by 142.5 um).
+
+.. figure:: clkgen_layout.png
+
+   Layout of clkgen, the two-phase clock generator, in two rows of
+   abutted stages with phase 1 left of the axis and phase 2 right of it
+   (143.0 by 24.2 um).
+
 Limitations
 -----------
 
