@@ -127,19 +127,24 @@ runs are named below the table.
   points, outside CI. The figures and terms are in Model of errors and
   noise.
 
-The configuration runs at reltol = 1e-4 with gear integration, because at
-1e-3 runs stop with a collapsed time step when the MOS model returns NaN
-after a wild Newton iterate. With the co-simulated sequencer and the
-decks' own trtol the dc bench takes 66 to 69 CPU minutes a run with seven
-side by side on 8 cores (run V), against the 10-minute allocation of the
-CPU plan, and CI 77 minutes on 8 cores (run V; 82 minutes in the CI run of commit 5fbc712). The design notes give the
-four rounds of attempts, and the pending list keeps the item open. The
-same NaN stopped long decks at a falling clk edge (design notes, NaN at a
-falling clk edge). Every deck with the sequencer therefore draws clk as
-ten straight pieces an edge, each a breakpoint, which keeps every step
-from crossing a logic cell's switching point whole; on the dc run at tt
-it left signoff's figures the same to their digits at 0.3% more CPU time
-(design notes, Segmented clk adopted against the collapsed time step). The crossings of the ranges have their own document,
+The configurations run at reltol = 1e-4 with gear integration, which
+settling to 0.1% and .noise need. The whole-modulator decks (dc, wakeup,
+en_pulse, pd, power and sine) set reltol = 1e-3 and trtol = 10 in their
+own options. That setting loses no run because no node inside clkgen
+edges slower than the phase lines (row clk_internal_edge_ratio), so the
+step never grows across a delay line and then carries the phase cores
+through their edges whole, which is how the MOS model used to return NaN
+after a wild Newton iterate. It was chosen on a 30-cycle cut of the dc
+deck on the extracted cells, run ten times a corner with the rise of en
+moved 20 ns each time and at the four mismatch samples, every run to its
+end with a trap on invalid floating-point operations silent and with the
+bits of the reltol = 1e-4 reference; trtol = 20 stopped twice in ten
+(design notes, DC bench run time, fifth round). Every deck with the
+sequencer draws clk as ten straight pieces an edge and avdd's ramp as
+fifty, each a breakpoint, which keeps every step from crossing a logic
+cell's switching point, or the resolution of the delay lines near the
+threshold, whole (design notes, Segmented clk adopted against the
+collapsed time step). The crossings of the ranges have their own document,
 Crossings of the ranges.
 
 ## Layout
