@@ -1027,6 +1027,21 @@ nanoseconds after a clk edge, so trtol 20 was not adopted. The ramp in
 pieces stays in the six decks, because on the second netlist it let the
 same setting pass the supply ramp where the plain ramp stopped.
 
+With trtol 10 on the final netlist the cut finished ten times at tt
+(352 CPU s) and ten times at ss_cold, and at three mismatch samples, all
+with the trap silent and the reference bits, but at ff_hot it stopped in
+three of the first four runs (en moved 0, 20 and 60 ns), at 4.04, 5.02 and
+2.82 us, again with traps inside PSP 103. One ff_hot run at trtol 7
+finished (367 CPU s), and the references at reltol 1e-4 took 979, 1032 and
+918 CPU s at tt, ss_cold and ff_hot. At reltol 1e-4 a full dc run on the
+final netlist would take about 108 CPU minutes (6.6 times the cut, the
+ratio of the last CI run), which would put CI past 90 minutes, and no
+faster setting was shown safe on it in the time left. clkgen therefore
+stays a schematic in signoff/sdm.toml, with its layout signed off in its
+own configuration, and the whole-modulator decks run at reltol 1e-3 and
+trtol 10 on the second netlist, where the cut is proven below. The item
+stands in the pending list.
+
 Clock lines
 -----------
 
