@@ -227,9 +227,10 @@ cell rows over the three corners (tt: typical MOS, 3.3 V, 27 C; ss_cold:
 slow MOS, resistors and capacitors, 3.0 V, -20 C; ff_hot: fast, 3.6 V,
 85 C), and over four mismatch samples at tt where a row takes them. The
 typical column is tt. "extracted" means that the drawn cells of the bench
-(both integrator cores, the integrator switches, the comparator and the
-clock generator) are simulated from their extracted layouts (capacitance
-only), and the bias generator, vcmgen and the level shifters from their
+(both integrator cores, the integrator switches and the comparator, and
+the clock generator in its own rows) are simulated from their extracted
+layouts (capacitance only), and the bias generator, vcmgen, the level
+shifters and, in the whole-modulator rows, the clock generator from their
 schematics, with estimated wire loads on the routes between the cells. "model" means the Python model of errors and noise fed by
 block simulations at the same corner. The thermal part of every model
 figure is an estimate from .noise, because ngspice has no periodic noise
@@ -304,7 +305,10 @@ Limitations
 No periodic noise analysis was run, so every noise figure is an estimate
 from .noise. The bias generator, vcmgen, both level shifters, the wiring
 between the cells and the sequencer are not drawn, so they are simulated
-from schematics, with estimated wire loads on the routes. In the whole-modulator simulations the sequencer's
+from schematics, with estimated wire loads on the routes. The clock
+generator is drawn, but the whole-modulator simulations hold its
+schematic, because with its extracted layout the dc run needs reltol
+1e-4 at ff_hot and would not fit the CI time. In the whole-modulator simulations the sequencer's
 flops run in Icarus Verilog through ngspice's co-simulation, and only its
 clock gate, its pd gate and its output drivers are transistors, so the
 active power leaves out the switching of its nine flops (about 1 uW at

@@ -41,12 +41,14 @@ rst --> lvlup --> rst_h (integrator and CMFB reset)                             
 
 ## Results
 
-Source "extracted" means that the five drawn cells (int1_core and
-int2_core with their OTAs, CMFB and capacitors, both copies of int_sw,
-the comparator and clkgen) are simulated from their extracted layouts
-(capacitance only) wherever a bench holds them, and the bias generator,
-vcmgen and the level shifters from their schematics, with estimated wire
-loads on the routes between the cells. The peak SNDR comes from the model, fed by block simulations
+Source "extracted" means that int1_core and int2_core (the OTAs with
+their CMFB and capacitors), both copies of int_sw and the comparator are
+simulated from their extracted layouts (capacitance only) wherever a
+bench holds them, and the bias generator, vcmgen and the level shifters
+from their schematics, with estimated wire loads on the routes between
+the cells. clkgen is drawn, and its own rows come from its extracted
+layout, but the benches of sdm simulate it from its schematic (the
+pending list gives the reason). The peak SNDR comes from the model, fed by block simulations
 of the same corner, and its thermal part is an estimate from .noise. The
 runs are named below the table.
 
@@ -135,7 +137,7 @@ edges slower than the phase lines (row clk_internal_edge_ratio), so the
 step never grows across a delay line and then carries the phase cores
 through their edges whole, which is how the MOS model used to return NaN
 after a wild Newton iterate. It was chosen on a 30-cycle cut of the dc
-deck on the extracted cells, run ten times a corner with the rise of en
+deck on the cells as sdm simulates them, run ten times a corner with the rise of en
 moved 20 ns each time and at the four mismatch samples, every run to its
 end with a trap on invalid floating-point operations silent and with the
 bits of the reltol = 1e-4 reference; trtol = 20 stopped twice in ten
@@ -153,7 +155,7 @@ Five cells are drawn in Magic by the scripts in `layout/`, each with the
 kit's device generators, guard rings and every port labelled on metal.
 DRC (the kit's KLayout deck) and LVS (netgen against the schematic) pass
 on each in CI, and the extracted netlists (capacitance only) stand in
-every bench that holds the cell. The areas are signoff's figures from the
+every bench that holds the cell, except clkgen in the benches of sdm. The areas are signoff's figures from the
 LVS check.
 
 | Cell | Contents | Area | Picture |
