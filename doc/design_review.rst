@@ -475,6 +475,23 @@ and sinks, and the sequencer's reset were found sound.
      - each trip point found by twelve bisection steps (12.2 uV) after a
        known decision, and a missed or unclear decision fails the run
      - cmp_hyst_mv and cmp_offset_mv (16 samples) at every corner
+   * - V9
+     - The phase-2 delay line of clkgen, six L = 2 um stages, edged in
+       1.2 ns against 0.46 ns for the phase lines, so between clk edges
+       the step grew to 0.5 ns and then took a1, p1 and the comparator
+       through their edges whole; the reproduction at reltol 1e-3 and
+       trtol 20 still stopped at 3.92 us on a NaN inside PSP 103.
+     - runs stop, or the whole-modulator decks stay at reltol 1e-4
+     - both non-overlap lines rebuilt as 30 stages of L 0.8 um and the
+       spacing lines as eight, drivers of the heavier nodes widened; the
+       avdd ramp drawn in 10 ns pieces; the whole-modulator decks at
+       reltol 1e-3 and trtol 10 (design notes, Slow edges inside the
+       delay lines; DC bench run time, fifth round)
+     - clk_internal_edge_ratio (at most 1) and both gaps at every corner,
+       on the extracted clkgen, and at the six crossings; the 30-cycle
+       cut ten times a corner and at four mismatch samples; open: with
+       clkgen extracted the cut still stops at ff_hot
+       (sdm_clkgen_layout)
 
 The lock's three dc_error rows held only a maximum on a signed figure, so
 an error of -0.86 %FS would have passed. The rows now hold a minimum of
