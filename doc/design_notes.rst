@@ -1042,6 +1042,40 @@ own configuration, and the whole-modulator decks run at reltol 1e-3 and
 trtol 10 on the second netlist, where the cut is proven below. The item
 stands in the pending list.
 
+Proof on the netlist that sdm simulates (the second netlist, the decks
+as committed, with the avdd ramp in pieces, reltol 1e-3 and trtol 10):
+
+==========  ======  ===========  ======  ===============================
+Corner      Runs    CPU s        Traps   Result
+==========  ======  ===========  ======  ===============================
+tt          10      268 to 449   0       reference bits, 11 ones
+ss_cold     10      303 to 464   0       reference bits, 11 ones
+ff_hot      10      295 to 326   0       reference bits, 11 ones
+samples     4       375 to 394   0       11, 11, 11 and 12 ones
+==========  ======  ===========  ======  ===============================
+
+The longer runs of tt and ss_cold shared the machine with a CI run.
+Each run moved the rise of en by 20 ns from the last, and rst and valid
+fell at cycles 2 and 4 in all 34. Against the reltol 1e-4 runs of the
+same netlist (with the plain ramp) the v1 and v2 peaks and troughs lie
+within 0.92 mV (v2 trough at tt), well inside 3 mV. A full dc run
+simulates 8.7 times the cut, so a dc run takes about 40 to 48 CPU
+minutes with seven side by side, against 66 to 69 in run V; the CI run
+of the final commit gives the figure in the README.
+
+What the next halving would take: the options are spent, because
+reltol 2e-3 stops at once and trtol 20 stops in two of ten runs, so the
+time must come from the netlist. The extracted cells draw every wide
+device as parallel single-finger devices: int1_core, int2_core, int_sw,
+the comparator and clkgen hold 684 MOS instances extracted against 401
+in their schematics, and four fifths of the time is device evaluation.
+Drawing them as multi-finger devices, so that one instance carries each
+width, would cut that share by about two fifths; a dc run of fewer
+cycles, or a comparator and clkgen in behavioural form for the dc run
+alone, would cut more but change what the row measures. A 2-core
+machine holds about 220 CPU minutes in 120, so CI there needs the dc
+runs near the plan's 10 minutes.
+
 Clock lines
 -----------
 
