@@ -82,16 +82,21 @@ runs are named below the table.
 | OTA1 gain at rest, AC point (budget) | at least 74 dB | 80.0 dB; 79.7 to 81.0 dB over 16 samples at tt | ff_hot | extracted | V, G |
 | OTA1 gain at 0.8 V per side, AC point (budget) | at least 68 dB | 75.7 dB; 76.4 to 77.6 dB over 16 samples at tt | ff_hot | extracted | V, G |
 | OTA1 offset, 3 sigma, 16 samples (budget) | at most 2.5 mV | 1.15 mV | tt | extracted | V |
-| Comparator offset, 3 sigma, 16 samples (budget) | at most 65 mV | 11.1 mV | tt | schematic | V |
-| Comparator decision at 1 mV (budget) | at most 9.8 ns | 1.27 ns | ss_cold | schematic | V |
-| Comparator hysteresis, bisection to 12.2 uV | at most 10 mV | 0 mV (within one step) | every corner | schematic | V |
-| Non-overlap gaps, lines loaded as in sdm_core | 3 to 10 ns | 5.00 and 5.03 ns; 3.70 ns at ff and -20 C | tt | schematic | V, H |
+| Comparator offset, 3 sigma, 16 samples (budget) | at most 65 mV | 8.57 mV | tt | extracted | W |
+| Comparator decision at 1 mV (budget) | at most 9.8 ns | 4.71 ns | ss_cold | extracted | W |
+| Comparator hysteresis, bisection to 12.2 uV | at most 10 mV | -0.037 mV (three steps) | tt | extracted | W |
+| Non-overlap gaps, lines loaded as in sdm_core | 3 to 10 ns | 5.83 and 5.87 ns; 5.08 ns at ff, -20 C and 3.0 V | ff_hot | extracted clkgen | W, H |
+| Slowest internal edge of clkgen over the slowest phase-line edge | at most 1 | 0.79 (0.309 against 0.421 ns at tt) | ff_hot, ff_hot_wcs | extracted clkgen | W, H |
 | Up-shifter and down-shifter delay | at most 9.8 ns | 1.57 and 1.29 ns | ss_cold | schematic | V |
 | pd shifter with dvdd at 0 V | at least 0.9 of avdd | 1.0 | every corner | schematic | V |
 | vcm shift under the sampling kicks | at most 1.5 mV | 0.018 mV | ss_cold | schematic | V |
 | Bias current change with output level | at most 1% | 0.25% | ss_cold | schematic | V |
-| int1_core DRC, LVS, area | clean | clean, 78,420 um2 | | layout | V |
-| int_sw DRC, LVS, area | clean | clean, 4,270 um2 | | layout | V |
+| int1_core DRC, LVS, area | clean | clean, 78,420 um2 | | layout | W |
+| int_sw DRC, LVS, area | clean | clean, 4,270 um2 | | layout | W |
+| int2_core DRC, LVS, area | clean | clean, 49,357 um2 | | layout | W |
+| Comparator DRC, LVS, area | clean | clean, 10,319 um2 | | layout | W |
+| clkgen DRC, LVS, area | clean | clean, 3,460 um2 | | layout | W |
+| OTA2 phase margin on the drawn int2_core and int_sw | at least 55 deg | 78.5 deg | ff_hot | extracted | W |
 | One period of 4 kHz at -3 dBFS, 1024 cycles from power-down | recorded | 512 ones, as the ideal loop; sinc2 difference from the model's ideal loop 0.176 %FS rms, 0.391 %FS peak; lowest v1 0.747 V (P) and 0.779 V (N); 13,408 CPU s | tt | extracted | S |
 | Sequencer testbench, failed checks | 0 | 0 on the RTL and the gate netlist | | logic | V |
 | Sequencer outputs unknown after reset | 0 | 0 | | logic | V |
@@ -122,8 +127,8 @@ runs are named below the table.
   other simulations. The earlier sine figure (commit 785c1a9, 512 ones,
   0.165 %FS rms) came from the circuit before the wake-up and offset
   fixes.
-- H: `signoff sim signoff/sdm.toml clk_gap --at temp=-20,85` at ff_hot, on
-  the schematic, outside CI.
+- H: `signoff sim benches/crossings.toml clk_gap` at each of the six
+  crossings on commit 92a6f1b, with clkgen extracted, outside CI.
 - B: `signoff sim signoff/sdm.toml budget --corner ff_hot --at vdd=3.0
   --samples 0 -j 1` on commit 1522864, before the gain benches read AC
   points, outside CI. The figures and terms are in Model of errors and
