@@ -59,9 +59,8 @@ cvalid valid 0 50f
 * KLU: Sparse 1.3 takes ten times longer to factor at -20 C
 .options klu
 
-* reltol 1e-3 and trtol 10 hold here since no node inside clkgen edges
-* slower than the phase lines; settling and noise decks keep 1e-4
-.options reltol=1e-3 trtol=10
+* the configuration's reltol 1e-4 stays here: at 1e-3 the gate netlist of
+* the sequencer stopped the ss_cold run at -20 C during the dvdd ramp
 
 .tran 5n {start+24*period}
 
