@@ -1059,9 +1059,18 @@ Each run moved the rise of en by 20 ns from the last, and rst and valid
 fell at cycles 2 and 4 in all 34. Against the reltol 1e-4 runs of the
 same netlist (with the plain ramp) the v1 and v2 peaks and troughs lie
 within 0.92 mV (v2 trough at tt), well inside 3 mV. A full dc run
-simulates 8.7 times the cut, so a dc run takes about 40 to 48 CPU
-minutes with seven side by side, against 66 to 69 in run V; the CI run
-of the final commit gives the figure in the README.
+simulates 8.7 times the cut, so a dc run was expected to take about 40
+to 48 CPU minutes with seven side by side, against 66 to 69 in run V.
+
+In the CI run of commit 45377e4 (seven dc runs side by side on 8 cores)
+each dc run took 3292 to 3487 CPU s (55 to 58 minutes) against 3987 to
+4158 in run V, with int2_core and the comparator now extracted and
+clkgen twice its size, and CI took 4217 s and 448 CPU minutes. The pd
+deck, which holds the gate netlist of the sequencer rather than the
+co-simulated one, stopped there at ss_cold and -20 C at 55 ns, during
+the dvdd ramp ("trouble with node avdd"), so the pd deck keeps the
+configuration's reltol 1e-4; every other whole-modulator deck finished
+at every corner and sample.
 
 What the next halving would take: the options are spent, because
 reltol 2e-3 stops at once and trtol 20 stops in two of ten runs, so the

@@ -135,9 +135,14 @@ runs are named below the table.
   noise.
 
 The configurations run at reltol = 1e-4 with gear integration, which
-settling to 0.1% and .noise need. The whole-modulator decks (dc, wakeup,
-en_pulse, pd, power and sine) set reltol = 1e-3 and trtol = 10 in their
-own options. That setting loses no run because no node inside clkgen
+settling to 0.1% and .noise need. The whole-modulator decks with the
+co-simulated sequencer (dc, wakeup, en_pulse, power and sine) set
+reltol = 1e-3 and trtol = 10 in their own options; the pd deck, which
+holds the sequencer's gate netlist, stopped at ss_cold and -20 C with
+that setting and keeps 1e-4. Each dc run then takes 55 to 58 CPU
+minutes with seven side by side on 8 cores, against 66 to 69 before and
+the plan's 10-minute allocation, and CI 70 minutes (run W; the pending
+list keeps the item open). That setting loses no run because no node inside clkgen
 edges slower than the phase lines (row clk_internal_edge_ratio), so the
 step never grows across a delay line and then carries the phase cores
 through their edges whole, which is how the MOS model used to return NaN
