@@ -104,6 +104,20 @@ runs are named below the table.
 | Sequencer hold slack, 5% derate | at least 0 ns | 0.101 ns | fast Liberty, 1.32 V, -40 C | routed, RCX | V |
 | Sequencer route violations | 0 | 0 | | routed | V |
 
+- W: `.ci/run` on a clean clone of commit 45377e4 with an empty HOME and
+  the shared folder beside it: SIGNOFF PASS for clkgen (gaps and edge
+  ratio on the extracted cell), comparator (decision, offset over 16
+  samples and hysteresis on the extracted cell, layout fault caught),
+  int1_core and int2_core (ota2_pm_deg on the extracted cell); SIGNOFF
+  FAIL for sdm, 39 of 41 items, because ota2_slew_rise_v_us read 19.23
+  V/us at ss_cold on the extracted int2_core, the pd run at ss_cold and
+  -20 C stopped at reltol 1e-3 (now back at 1e-4), and the OTA2 fault
+  left sndr_db with no value rather than failing it (both now in the
+  pending list). 4217 s of wall time on 8 cores, 448 CPU minutes, each dc
+  run 3292 to 3487 CPU seconds of ngspice analysis.
+- Rows still marked V come from the netlist before int2_core and the
+  comparator were drawn and clkgen rebuilt; the CI run of the final commit
+  (75469d7) repeats them on the current netlist.
 - V: `.ci/run` on a clean clone of commit d017829 with an empty HOME and
   the shared folder beside it: rc 0, signoff/int1_core.toml SIGNOFF PASS
   (drc, lvs, pex, OTA1 settling on the drawn cells and the layout fault),
