@@ -414,6 +414,19 @@ Planted OTA2 fault on the drawn cell
    the ota2_gain bench found no operating point, so sndr_db was not
    measured, where the same bench on the product gives 93.66 dB at tt.
 
+OTA2 slew on the drawn cell
+   In the CI run of commit 45377e4 the rising single-ended slew of OTA2
+   read 19.23 V/us at ss_cold on the extracted int2_core and int_sw,
+   against the budget's 19.7 V/us per side (20.81 V/us greatest, at the
+   other corners). The extraction puts 178.5 and 171.7 fF of wiring on
+   outp and outn, where the schematic carried 60 fF of estimates a side,
+   and the rising output is pulled up by the cascode branch alone, so the
+   extra load comes straight off the slew. The phase margin, which the
+   drawn-cell configuration checks, stays at 78.5 deg. The cure is more
+   current in the PMOS cascode branch of OTA2 or a shorter output route
+   in the layout; neither is made yet, and the row stands in the pending
+   list with its figure.
+
 Comparator layout
 -----------------
 
