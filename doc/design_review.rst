@@ -169,10 +169,10 @@ Budgets
      - the dc run is held to 10 CPU minutes at one corner, faults go on
        short benches
      - CI prints its wall time; the dc CPU time is in the design notes.
-       Open: the dc run on sdm takes 70 to 75 CPU minutes with seven
-       side by side (CI run of commit eec3ffb), so CI takes 80 minutes on
-       8 cores and would
-       take about five hours on 2 cores
+       Open: the dc run on sdm takes 55 to 58 CPU minutes with seven
+       side by side at reltol 1e-3 and trtol 10 (CI run of commit
+       45377e4, int2_core and the comparator extracted), so CI takes 70
+       minutes on 8 cores and would take about four hours on 2 cores
    * - R1
      - The high side of the output stack is sized only at 3.6 V. At ff,
        85 C and 3.0 V, a stack that needs 0.85 to 1.1 V leaves OTA1's
@@ -435,7 +435,8 @@ and sinks, and the sequencer's reset were found sound.
        rising and the falling output; every direction meets the budget's
        per-side target, so the sinks keep their sizes
      - rows ota1_slew_rise_v_us and ota1_slew_fall_v_us (19.4 V/us) and
-       the OTA2 pair (19.7 V/us, new ota2_settle bench) at every corner
+       the OTA2 pair (19.7 V/us, new ota2_settle bench) at every corner; open: with int2_core drawn, ota2_slew_rise_v_us reads 19.23 V/us
+       at ss_cold (pending list)
    * - V5
      - int1_core signed off only as open, because its settle bench also
        holds int_sw, which was not drawn.
