@@ -82,6 +82,28 @@ def number(value):
     return f"{value:.3g}"
 
 
+def dc_input_v():
+    """DC input of the dc bench: the last word of its command in sdm.toml."""
+    with open(ROOT / "signoff" / "sdm.toml", "rb") as handle:
+        benches = [bench for bench in tomllib.load(handle)["bench"] if bench["name"] == "dc"]
+    if len(benches) != 1:
+        raise SystemExit("signoff/sdm.toml: expected one bench named dc")
+    return float(benches[0]["command"].split()[-1])
+
+
+def parameter(spec):
+    """The row's text; the DC rows also name the input and the 256 bits
+    that the dc bench reads (from the first rising clk edge after rst falls)."""
+    about = spec.get("about", spec["name"])
+    if spec["figure"] != "dc.error_pct_fs":
+        return about
+    head = "DC input, bitstream average over 256 cycles"
+    if not about.startswith(head):
+        raise SystemExit(f"{spec['name']}: text does not start with {head!r}")
+    return (f"DC input of {dc_input_v():+.2f} V, bitstream average over the 256 cycles "
+            f"from the release of rst{about[len(head):]}")
+
+
 def limit_text(spec):
     parts = []
     if "min" in spec:
@@ -116,7 +138,7 @@ def table(folder, run):
         numbers = [v for _, v in found]
         bench = spec["figure"].split(".")[0]
         lines += [
-            f"   * - {spec.get('about', name)}",
+            f"   * - {parameter(spec)}",
             f"     - {limit_text(spec)}",
             f"     - {number(min(numbers))}",
             f"     - {number(typical[0]) if typical else ''}",

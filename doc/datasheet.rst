@@ -238,6 +238,26 @@ analysis and its devices are silent in transient.
 
 .. include:: datasheet_table.rst
 
+The three DC rows read the plain average of the 256 bits that dout
+carries at the rising clk edges from the first one after rst falls, one
+clk period before valid rises, with a DC input of +0.15 V, where it errs
+by -0.0781 %FS. At other DC inputs the plain average of 256 bits does not
+always meet 0.5 %FS, because a 256-bit count moves in steps of 0.39 %FS
+and the first integrator's state at the end of the window is not counted.
+The model at tt, run over 2001 inputs from -1.0 to +1.0 V in 1 mV steps
+for the same 256 bits from the integrators' reset state (``python3 -m
+model.transfer tests/cases/blocks_tt.toml --ota1-mv 0 --comparator-mv 0
+--samples 0 --span 1.0 --step 0.001``), gives plain-average errors of up
+to 0.781 %FS, more than 0.5 %FS at some inputs of 0.495 V or more in
+magnitude (within 0.475 %FS up to 0.494 V), while the sinc2 value of the
+same bits stays within 0.332 %FS over the whole range. With the OTA1 and
+comparator offsets at the corners of a 3-sigma box of 1.153 and 12.77 mV
+and at 16 Gaussian draws (``--ota1-mv 1.153 --comparator-mv 12.77``), the
+plain average errs by up to 0.822 %FS, and by more than 0.5 %FS at some
+inputs of 0.346 V or more in magnitude; the sinc2 value stays within
+0.377 %FS up to 0.998 V in magnitude and errs by up to 0.781 %FS at 0.999
+and 1.0 V. Of DC inputs, only +0.15 V was converted on transistors.
+
 Signal to noise and distortion
 ------------------------------
 

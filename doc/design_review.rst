@@ -493,6 +493,13 @@ and sinks, and the sequencer's reset were found sound.
        cut ten times a corner and at four mismatch samples; open: with
        clkgen extracted the cut still stops at ff_hot
        (sdm_clkgen_layout)
+   * - V10
+     - The datasheet's DC rows named no input; at other inputs the plain
+       256-bit average errs by up to 0.822 %FS.
+     - low
+     - rows name +0.15 V and the bits read; the model's full-range figures
+       stated
+     - model.transfer over -1.0 to +1.0 V
 
 The lock's three dc_error rows held only a maximum on a signed figure, so
 an error of -0.86 %FS would have passed. The rows now hold a minimum of
