@@ -242,7 +242,7 @@ The three DC rows read the plain average of the 256 bits that dout
 carries at the rising clk edges from the first one after rst falls, one
 clk period before valid rises, with a DC input of +0.15 V, where it errs
 by -0.0781 %FS at the three corners and by -0.0781 to +0.3125 %FS over the
-four mismatch samples. At other DC inputs the plain average of 256 bits does not
+four mismatch samples (the run named under the table). At other DC inputs the plain average of 256 bits does not
 always meet 0.5 %FS, because a 256-bit count moves in steps of 0.39 %FS
 and the first integrator's state at the end of the window is not counted.
 The model at tt, run over 2001 inputs from -1.0 to +1.0 V in 1 mV steps
@@ -260,10 +260,11 @@ inputs of 0.346 V or more in magnitude; the sinc2 value stays within
 and 1.0 V. Of DC inputs, only +0.15 V was converted on transistors.
 
 One row of the table is not met: the rising slew of OTA2 reads 19.2 V/us
-at ss_cold against its budget target of 19.7 V/us, because the drawn
-output wiring of int2_core adds about 175 fF to each OTA2 output against
-the 60 fF that the schematic estimated. It stays open in the sign-off's
-list of open items.
+at ss_cold against its budget target of 19.7 V/us (the run named under
+the table), because the drawn output wiring of int2_core adds about
+175 fF to each OTA2 output against the 60 fF that the schematic estimated
+(design notes, OTA2 slew on the drawn cell). It stays open in the
+sign-off's list of open items.
 
 Signal to noise and distortion
 ------------------------------
